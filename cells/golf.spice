@@ -1,0 +1,9 @@
+* golf: tunable 2 MHz gyrator band-pass filter
+.subckt golf vdd vss inp inn outp outn vcm iref
++ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4
+
+XBIAS vdd vss iref vcm ib_ota1 ib_ota2 ib_otain golf_bias
+XIN vdd vss inp inn outp outn gl1 ib_otain fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota_in
+XCORE vdd vss outp outn gl1 vcm ib_ota1 ib_ota2
++ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4 golf_core
+.ends golf

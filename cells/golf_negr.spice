@@ -1,0 +1,97 @@
+* golf_negr: cross-coupled NMOS negative conductance with a qcode tail DAC
+.subckt golf_negr vdd vss np nn gl ntail fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4
+
+* code buffers
+XIb4 f4b fcode4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIt4 f4b fcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XJb4 f4 f4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XJt4 f4 f4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIb5 f5b fcode5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIt5 f5b fcode5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XJb5 f5 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XJt5 f5 f5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKb0 q0b qcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKt0 q0b qcode0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLb0 q0 q0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLt0 q0 q0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKb1 q1b qcode1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKt1 q1b qcode1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLb1 q1 q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLt1 q1 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKb2 q2b qcode2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKt2 q2b qcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLb2 q2 q2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLt2 q2 q2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKb3 q3b qcode3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKt3 q3b qcode3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLb3 q3 q3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLt3 q3 q3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKb4 q4b qcode4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKt4 q4b qcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLb4 q4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLt4 q4 q4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* copy of the OTA tail, 1/62, switched with its segments
+XC0 pc ntail vss vss sky130_fd_pr__nfet_01v8 w=6.96 l=4 nf=4 ad=2.0184 as=2.0184 pd=16.24 ps=16.24 $ segment 0 tail / 62
+XC1 pc cg1 vss vss sky130_fd_pr__nfet_01v8 w=1.74 l=4 ad=0.5046 as=0.5046 pd=4.06 ps=4.06 $ segment 1 tail / 62
+XC2 pc cg2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=4 nf=2 ad=1.0092 as=1.0092 pd=8.12 ps=8.12 $ segment 2 tail / 62
+XSC1 ntail f4 cg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC1 cg1 f4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSC2 ntail f5 cg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDC2 cg2 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* turnaround into the DAC diode, 1:1
+XPc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 1.2 uA
+XPm nd pc vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ matches XPc
+XDn nd nd vss vss sky130_fd_pr__nfet_01v8 w=3.365 l=4 nf=8 ad=0.9758 as=0.9758 pd=11.37 ps=11.37 $ 8 DAC fingers (0.4206 um, since 0.42 can round below the model bin), full scale 3.9x the copy
+
+* tail DAC, one finger 1/8 of the copy
+XQ0 sn qg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger
+XQ1 sn qg1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two fingers
+XQ2 sn qg2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four fingers
+XQ3 sn qg3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36 $ eight fingers
+XQ4 sn qg4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=1.9488 as=1.9488 pd=22.72 ps=22.72 $ sixteen fingers
+XSQ0 nd q0 qg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDQ0 qg0 q0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSQ1 nd q1 qg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDQ1 qg1 q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSQ2 nd q2 qg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDQ2 qg2 q2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSQ3 nd q3 qg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDQ3 qg3 q3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSQ4 nd q4 qg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDQ4 qg4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cross-coupled pair, about 1 uA and 5 uS a device at mid code
+XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for a small gm
+XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for a small gm
+
+* supply legs, half a DAC leg a side, on the node's gate line
+XRp0 np rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.07 uA, long instead of narrow
+XRn0 nn rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.07 uA, long instead of narrow
+XRp1 np rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.14 uA
+XRn1 nn rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.14 uA
+XRp2 np rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.29 uA
+XRn2 nn rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.29 uA
+XRp3 np rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ 0.58 uA
+XRn3 nn rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ 0.58 uA
+XRp4 np rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ 1.15 uA
+XRn4 nn rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ 1.15 uA
+XSR0 gl q0 rg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUR0 rg0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSR1 gl q1 rg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUR1 rg1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSR2 gl q2 rg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUR2 rg2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSR3 gl q3 rg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUR3 rg3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSR4 gl q4 rg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUR4 rg4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+Cwnp np vss 10f
+Cwnn nn vss 10f
+Cwsn sn vss 5f
+Cwnd nd vss 5f
+Cwpc pc vss 5f
+.ends golf_negr

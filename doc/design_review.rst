@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+The table keeps each fault they showed, with its failing case, what we did about it in the
+circuit or the benches, and the run that covers it. Case 11 came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 33 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Negative-conductance pairs at 4 uA a device give more conductance than the loss they cancel,
+       so Q turns negative and the filter oscillates at the default codes.
+     - serious
+     - The pairs are long devices (L = 4) at about 0.5 to 2 uA, sized from the conductance they
+       cancel. Native Q (qcode 0) stays between 5.7 and 7.7 at the five corners.
+     - trim bench at every corner (native_q); function and trim rows
+   * - 2
+     - At a fixed tail current the cancelled share grows about 2.4 times from ss_hot to ff_cold, so
+       a code that reaches Q = 10 at ss_hot oscillates at ff_cold.
+     - serious
+     - The qcode DAC in golf_negr takes its reference from a copy of its OTA's tail legs, switched
+       with the same coarse bits and fed from the same fine-trimmed tail line.
+     - trim bench (sign of Q, stable codes only) and stability bench at the code extremes, every
+       corner
+   * - 3
+     - An AC magnitude can't tell Q = 10 from Q = -10, and a supply ramp alone is pure common mode,
+       so an oscillating filter would pass trim and start-up.
+     - serious
+     - The trim reads the sign of Q from the phase turn through the peak and searches stable codes
+       only. Start-up and yield apply a 20 mV differential input step that ends with the ramp, and
+       yield judges the ringing about its mean.
+     - trim, startup and yield benches; tests of the Q sign on a stable and an unstable biquad
+   * - 4
+     - An NMOS error pair can't pull its drain down to a PMOS gate line near 0.3 V at ss_cold, so
+       the loads starve and the common mode falls.
+     - serious
+     - golf_cmfb folds the pair's current through a PMOS common-gate device whose gate is tied to
+       vss into an NMOS mirror that sinks the gate-line diode's current.
+     - startup bench (cm_error_mv) and stability bench at every corner
+   * - 5
+     - A square-law pair at 0.4 V of overdrive gives about -32 dBc of IM3 at the output, because
+       the tank magnifies the OTAs' distortion by Q.
+     - serious
+     - Pair overdrive near the highest the ss_hot stack allows, and long pairs against flicker
+       noise. The first measurement at tt is in the README; the row stays pending where it misses.
+     - im3 bench at every corner
+   * - 6
+     - Sixty minimum-width fcode units need channels tens of microns long, whose gate capacitance
+       pulls f0 down to 1.4 MHz.
+     - serious
+     - Three segments of 3, 1 and 2 units with a 1/16 fine step of the tail current. Every segment
+       stays connected to the nodes, so its capacitance is in C at every code.
+     - trim bench (f0_low_mhz, f0_high_mhz) at every corner
+   * - 7
+     - The model's 1% fit rule leaves the cubic term, and so IM3, far off.
+     - serious
+     - The model is not built yet; its fit rule carries the extra order test.
+     - pending (model row)
+   * - 8
+     - The noise count missed the pair devices' share and the low MIM corner, so C was too small.
+     - serious
+     - C is 9 pF of MIM plus the ADC's 2 pF at node 1 and 11 pF at node 2. The noise bench counts
+       every device, flicker included.
+     - noise bench at every corner
+   * - 9
+     - At ss_hot the fixed reference raises every overdrive, and the PMOS loads came out short of
+       headroom with 50 mV of swing a side.
+     - moderate
+     - The startup bench prints the least saturation margin among the signal-path devices at every
+       corner.
+     - startup bench (sat_margin_mv) at ss_cold and ss_hot
+   * - 10
+     - A mismatch sample carries several mV of DC offset at node 1, which an absolute 1 mV decay
+       test would fail.
+     - moderate
+     - The yield bench judges the ringing about its mean. The start-up row stays absolute on the
+       nominal sample.
+     - yield bench
+   * - 11
+     - The ADC's sampling capacitor is part of the tank. When the ADC opens its sampling switch,
+       node 1 loses 2 pF and f0 moves up by about 10%.
+     - serious
+     - See the README's open items: the output needs buffers that keep the ADC off the tank.
+     - adc_switch check (AC at the trimmed codes with and without the 2 pF)

@@ -1,0 +1,1 @@
+"""GOLF bench measurements, trim search and ngspice session."""

@@ -1,0 +1,243 @@
+"""Command benches of the whole filter: python3 -m golf.bench NAME, run by signoff."""
+
+import re
+import sys
+
+import numpy as np
+
+from golf import measure
+from golf.trim import Unstable
+from golf.testbench import ROOT, Bench, BenchError, Stimulus, figure, main, note, print_trim
+
+# settling time after the stimulus starts, against a ringing time constant of 1.6 us at Q = 10
+SETTLE = 20e-6
+
+
+def _differential(nodes):
+    return nodes["outp"] - nodes["outn"]
+
+
+def _sample(time, values, at):
+    return float(np.interp(at, time, values))
+
+
+def trim(corner):
+    bench = Bench(corner)
+    result = bench.trim()
+    print_trim(result)
+
+    # final figures from one more sweep at the chosen codes
+    final = bench.resonance(result.fcode, result.qcode)
+    figure("f0_mhz", final.f0 / 1e6, 5)
+    figure("q", final.q, 4)
+    figure("gain_db", 20 * np.log10(final.gain), 4)
+
+
+def _trimmed(corner):
+    """Trim codes from a bench of steady supplies, then free the simulator for the next deck."""
+    probe = Bench(corner)
+    result = probe.trim()
+    print_trim(result)
+    probe.close()
+    return result
+
+
+def function_trimmed(corner):
+    result = _trimmed(corner)
+    stimulus = Stimulus(tones=[(1e6, 0.02), (2e6, 0.02), (3e6, 0.02)], ramp=True)
+    bench = Bench(corner, stimulus)
+    bench.set_codes(result.fcode, result.qcode)
+
+    # 10 us window holds whole periods of all three tones
+    settled = stimulus.start + SETTLE
+    time, nodes = bench.transient(5e-9, settled + 10e-6)
+    rejection = measure.rejection_db(time, _differential(nodes), 2e6, [1e6, 3e6],
+                                     settled, settled + 10e-6)
+    figure("rejection_db", rejection, 4)
+
+
+def im3(corner):
+    tones = (1.98e6, 2.02e6)
+    target = 0.05
+
+    # input levels for 50 mV a tone at node 1, from the AC gain at the trimmed codes
+    probe = Bench(corner)
+    result = probe.trim()
+    print_trim(result)
+    frequency, response = probe.response()
+    gains = [abs(np.interp(tone, frequency, response)) for tone in tones]
+    probe.close()
+
+    levels = [target / gain for gain in gains]
+    stimulus = Stimulus(tones=list(zip(tones, levels)))
+    bench = Bench(corner, stimulus)
+    bench.set_codes(result.fcode, result.qcode)
+
+    # 50 us window: 99 and 101 periods of the tones, 97 and 103 of the products
+    settled = stimulus.start + SETTLE
+    time, nodes = bench.transient(2e-9, settled + 50e-6, start=settled - 1e-6)
+    products = measure.im3(time, _differential(nodes), *tones, settled, settled + 50e-6)
+    figure("tone1_mv", products.a1 * 1e3, 4)
+    figure("tone2_mv", products.a2 * 1e3, 4)
+    for amplitude in (products.a1, products.a2):
+        if abs(amplitude / target - 1) > 0.1:
+            raise BenchError(f"output tone of {amplitude * 1e3:.3g} mV, not 50 mV within 10%")
+    figure("im3_dbc", products.im3_dbc, 4)
+
+
+def noise(corner):
+    bench = Bench(corner)
+    print_trim(bench.trim())
+    spectrum = bench.session.noise("v(outp,outn)", "vip", "lin 401 0.9meg 3.1meg")
+    total = measure.noise_rms(spectrum.freq, spectrum.output, 1e6, 3e6)
+    figure("vn_uv", total * 1e6, 4)
+
+
+# Devices that carry the signal at every code, checked for saturation after start-up
+SIGNAL_PATH = [f"xdut.xcore.{ota}.{device}" for ota in ("xota1", "xota2")
+               for device in ("xa0", "xb0", "xlp0", "xln0", "xt0")]
+SIGNAL_PATH += [f"xdut.xin.{device}" for device in ("xa0", "xb0", "xlp0", "xln0", "xt0")]
+SIGNAL_PATH += [f"xdut.xcore.{negr}.{device}" for negr in ("xnr1", "xnr2") for device in ("xna", "xnb")]
+
+
+def _model(instance):
+    kind = "pfet" if re.search(r"\.xl[pn]\d$", instance) else "nfet"
+    return f"@m.{instance}.msky130_fd_pr__{kind}_01v8"
+
+
+def startup(corner):
+    result = _trimmed(corner)
+    stimulus = Stimulus(kick=0.02, ramp=True)
+    bench = Bench(corner, stimulus)
+    bench.set_codes(result.fcode, result.qcode)
+    settled = stimulus.start + SETTLE
+
+    nodes = ("outp", "outn", "xdut.xcore.n2p", "xdut.xcore.n2n", "vcm")
+    for device in SIGNAL_PATH:
+        bench.session.command(f"save {_model(device)}[vds] {_model(device)}[vdsat]")
+    time, values = bench.transient(10e-9, settled + 5e-6, nodes=nodes)
+    current = -np.real(bench.session.vector("i(vdd)"))
+
+    # zero-input output from 20 us after the ramp
+    differential = values["outp"] - values["outn"]
+    figure("vout_mv", measure.peak_abs(time, differential, settled) * 1e3, 4)
+
+    # both resonator common modes against vcm, 20 us after the ramp
+    reference = _sample(time, values["vcm"], settled)
+    errors = [_sample(time, (values[p] + values[n]) / 2, settled) - reference
+              for p, n in (("outp", "outn"), ("xdut.xcore.n2p", "xdut.xcore.n2n"))]
+    figure("cm_error_mv", max(abs(error) for error in errors) * 1e3, 4)
+    figure("vcm_v", reference, 4)
+
+    # supply current, 10 uA reference included, averaged over the last 5 us
+    late = time >= settled
+    figure("idd_ua", float(np.mean(current[late])) * 1e6, 4)
+
+    # least saturation margin among the signal-path devices
+    margins = []
+    for device in SIGNAL_PATH:
+        vds = np.real(bench.session.vector(f"{_model(device)}[vds]"))
+        vdsat = np.real(bench.session.vector(f"{_model(device)}[vdsat]"))
+        if len(vds) != len(time) or len(vdsat) != len(time):
+            raise BenchError(f"no saved operating point of {device} in the transient")
+        margins.append((_sample(time, np.abs(vds) - np.abs(vdsat), settled), device))
+    margin, device = min(margins)
+    note(f"least saturation margin: {device}")
+    figure("sat_margin_mv", margin * 1e3, 4)
+
+
+def _break_loops(text):
+    """A copy of golf_core with both CMFB outputs cut from their gate lines by Tian probes."""
+    for line_name, gate_line in (("XCM1", "gl1"), ("XCM2", "gl2")):
+        pattern = re.compile(rf"^({line_name} .*?) {gate_line} ", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(rf"\1 {gate_line}_cmfb ", text)
+        if count != 1:
+            raise BenchError(f"can't find the gate line of {line_name} in golf_core")
+        probes = (f"Vprobe_{gate_line} {gate_line} {gate_line}_cmfb dc 0 ac 0\n"
+                  f"Iprobe_{gate_line} 0 {gate_line} dc 0 ac 0\n")
+        text = text.replace(".ends golf_core", probes + ".ends golf_core")
+    return text
+
+
+def stability(corner):
+    core = _break_loops((ROOT / "cells/golf_core.spice").read_text())
+    bench = Bench(corner, core=core)
+    result = bench.trim()
+    print_trim(result)
+
+    top_f = 2 ** 6 - 1
+    top_q = 2 ** 5 - 1
+    codes = [(result.fcode, result.qcode), (0, 0), (0, top_q), (top_f, 0), (top_f, top_q)]
+    session = bench.session
+    worst = None
+    for fcode, qcode in codes:
+        bench.set_codes(fcode, qcode)
+        # gl1 is a port of golf_core, so its net takes the top-level name
+        for gate_line, node in (("gl1", "xdut.gl1"), ("gl2", "xdut.xcore.gl2")):
+            voltage = f"v.xdut.xcore.vprobe_{gate_line}"
+            current = f"i.xdut.xcore.iprobe_{gate_line}"
+            runs = []
+            for inject_voltage in (1.0, 0.0):
+                session.alter(voltage, inject_voltage, "acmag")
+                session.alter(current, 1.0 - inject_voltage, "acmag")
+                bench.session.run("ac dec 40 1k 1g")
+                runs.append((session.vector(f"v({node})"), session.vector(f"i({voltage})")))
+            session.alter(voltage, 0.0, "acmag")
+            session.alter(current, 0.0, "acmag")
+            frequency = np.real(session.vector("frequency"))
+            gain = measure.tian_loop_gain(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
+            margin = measure.phase_margin(frequency, gain)
+            note(f"CMFB loop at {gate_line}, fcode {fcode}, qcode {qcode}: {margin:.1f} deg")
+            if worst is None or margin < worst:
+                worst = margin
+    figure("pm_deg", worst, 4)
+
+
+def yield_(corner):
+    if not corner.seed:
+        raise BenchError("the yield bench runs on mismatch samples only")
+    stimulus = Stimulus(kick=0.02)
+    bench = Bench(corner, stimulus)
+    session = bench.session
+
+    # trim on the nominal sample
+    session.command("alterparam mc_mm_switch=0")
+    session.command("reset")
+    result = bench.trim()
+    print_trim(result)
+    nominal = bench.resonance(result.fcode, result.qcode)
+
+    # the sample at those codes; a latched or peakless sample fails the row, it is no bench error
+    session.command("alterparam mc_mm_switch=1")
+    session.command("reset")
+    figure("q_nominal", nominal.q, 4)
+    try:
+        sample = bench.resonance(result.fcode, result.qcode)
+    except (Unstable, measure.MeasureError) as error:
+        note(f"sample fails: {error}")
+        figure("pass", 0.0)
+        return
+    figure("q_sample", sample.q, 4)
+    if sample.q == nominal.q and sample.f0 == nominal.f0:
+        raise BenchError("the sample equals the nominal circuit; mismatch is not applied")
+
+    # kicked decay, judged about its mean
+    start = stimulus.start + 10e-6
+    time, values = bench.transient(10e-9, start + 15e-6)
+    differential = values["outp"] - values["outn"]
+    ringing = measure.ringing(time, differential, start)
+    figure("ringing_mv", ringing.peak * 1e3, 4)
+    figure("growth", ringing.growth, 4)
+    figure("offset_mv", float(np.mean(differential[time >= start])) * 1e3, 4)
+    stable = ringing.growth < 1 and ringing.peak < 1e-3
+    passed = 7 <= sample.q <= 14 and stable
+    figure("pass", 1.0 if passed else 0.0)
+
+
+BENCHES = {"trim": trim, "function_trimmed": function_trimmed, "im3": im3, "noise": noise,
+           "startup": startup, "stability": stability, "yield": yield_}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit("usage: python3 -m golf.bench " + "|".join(BENCHES))
+    main(BENCHES[sys.argv[1]])

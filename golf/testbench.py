@@ -1,0 +1,255 @@
+"""The test bench around the whole filter, shared by the command benches."""
+
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from golf import measure, trim
+from golf.ngspice import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+FBITS = 6
+FINE_BITS = 4
+QBITS = 5
+RAMP = 5e-6
+KICK = 1e-6
+SWEEP = "ac dec 400 500k 6meg"
+
+# A mismatch sample has a few mV of offset; a latched cross-coupled pair has hundreds.
+LATCHED = 0.1
+
+# The block levels above the listed leaves, which signoff does not write out.
+LEVELS = ("cells/golf_core.spice", "cells/golf.spice")
+
+
+class BenchError(RuntimeError):
+    """A bench that can't give its figures."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                 "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        corner = cls(name=os.environ["SIGNOFF_CORNER"],
+                     vdd=float(os.environ["SIGNOFF_VDD"]),
+                     temp=float(os.environ["SIGNOFF_TEMP"]),
+                     header=Path(os.environ["SIGNOFF_HEADER"]),
+                     netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                     folder=Path(os.environ["SIGNOFF_DIR"]),
+                     seed=os.environ.get("SIGNOFF_SEED", ""))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        return corner
+
+
+@dataclass
+class Stimulus:
+    """Transient input: differential tones and an optional differential kick.
+
+    With ramp, the supply and the reference current rise from zero in RAMP;
+    without, the transient starts from the operating point. Tones are
+    (frequency, differential peak) pairs, starting when the stimulus starts.
+    A kick holds the input at kick volts (differential) until then and steps
+    to zero, so the differential mode is excited.
+    """
+    tones: list = field(default_factory=list)
+    kick: float = 0.0
+    ramp: bool = False
+
+    @property
+    def start(self):
+        return RAMP if self.ramp else KICK
+
+
+def bits(code, count):
+    if not 0 <= code < 2 ** count:
+        raise BenchError(f"code {code} does not fit {count} bits")
+    return [(code >> index) & 1 for index in range(count)]
+
+
+def _number(value):
+    return f"{float(value):.9g}"
+
+
+def _side(name, sign, stimulus):
+    """Series sources of one input side, from the common mode to the source resistor."""
+    lines = []
+    node = "cm"
+    start = stimulus.start
+    if stimulus.kick:
+        level = sign * stimulus.kick / 2
+        lines.append(f"Vk{name} k{name} {node} dc 0 pwl(0 {_number(level)} {_number(start)} "
+                     f"{_number(level)} {_number(start + 10e-9)} 0)")
+        node = f"k{name}"
+    for index, (frequency, peak) in enumerate(stimulus.tones):
+        lines.append(f"Vt{name}{index} t{name}{index} {node} dc 0 "
+                     f"sin(0 {_number(sign * peak / 2)} {_number(frequency)} {_number(start)})")
+        node = f"t{name}{index}"
+    lines.append(f"Vi{name} i{name} {node} dc 0 ac {_number(0.5 * sign)}")
+    lines.append(f"Rs{name} i{name} in{name} 500")
+    return lines
+
+
+def deck(corner, stimulus=None, core=None, extra=()):
+    """Write the bench deck into the run folder and return its path.
+
+    core replaces cells/golf_core.spice with another netlist text (the
+    stability bench breaks the CMFB loops in a copy).
+    """
+    stimulus = stimulus or Stimulus()
+    lines = ["* golf command bench",
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    for level in LEVELS:
+        path = ROOT / level
+        if core is not None and level.endswith("golf_core.spice"):
+            path = corner.folder / "golf_core_bench.spice"
+            path.write_text(core)
+        lines.append(f".include {path}")
+
+    # supply and reference, ramped together or steady
+    vdd = _number(corner.vdd)
+    if stimulus.ramp:
+        lines += [f"Vdd vdd 0 dc {vdd} pwl(0 0 {_number(RAMP)} {vdd})",
+                  f"Iref vdd iref dc 10u pwl(0 0 {_number(RAMP)} 10u)"]
+    else:
+        lines += [f"Vdd vdd 0 dc {vdd}", "Iref vdd iref dc 10u"]
+
+    # source, 500 ohm a side, common mode from vcm
+    lines.append("Ecm cm 0 vcm 0 1")
+    lines += _side("p", 1, stimulus)
+    lines += _side("n", -1, stimulus)
+
+    # ADC sampling capacitors
+    lines += ["Clp outp 0 2p", "Cln outn 0 2p"]
+
+    # static codes, following the supply during its ramp
+    pins = []
+    for prefix, count in (("fcode", FBITS), ("qcode", QBITS)):
+        for index in range(count):
+            pin = f"{prefix}{index}"
+            lines.append(f"B{pin} {pin} 0 v = v(vdd)*v(bit_{pin})")
+            lines.append(f"Vbit_{pin} bit_{pin} 0 dc 0")
+            pins.append(pin)
+
+    lines.append("Xdut vdd 0 inp inn outp outn vcm iref " + " ".join(pins) + " golf")
+    # Without a shunt the floating sources of switched-off segments can stall the operating point;
+    # 0.1 nS a node is far below any loss here.
+    lines.append(".options itl1=1000 rshunt=1e10")
+    lines += list(extra)
+    lines.append(".end")
+    path = corner.folder / "bench.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+class Bench:
+    """One ngspice session on the bench deck."""
+
+    def __init__(self, corner, stimulus=None, core=None, extra=()):
+        self.corner = corner
+        self.session = Session().start(("set ngbehavior=hsa", "set ng_nomodcheck"))
+        self.session.source(deck(corner, stimulus, core, extra))
+        self.codes = None
+
+    def close(self):
+        self.session.close()
+
+    def set_codes(self, fcode, qcode):
+        for prefix, code, count in (("fcode", fcode, FBITS), ("qcode", qcode, QBITS)):
+            for index, bit in enumerate(bits(code, count)):
+                self.session.alter(f"vbit_{prefix}{index}", float(bit))
+        self.codes = (fcode, qcode)
+
+    def response(self):
+        """Differential AC response from the differential source to node 1."""
+        self.solve(SWEEP)
+        frequency = np.real(self.session.vector("frequency"))
+        output = self.session.vector("v(outp)") - self.session.vector("v(outn)")
+        source = self.session.vector("v(ip)") - self.session.vector("v(in)")
+        return frequency, output / source
+
+    def solve(self, analysis):
+        """Run an analysis on the steady-supply deck.
+
+        Where Newton's method fails from the last code's solution, ngspice falls back to a
+        pseudo-transient operating point that ramps the sources to their DC values, which is
+        sound here because no source of this deck has a transient function but the input's.
+        """
+        return self.session.run(analysis)
+
+    def latched(self):
+        """Whether the DC point holds a differential offset that only a latch can make."""
+        self.solve("op")
+        for positive, negative in (("outp", "outn"), ("xdut.xcore.n2p", "xdut.xcore.n2n")):
+            offset = self.session.vector(f"v({positive})") - self.session.vector(f"v({negative})")
+            if abs(float(np.real(offset[0]))) > LATCHED:
+                return True
+        return False
+
+    def resonance(self, fcode, qcode):
+        self.set_codes(fcode, qcode)
+        if self.latched():
+            raise trim.Unstable(f"DC point latched at fcode {fcode}, qcode {qcode}")
+        return measure.ac_peak(*self.response())
+
+    def trim(self):
+        result = trim.search(self.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
+                             qbits=QBITS)
+        self.set_codes(result.fcode, result.qcode)
+        return result
+
+    def transient(self, step, stop, start=0.0, nodes=("outp", "outn")):
+        self.session.command("save " + " ".join(f"v({node})" for node in nodes) + " i(vdd)")
+        self.session.run(f"tran {_number(step)} {_number(stop)} {_number(start)} {_number(step)}")
+        time = np.real(self.session.vector("time"))
+        return time, {node: np.real(self.session.vector(f"v({node})")) for node in nodes}
+
+
+def figure(name, value, digits=6):
+    """Print one figure in the form signoff reads."""
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def note(text):
+    """Print a line that is not a figure."""
+    print(text.replace("=", ":"), flush=True)
+
+
+def print_trim(result):
+    note(f"trim: fcode {result.fcode}, qcode {result.qcode}, {result.calls} AC sweeps; "
+         "native Q and the f0 range are read at qcode 0")
+    figure("fcode", result.fcode)
+    figure("qcode", result.qcode)
+    figure("native_q", result.native_q, 4)
+    figure("f0_low_mhz", result.f0_low / 1e6, 5)
+    figure("f0_high_mhz", result.f0_high / 1e6, 5)
+
+
+def main(body):
+    """Run a bench body with the corner from signoff; any failure exits non-zero."""
+    try:
+        corner = Corner.from_environment()
+        body(corner)
+    except (BenchError, SpiceError, trim.TrimError, trim.Unstable, measure.MeasureError) as error:
+        print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr, flush=True)
+        sys.exit(1)

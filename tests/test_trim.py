@@ -1,0 +1,319 @@
+import math
+
+import pytest
+
+from golf.measure import MeasureError, Resonance
+from golf.trim import TrimError, Unstable, search
+
+F_TARGET = 2.0e6
+FINE = 16
+
+
+class Resonator:
+    """Segmented tail-current code, Q from a cancelled share of the node loss.
+
+    The relative gm of coarse level c runs from (3 + c) to (1 + span) (3 + c)
+    over the fine code, so with span 0.39 the top of a level lies above the
+    bottom of the next. f0 follows gm, scaled so that gm_target gives the
+    target at qcode 0, and shifts by f_pull over the qcode range.
+    Q = native_q / (1 - share), so it passes through infinity and turns
+    negative once the share passes 1.
+    """
+
+    def __init__(self, gm_target=5.5, span=0.39, native_q=5.0, share_per_code=0.5 / 13.6, f_pull=-0.05):
+        self.gm_target = gm_target
+        self.span = span
+        self.native_q = native_q
+        self.share_per_code = share_per_code
+        self.f_pull = f_pull
+        self.calls = 0
+
+    def gm(self, fcode):
+        level, fine = divmod(fcode, FINE)
+        return (3 + level) * (1 + self.span * fine / (FINE - 1))
+
+    def f0(self, fcode, qcode):
+        return F_TARGET * self.gm(fcode) / self.gm_target * (1 + self.f_pull * qcode / 31)
+
+    def q(self, fcode, qcode):
+        native = self.native_q * (1 + 0.003 * (fcode - 32))
+        return native / (1 - self.share_per_code * qcode)
+
+    def __call__(self, fcode, qcode):
+        self.calls += 1
+        return Resonance(f0=self.f0(fcode, qcode), q=self.q(fcode, qcode), gain=1.0)
+
+
+class Table(Resonator):
+    """Q from a table over qcode, the rest as Resonator."""
+
+    def __init__(self, q_by_code, **kwargs):
+        super().__init__(**kwargs)
+        self.q_by_code = q_by_code
+
+    def q(self, fcode, qcode):
+        return self.q_by_code[qcode]
+
+
+class Failing(Table):
+    """Table that raises the given exception from qcode first_bad upwards."""
+
+    def __init__(self, q_by_code, first_bad, error, **kwargs):
+        super().__init__(q_by_code, **kwargs)
+        self.first_bad = first_bad
+        self.error = error
+
+    def __call__(self, fcode, qcode):
+        if qcode >= self.first_bad:
+            self.calls += 1
+            raise self.error
+        return super().__call__(fcode, qcode)
+
+
+# Exhaustive plan
+
+def _distance(model, fcode, qcode):
+    return abs(math.log(model.f0(fcode, qcode) / F_TARGET))
+
+
+def _ends(model, level, qcode):
+    return model.f0(level * FINE, qcode), model.f0(level * FINE + FINE - 1, qcode)
+
+
+def _margin(model, level, qcode):
+    bottom, top = _ends(model, level, qcode)
+    return min(math.log(F_TARGET / bottom), math.log(top / F_TARGET))
+
+
+def _choose(model, qcode):
+    holding = [level for level in range(4) if _margin(model, level, qcode) >= 0]
+    if holding:
+        level = max(holding, key=lambda level: _margin(model, level, qcode))
+        codes = range(level * FINE, level * FINE + FINE)
+        return min(codes, key=lambda c: _distance(model, c, qcode)), level
+    ends = [level * FINE + fine for level in range(4) for fine in (0, FINE - 1)]
+    return min(ends, key=lambda c: _distance(model, c, qcode)), None
+
+
+def plan(model, q_limit=100.0):
+    """Codes the search must find, by exhaustive evaluation of each step."""
+    first, level = _choose(model, 0)
+    stable = [c for c in range(32) if 0 < model.q(first, c) <= q_limit]
+    qcode = min(stable, key=lambda c: abs(model.q(first, c) - 10.0))
+    if level is not None and _margin(model, level, qcode) >= 0:
+        codes = range(level * FINE, level * FINE + FINE)
+        return min(codes, key=lambda c: _distance(model, c, qcode)), qcode
+    return _choose(model, qcode)[0], qcode
+
+
+# f0 over the coarse levels
+
+@pytest.mark.parametrize("gm_target", [5.5, 4.1, 4.02, 3.5, 7.5, 6.9, 4.6])
+@pytest.mark.parametrize("f_pull", [-0.05, 0.05])
+def test_search_finds_the_planned_codes(gm_target, f_pull):
+    model = Resonator(gm_target=gm_target, f_pull=f_pull)
+    result = search(model)
+    assert (result.fcode, result.qcode) == plan(model)
+    assert result.f0 == pytest.approx(F_TARGET, rel=0.015)
+    assert result.q == pytest.approx(10.0, abs=0.5)
+    assert result.calls == model.calls
+    assert result.calls <= 30
+
+
+@pytest.mark.parametrize("gm_target, fcode", [
+    (5.5, 36),   # overlap of levels 1 and 2, wider margin in level 2
+    (4.1, 17),   # overlap of levels 0 and 1, wider margin in level 1
+    (4.02, 13),  # just above the bottom of level 1, so level 0
+    (3.5, 6),    # level 0 only
+    (7.5, 58),   # level 3 only
+])
+def test_level_choice_gives_the_known_code(gm_target, fcode):
+    result = search(Resonator(gm_target=gm_target, f_pull=0.0))
+    assert result.fcode == fcode
+
+
+def test_search_reports_range_figures():
+    model = Resonator()
+    result = search(model)
+    assert result.native_q == pytest.approx(model.q(result.fcode, 0))
+    assert result.f0_low == pytest.approx(model.f0(0, 0))
+    assert result.f0_high == pytest.approx(model.f0(63, 0))
+    assert result.f0 == pytest.approx(model.f0(result.fcode, result.qcode))
+    assert result.q == pytest.approx(model.q(result.fcode, result.qcode))
+
+
+def test_q_trim_moves_f0_within_the_level():
+    model = Resonator(f_pull=0.2)
+    result = search(model)
+    assert (result.fcode, result.qcode) == plan(model)
+    assert result.fcode // FINE == 2
+    assert result.fcode != search(Resonator(f_pull=0.0)).fcode
+
+
+def test_q_trim_moves_f0_out_of_the_level():
+    # level 1 holds the target at qcode 0 but not after f0 rises with qcode
+    model = Resonator(gm_target=4.15, f_pull=0.1)
+    first = search(Resonator(gm_target=4.15, f_pull=0.0))
+    assert first.fcode // FINE == 1
+    result = search(model)
+    assert (result.fcode, result.qcode) == plan(model)
+    assert result.fcode // FINE == 0
+    assert result.f0 == pytest.approx(F_TARGET, rel=0.015)
+
+
+@pytest.mark.parametrize("gm_target, fcode", [(3.75, 15), (3.9, 16)])
+def test_target_in_a_gap_takes_the_nearest_end(gm_target, fcode):
+    # levels 3 to 3.6 and 4 to 4.8 leave a gap
+    model = Resonator(gm_target=gm_target, span=0.2, f_pull=0.0)
+    result = search(model)
+    assert result.fcode == fcode
+
+
+def test_f0_target_above_top_fcode():
+    message = r"above the fcode range: fcode 63 \(top end\) gives f0 = 1\.853"
+    with pytest.raises(TrimError, match=message):
+        search(Resonator(gm_target=9.0))
+
+
+def test_f0_target_below_bottom_fcode():
+    message = r"below the fcode range: fcode 0 \(bottom end\) gives f0 = 2\.400"
+    with pytest.raises(TrimError, match=message):
+        search(Resonator(gm_target=2.5))
+
+
+@pytest.mark.parametrize("gm_target, fcode", [(6 * 1.39 + 0.07, 63), (3 - 0.05, 0)])
+def test_f0_within_one_step_of_an_end_is_kept(gm_target, fcode):
+    result = search(Resonator(gm_target=gm_target, f_pull=0.0))
+    assert result.fcode == fcode
+
+
+# Q over the stable codes
+
+def test_search_stays_on_the_stable_side():
+    # qcode 11 is unstable with |q| nearer 10 than the last stable code
+    table = [6.0 + 0.3 * c for c in range(11)] + [-10.05] + [-8.0] * 20
+    result = search(Table(table))
+    assert result.qcode == 10
+    assert result.q == pytest.approx(9.0)
+
+
+def test_search_skips_absurd_q():
+    table = [6.0 + 0.35 * c for c in range(11)] + [400.0] + [-50.0] * 20
+    result = search(Table(table))
+    assert result.qcode == 10
+
+
+@pytest.mark.parametrize("error", [Unstable("latched DC point"), MeasureError("|h| peaks at the end")])
+def test_raising_codes_count_as_unstable(error):
+    # qcode 13 would give Q = 9.9 if it were stable
+    model = Failing([6.0 + 0.3 * c for c in range(32)], 12, error)
+    result = search(model)
+    assert result.qcode == 11
+    assert result.q == pytest.approx(9.3)
+    assert result.calls == model.calls
+
+
+def test_growing_share_turns_unstable_and_search_stays_below():
+    # Q reaches infinity near qcode 27 and is negative above it
+    model = Resonator(share_per_code=1.0 / 26.7)
+    assert model.q(32, 28) < 0
+    result = search(model)
+    assert 0 < result.q < 11
+    assert (result.fcode, result.qcode) == plan(model)
+
+
+def test_no_stable_code_reaches_q():
+    table = [5.0 + 0.3 * c for c in range(12)] + [-9.9] * 20
+    message = (r"no stable qcode reaches Q target 10 .*qcode 11 gives Q = 8\.3 "
+               r".*qcode 12 is unstable \(q = -9\.9\)")
+    with pytest.raises(TrimError, match=message):
+        search(Table(table))
+
+
+def test_no_code_below_a_latch_reaches_q():
+    model = Failing([6.0 + 0.3 * c for c in range(32)], 8, Unstable("latched DC point"))
+    message = r"qcode 7 gives Q = 8\.1 .*qcode 8 is unstable \(latched DC point\)"
+    with pytest.raises(TrimError, match=message):
+        search(model)
+
+
+def test_top_qcode_short_of_target():
+    table = [4.0 + 0.1 * c for c in range(32)]
+    with pytest.raises(TrimError, match=r"qcode 31 \(top end\) gives Q = 7\.1"):
+        search(Table(table))
+
+
+def test_native_q_above_target():
+    with pytest.raises(TrimError, match=r"qcode 0 \(bottom end\) already gives Q = 12"):
+        search(Table([12.0 + 0.2 * c for c in range(32)]))
+
+
+@pytest.mark.parametrize("model", [Table([-20.0] * 32), Table([150.0] * 32),
+                                   Failing([6.0] * 32, 0, Unstable("latched DC point"))])
+def test_unstable_at_qcode_zero(model):
+    with pytest.raises(TrimError, match=r"unstable at qcode 0 \(bottom end\)"):
+        search(model)
+
+
+class Detuned(Resonator):
+    """Resonator whose fcodes other than 36 turn unstable above qcode 5."""
+
+    def __init__(self, raising, **kwargs):
+        super().__init__(**kwargs)
+        self.raising = raising
+
+    def __call__(self, fcode, qcode):
+        if fcode != 36 and qcode > 5 and self.raising:
+            self.calls += 1
+            raise Unstable("latched DC point")
+        return super().__call__(fcode, qcode)
+
+    def q(self, fcode, qcode):
+        return -20.0 if fcode != 36 and qcode > 5 else super().q(fcode, qcode)
+
+
+def test_unstable_trimmed_codes_are_refused():
+    # f0 rises with qcode, so the second f0 search leaves fcode 36
+    message = r"unstable at the trimmed codes fcode 3[0-5], qcode 1\d: q = -20"
+    with pytest.raises(TrimError, match=message):
+        search(Detuned(False, f_pull=0.2))
+
+
+def test_latch_in_the_second_f0_search_is_refused():
+    message = r"no f0 at fcode 3\d, qcode 1\d: unstable \(latched DC point\)"
+    with pytest.raises(TrimError, match=message):
+        search(Detuned(True, f_pull=0.2))
+
+
+# Measurements
+
+def test_failed_measurement_names_the_codes():
+    def measure(fcode, qcode):
+        raise MeasureError("|h| peaks at the last point of the sweep")
+
+    with pytest.raises(TrimError, match=r"fcode 0, qcode 0 failed: \|h\| peaks"):
+        search(measure)
+
+
+@pytest.mark.parametrize("reading, figure", [
+    (Resonance(f0=math.nan, q=10.0, gain=1.0), "f0"),
+    (Resonance(f0=2e6, q=math.inf, gain=1.0), "q"),
+    (Resonance(f0=-2e6, q=10.0, gain=1.0), "f0"),
+    (Resonance(f0=2e6, q=None, gain=1.0), "q"),
+    ("2 MHz", "f0"),
+])
+def test_garbled_measurement_is_refused(reading, figure):
+    with pytest.raises(TrimError, match=rf"fcode 0, qcode 0 gave {figure} ="):
+        search(lambda fcode, qcode: reading)
+
+
+def test_call_budget_is_enforced():
+    with pytest.raises(TrimError, match="more than 5 measurements"):
+        search(Resonator(), max_calls=5)
+
+
+def test_call_budget_is_exact():
+    calls = search(Resonator()).calls
+    assert search(Resonator(), max_calls=calls).calls == calls
+    with pytest.raises(TrimError, match=f"more than {calls - 1} measurements"):
+        search(Resonator(), max_calls=calls - 1)
