@@ -1,6 +1,6 @@
 * golf_bias: cascode mirror bank and vcm replica
 
-.subckt golf_bias vdd vss iref vcm ib_ota1 ib_ota2 ib_otain
+.subckt golf_bias vdd vss iref vcm ib_ota1 ib_ota2 ib_otain ib_bufp ib_bufn
 
 * reference branch, self-biased wide-swing cascode
 * iref drops 0.18 V across the resistor, so the cascode gates (iref) sit that far above
@@ -26,6 +26,20 @@ xcas_ota2 ib_ota2 iref mid_ota2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2
 xmir_ota2 mid_ota2 mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcas_otain ib_otain iref mid_otain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmir_otain mid_otain mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* output follower sinks, three units (7.5 uA) a side
+xcas_bufp1 ib_bufp iref mid_bufp1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmir_bufp1 mid_bufp1 mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcas_bufp2 ib_bufp iref mid_bufp2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmir_bufp2 mid_bufp2 mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcas_bufp3 ib_bufp iref mid_bufp3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmir_bufp3 mid_bufp3 mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcas_bufn1 ib_bufn iref mid_bufn1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmir_bufn1 mid_bufn1 mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcas_bufn2 ib_bufn iref mid_bufn2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmir_bufn2 mid_bufn2 mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcas_bufn3 ib_bufn iref mid_bufn3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmir_bufn3 mid_bufn3 mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * replica feed sink (2.5 uA), same unit
 xcas_feed pmos_gate iref mid_feed vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -26,19 +26,23 @@ XNT1 tail tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 XNT2 tail tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * error pair
-XN1 fold mid tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for the most gm at 0.5 uA
-XN2 vdd vcm tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XN1
+XN1 fold mid tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/Id about 15, loop gain against phase margin
+XN2 vdd vcm tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XN1
 
 * fold into the gate line
 * A node common mode above vcm takes more of the fold current through XN1, so less reaches fdio and the
 * gate line diode, and the loads supply less.
 XPC fdio vss fold vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, holds fold at 1.1-1.25 V
 XNF fdio fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gates keep the fdio pole above 30 MHz
-XNG1 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of XNF, five make twice the tail finger current
+XNG1 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit of XNF, nine make 1.8 tail finger currents
 XNG2 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 XNG3 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 XNG4 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 XNG5 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XNG6 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XNG7 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XNG8 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XNG9 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 * A 3 um finger at L=1 carries about 1.25 times the current per um of the wide load legs at the same gate,
 * so 2.95 um here stands for 3.8 um of load width, 4.5 uA at 1.18 uA/um.
 XPG gl gl vdd vdd sky130_fd_pr__pfet_01v8 w=2.8125 l=1 ad=0.8156 as=0.8156 pd=6.205 ps=6.205 $ gate-line diode, one finger of the loads

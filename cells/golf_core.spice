@@ -1,30 +1,32 @@
 * golf_core: gyrator resonator, two OTAs, negative conductances, CMFB and tank capacitors
-.subckt golf_core vdd vss outp outn gl1 vcm ib_ota1 ib_ota2
+.subckt golf_core vdd vss n1p n1n gl1 vcm ib_ota1 ib_ota2
 + fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4
 
-* gyrator, node 1 (outp, outn) to node 2 (n2p, n2n) and back crossed
-XOTA1 vdd vss outp outn n2p n2n gl2 ib_ota1 ntail1 icm2 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
-XOTA2 vdd vss n2p n2n outn outp gl1 ib_ota2 ntail2 icm1 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
+* gyrator, node 1 (n1p, n1n) to node 2 (n2p, n2n) and back crossed
+XOTA1 vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
+XOTA2 vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
 
 * negative conductances, each fed from the tail of the OTA driving its node
 XNR1 vdd vss n2p n2n gl2 ntail1 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
-XNR2 vdd vss outp outn gl1 ntail2 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
+XNR2 vdd vss n1p n1n gl1 ntail2 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
 
 * common-mode feedback, one a node, biased from the tail of the OTA driving it
-XCM1 vdd vss outp outn vcm gl1 icm1 golf_cmfb
+XCM1 vdd vss n1p n1n vcm gl1 icm1 golf_cmfb
 XCM2 vdd vss n2p n2n vcm gl2 icm2 golf_cmfb
 
-* tank, 9 pF a side at node 1 (the ADC adds 2 pF), 11 pF at node 2
-XC1p0 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit
-XC1p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1n0 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC1n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* tank, 11 pF a side at both nodes
+XC1p0 n1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit
+XC1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1p5 n1p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1n0 n1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1n5 n1n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2p0 n2p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2p1 n2p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -39,8 +41,8 @@ XC2n4 n2n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2n5 n2n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads between blocks
-Cwn1p outp vss 30f
-Cwn1n outn vss 30f
+Cwn1p n1p vss 30f
+Cwn1n n1n vss 30f
 Cwn2p n2p vss 30f
 Cwn2n n2n vss 30f
 .ends golf_core

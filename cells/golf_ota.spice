@@ -51,7 +51,7 @@ XUf3 pg3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one tail finger, 1.3 uA at fine 0
 
 * bias of the CMFB at the output node, so its nominal gate-line current follows the fine code
-XCM icm ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ two tail fingers
+XCM icm ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one tail finger
 
 * segment 0, four units, always on
 XT0 s0 ntail vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=36 ad=31.32 as=31.32 pd=236.88 ps=236.88 $ 4 units of 9 fingers, 47 uA at fine 0, Vdsat about 0.085

@@ -7,7 +7,7 @@ import numpy as np
 
 from golf import measure
 from golf.trim import Unstable
-from golf.testbench import ROOT, Bench, BenchError, Stimulus, figure, main, note, print_trim
+from golf.testbench import NODES, ROOT, Bench, BenchError, Stimulus, figure, main, note, print_trim
 
 # settling time after the stimulus starts, against a ringing time constant of 1.6 us at Q = 10
 SETTLE = 20e-6
@@ -98,6 +98,7 @@ SIGNAL_PATH = [f"xdut.xcore.{ota}.{device}" for ota in ("xota1", "xota2")
                for device in ("xa0", "xb0", "xlp0", "xln0", "xt0")]
 SIGNAL_PATH += [f"xdut.xin.{device}" for device in ("xa0", "xb0", "xlp0", "xln0", "xt0")]
 SIGNAL_PATH += [f"xdut.xcore.{negr}.{device}" for negr in ("xnr1", "xnr2") for device in ("xna", "xnb")]
+SIGNAL_PATH += ["xdut.xbuf.xfp", "xdut.xbuf.xfn"]
 
 
 def _model(instance):
@@ -112,7 +113,7 @@ def startup(corner):
     bench.set_codes(result.fcode, result.qcode)
     settled = stimulus.start + SETTLE
 
-    nodes = ("outp", "outn", "xdut.xcore.n2p", "xdut.xcore.n2n", "vcm")
+    nodes = ("outp", "outn", "vcm") + sum(NODES, ())
     for device in SIGNAL_PATH:
         bench.session.command(f"save {_model(device)}[vds] {_model(device)}[vdsat]")
     time, values = bench.transient(10e-9, settled + 5e-6, nodes=nodes)
@@ -124,8 +125,7 @@ def startup(corner):
 
     # both resonator common modes against vcm, 20 us after the ramp
     reference = _sample(time, values["vcm"], settled)
-    errors = [_sample(time, (values[p] + values[n]) / 2, settled) - reference
-              for p, n in (("outp", "outn"), ("xdut.xcore.n2p", "xdut.xcore.n2n"))]
+    errors = [_sample(time, (values[p] + values[n]) / 2, settled) - reference for p, n in NODES]
     figure("cm_error_mv", max(abs(error) for error in errors) * 1e3, 4)
     figure("vcm_v", reference, 4)
 
@@ -234,8 +234,23 @@ def yield_(corner):
     figure("pass", 1.0 if passed else 0.0)
 
 
+def adc_switch(corner):
+    bench = Bench(corner)
+    result = bench.trim()
+    print_trim(result)
+
+    # f0 with the ADC's sampling capacitors on node 1, then with its sampling switches open
+    closed = bench.resonance(result.fcode, result.qcode)
+    for capacitor in ("clp", "cln"):
+        bench.session.alter(capacitor, 1e-18, "capacitance")
+    opened = bench.resonance(result.fcode, result.qcode)
+    figure("f0_closed_mhz", closed.f0 / 1e6, 5)
+    figure("f0_open_mhz", opened.f0 / 1e6, 5)
+    figure("f0_shift_pct", abs(opened.f0 / closed.f0 - 1) * 100, 4)
+
+
 BENCHES = {"trim": trim, "function_trimmed": function_trimmed, "im3": im3, "noise": noise,
-           "startup": startup, "stability": stability, "yield": yield_}
+           "startup": startup, "stability": stability, "yield": yield_, "adc_switch": adc_switch}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

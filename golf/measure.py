@@ -409,8 +409,13 @@ def tian_loop_gain(v1, i1, v2, i2):
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees at the first unity crossing of |T|.
 
-    The phase is unwrapped from the lowest frequency, where it must lie
-    within 90 deg of zero (negative feedback).
+    The phase is unwrapped from the lowest frequency. There it must lie within
+    90 deg of zero (negative feedback), or near 180 deg with the phase then
+    turning towards -90 deg: that is a loop whose open-loop response has a
+    right-half-plane pole (an inner positive loop, such as the two OTAs' tail
+    output conductance around the gyrator in common mode), which a loop gain
+    above one holds stable. A phase near 180 deg that turns the other way is
+    positive feedback and fails.
     """
     freq, loop_gain = _pair("freq", freq, "loop_gain", loop_gain, 2, complex_allowed=True)
     _rising("freq", freq)
@@ -428,8 +433,10 @@ def phase_margin(freq, loop_gain):
 
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if abs(phase[0]) > 90:
-        raise MeasureError(f"loop gain phase is {phase[0]:.1f} deg at {freq[0]:.6g} Hz: "
-                           "positive feedback at low frequency, or a misplaced probe")
+        phase -= 360.0 * np.round((phase[0] + 180.0) / 360.0)
+        if abs(phase[0] + 180.0) > 90 or np.max(phase[:k + 1]) < -170.0:
+            raise MeasureError(f"loop gain phase is {phase[0]:.1f} deg at {freq[0]:.6g} Hz and does not "
+                               "turn towards -90 deg: positive feedback at low frequency, or a misplaced probe")
     log_magnitude = np.log(magnitude[k - 1:k + 1])
     fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])

@@ -18,6 +18,9 @@ RAMP = 5e-6
 KICK = 1e-6
 SWEEP = "ac dec 400 500k 6meg"
 
+# the two resonator nodes inside golf; node 1 reaches outp and outn through followers
+NODES = (("xdut.n1p", "xdut.n1n"), ("xdut.xcore.n2p", "xdut.xcore.n2n"))
+
 # A mismatch sample has a few mV of offset; a latched cross-coupled pair has hundreds.
 LATCHED = 0.1
 
@@ -150,9 +153,10 @@ def deck(corner, stimulus=None, core=None, extra=()):
             pins.append(pin)
 
     lines.append("Xdut vdd 0 inp inn outp outn vcm iref " + " ".join(pins) + " golf")
-    # Without a shunt the floating sources of switched-off segments can stall the operating point;
-    # 0.1 nS a node is far below any loss here.
-    lines.append(".options itl1=1000 rshunt=1e10")
+    # Newton's method rarely converges here from scratch, and gmin stepping takes seconds, so the
+    # operating point goes straight to ngspice's pseudo-transient, which ramps the DC sources. The
+    # shunt (0.1 nS a node, far below any loss here) ties the floating sources of switched-off segments.
+    lines.append(".options itl1=100 gminsteps=0 srcsteps=0 rshunt=1e10")
     lines += list(extra)
     lines.append(".end")
     path = corner.folder / "bench.spice"
@@ -187,18 +191,13 @@ class Bench:
         return frequency, output / source
 
     def solve(self, analysis):
-        """Run an analysis on the steady-supply deck.
-
-        Where Newton's method fails from the last code's solution, ngspice falls back to a
-        pseudo-transient operating point that ramps the sources to their DC values, which is
-        sound here because no source of this deck has a transient function but the input's.
-        """
+        """Run an analysis on the steady-supply deck (see the options in deck)."""
         return self.session.run(analysis)
 
     def latched(self):
         """Whether the DC point holds a differential offset that only a latch can make."""
         self.solve("op")
-        for positive, negative in (("outp", "outn"), ("xdut.xcore.n2p", "xdut.xcore.n2n")):
+        for positive, negative in NODES:
             offset = self.session.vector(f"v({positive})") - self.session.vector(f"v({negative})")
             if abs(float(np.real(offset[0]))) > LATCHED:
                 return True

@@ -348,6 +348,18 @@ def test_phase_margin_three_poles_goes_negative():
     assert phase_margin(freq, two_pole(freq, 1000.0, [10e3, 100e3, 200e3])) < -30
 
 
+def test_phase_margin_open_loop_right_half_plane_pole():
+    # T = -A / ((1 - s/p1)(1 + s/p2)): an inner positive loop held by a gain above one
+    freq = sweep(10.0, 1e9, 100)
+    gain, unstable, pole = 800.0, 8e3, 3e6
+    loop = -gain / ((1 - 1j * freq / unstable) * (1 + 1j * freq / pole))
+    crossing = brentq(lambda f: gain / abs((1 - 1j * f / unstable) * (1 + 1j * f / pole)) - 1, 1e4, 1e10)
+    expected = 180.0 + (-180.0 + np.degrees(np.arctan(crossing / unstable))
+                        - np.degrees(np.arctan(crossing / pole)))
+    assert phase_margin(freq, loop) == pytest.approx(expected, abs=0.2)
+    assert 30 < expected < 45
+
+
 def test_phase_margin_bad_input():
     freq = sweep(10.0, 1e9, 100)
     loop = two_pole(freq, 100.0, [10e3, 1e6])
