@@ -54,15 +54,15 @@ XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=
 XT0 s0 ntail vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 4 units of two fingers, 0.87 uA a unit at fine 0
 XA0 outn inp s0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=8.6 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ W/L and current for 0 dB at the buffered output, overdrive low for headroom
 XB0 outp inn s0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=8.6 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ W/L and current for 0 dB at the buffered output, overdrive low for headroom
-XLp0 outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=1 nf=4 ad=0.6264 as=0.6264 pd=6.64 ps=6.64 $ gate-line density
-XLn0 outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=1 nf=4 ad=0.6264 as=0.6264 pd=6.64 ps=6.64 $ gate-line density
+XLp0 outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=1.4 nf=4 ad=0.6264 as=0.6264 pd=6.64 ps=6.64 $ narrow fingers carry more, so longer to match the gate-line density
+XLn0 outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=1.4 nf=4 ad=0.6264 as=0.6264 pd=6.64 ps=6.64 $ narrow fingers carry more, so longer to match the gate-line density
 
 * segment 1, one unit, fcode4
 XT1 s1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ one unit
 XA1 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
 XB1 outp inn s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
-XLp1 outp lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=1 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ one unit
-XLn1 outn lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=1 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ one unit
+XLp1 outp lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=1.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ one unit
+XLn1 outn lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=1.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ one unit
 XST1 ntail f4 tg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDT1 tg1 f4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSL1 gl f4 lg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,8 +72,8 @@ XUL1 lg1 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XT2 s2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ two units
 XA2 outn inp s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.6 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units
 XB2 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.6 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units
-XLp2 outp lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=1 nf=2 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ two units
-XLn2 outn lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=1 nf=2 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ two units
+XLp2 outp lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=1.4 nf=2 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ two units
+XLn2 outn lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=1.4 nf=2 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ two units
 XST2 ntail f5 tg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDT2 tg2 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSL2 gl f5 lg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

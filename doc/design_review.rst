@@ -18,8 +18,8 @@ circuit or the benches, and the run that covers it. Case 11 came from a second r
      - Negative-conductance pairs at 4 uA a device give more conductance than the loss they cancel,
        so Q turns negative and the filter oscillates at the default codes.
      - serious
-     - The pairs are long devices (L = 4) at about 0.5 to 2 uA, sized from the conductance they
-       cancel. Native Q (qcode 0) stays between 5.7 and 7.7 at the five corners.
+     - The pairs are long devices (L = 4) at about 0.5 to 3 uA, sized from the conductance they
+       cancel. Native Q (qcode 0) is printed by the trim bench at every corner.
      - trim bench at every corner (native_q); function and trim rows
    * - 2
      - At a fixed tail current the cancelled share grows about 2.4 times from ss_hot to ff_cold, so
@@ -55,8 +55,9 @@ circuit or the benches, and the run that covers it. Case 11 came from a second r
      - Sixty minimum-width fcode units need channels tens of microns long, whose gate capacitance
        pulls f0 down to 1.4 MHz.
      - serious
-     - Three segments of 3, 1 and 2 units with a 1/16 fine step of the tail current. Every segment
-       stays connected to the nodes, so its capacitance is in C at every code.
+     - Three segments of 4, 1 and 2 units with a fine step of 1/14 of the tail finger current, every
+       ratioed device drawn in fingers of one width. Every segment stays connected to the nodes, so
+       its capacitance is in C at every code.
      - trim bench (f0_low_mhz, f0_high_mhz) at every corner
    * - 7
      - The model's 1% fit rule leaves the cubic term, and so IM3, far off.
@@ -66,8 +67,9 @@ circuit or the benches, and the run that covers it. Case 11 came from a second r
    * - 8
      - The noise count missed the pair devices' share and the low MIM corner, so C was too small.
      - serious
-     - C is 9 pF of MIM plus the ADC's 2 pF at node 1 and 11 pF at node 2. The noise bench counts
-       every device, flicker included.
+     - C is 11 pF of MIM at each node (the ADC's 2 pF now sits behind the output followers). The
+       noise bench counts every device, flicker included, and the pair devices are 18 um2 each
+       against flicker noise.
      - noise bench at every corner
    * - 9
      - At ss_hot the fixed reference raises every overdrive, and the PMOS loads came out short of
@@ -85,7 +87,9 @@ circuit or the benches, and the run that covers it. Case 11 came from a second r
      - yield bench
    * - 11
      - The ADC's sampling capacitor is part of the tank. When the ADC opens its sampling switch,
-       node 1 loses 2 pF and f0 moves up by about 10%.
+       node 1 loses 2 pF and f0 moves up by 10.05% (1.999 to 2.199 MHz, adc_switch at tt on the
+       first cut).
      - serious
-     - See the README's open items: the output needs buffers that keep the ADC off the tank.
-     - adc_switch check (AC at the trimmed codes with and without the 2 pF)
+     - Node 1 reaches outp and outn through NMOS source followers (golf_buf), and C1 carries the
+       2 pF on chip. f0 now moves by 0.009% at tt when the sampling capacitors are disconnected.
+     - adc_switch bench and row of signoff/golf.toml, every corner

@@ -126,6 +126,7 @@ def startup(corner):
     # both resonator common modes against vcm, 20 us after the ramp
     reference = _sample(time, values["vcm"], settled)
     errors = [_sample(time, (values[p] + values[n]) / 2, settled) - reference for p, n in NODES]
+    note("common mode against vcm: node 1 {:+.1f} mV, node 2 {:+.1f} mV".format(*(e * 1e3 for e in errors)))
     figure("cm_error_mv", max(abs(error) for error in errors) * 1e3, 4)
     figure("vcm_v", reference, 4)
 

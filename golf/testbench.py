@@ -1,6 +1,7 @@
 """The test bench around the whole filter, shared by the command benches."""
 
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,6 +18,10 @@ QBITS = 5
 RAMP = 5e-6
 KICK = 1e-6
 SWEEP = "ac dec 400 500k 6meg"
+
+# Nets that a code swings from rail to rail (code pins and buffers, switch gates, the sources of
+# switched segments), and the supply: no nodeset may hold them.
+SWITCHED = re.compile(r"(^|\.)(vdd|[fq]\d+b?|[fq]code\d|bit_\w+|[ptlcqr]g\d|s[12])$")
 
 # the two resonator nodes inside golf; node 1 reaches outp and outn through followers
 NODES = (("xdut.n1p", "xdut.n1n"), ("xdut.xcore.n2p", "xdut.xcore.n2n"))
@@ -110,11 +115,12 @@ def _side(name, sign, stimulus):
     return lines
 
 
-def deck(corner, stimulus=None, core=None, extra=()):
+def deck(corner, stimulus=None, core=None, extra=(), nodesets=None):
     """Write the bench deck into the run folder and return its path.
 
     core replaces cells/golf_core.spice with another netlist text (the
-    stability bench breaks the CMFB loops in a copy).
+    stability bench breaks the CMFB loops in a copy). nodesets maps node
+    names to voltages that start every operating point.
     """
     stimulus = stimulus or Stimulus()
     lines = ["* golf command bench",
@@ -153,13 +159,16 @@ def deck(corner, stimulus=None, core=None, extra=()):
             pins.append(pin)
 
     lines.append("Xdut vdd 0 inp inn outp outn vcm iref " + " ".join(pins) + " golf")
-    # Newton's method rarely converges here from scratch, and gmin stepping takes seconds, so the
-    # operating point goes straight to ngspice's pseudo-transient, which ramps the DC sources. The
-    # shunt (0.1 nS a node, far below any loss here) ties the floating sources of switched-off segments.
-    lines.append(".options itl1=100 gminsteps=0 srcsteps=0 rshunt=1e10")
+    # The shunt (0.1 nS a node, far below any loss here) ties the floating sources of switched-off
+    # segments.
+    lines.append(".options rshunt=1e10")
+    names = sorted(nodesets or {})
+    for first in range(0, len(names), 6):
+        lines.append(".nodeset " + " ".join(f"v({name})={_number(nodesets[name])}"
+                                            for name in names[first:first + 6]))
     lines += list(extra)
     lines.append(".end")
-    path = corner.folder / "bench.spice"
+    path = corner.folder / ("bench_started.spice" if nodesets else "bench.spice")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -170,8 +179,21 @@ class Bench:
     def __init__(self, corner, stimulus=None, core=None, extra=()):
         self.corner = corner
         self.session = Session().start(("set ngbehavior=hsa", "set ng_nomodcheck"))
+        stimulus = stimulus or Stimulus()
         self.session.source(deck(corner, stimulus, core, extra))
         self.codes = None
+
+        # From scratch, Newton's method rarely converges here and gmin stepping takes seconds.
+        # One such operating point at codes 0 starts every later one through nodesets, which
+        # leaves Newton's method a few iterations. A ramped deck needs none: its transient
+        # starts from a dead supply.
+        if not stimulus.ramp:
+            self.set_codes(0, 0)
+            self.session.run("op")
+            nodes = {name: float(np.real(self.session.vector(name))[0])
+                     for name in self.session.vectors()
+                     if "#" not in name and not name.startswith("@") and not SWITCHED.search(name)}
+            self.session.source(deck(corner, stimulus, core, extra, nodes))
 
     def close(self):
         self.session.close()
@@ -191,7 +213,7 @@ class Bench:
         return frequency, output / source
 
     def solve(self, analysis):
-        """Run an analysis on the steady-supply deck (see the options in deck)."""
+        """Run an analysis on the steady-supply deck, which starts from its nodesets."""
         return self.session.run(analysis)
 
     def latched(self):
