@@ -21,7 +21,7 @@ Rsn in inn 500
 Clp outp 0 2p
 Cln outn 0 2p
 
-* default codes: fcode 23, qcode 5, the trim at tt
+* default codes: fcode 23, qcode 4, the trim at tt
 Vf5 fcode5 0 0
 Bf4 fcode4 0 v = v(vdd)
 Vf3 fcode3 0 0
@@ -32,7 +32,7 @@ Vq4 qcode4 0 0
 Vq3 qcode3 0 0
 Bq2 qcode2 0 v = v(vdd)
 Vq1 qcode1 0 0
-Bq0 qcode0 0 v = v(vdd)
+Vq0 qcode0 0 0
 
 Xdut vdd 0 inp inn outp outn vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
 + qcode0 qcode1 qcode2 qcode3 qcode4 golf

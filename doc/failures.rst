@@ -42,7 +42,7 @@ fcode range at the hot slow corner
 With four coarse levels of 4 to 7 units and a 4% fine step, ss_hot ran off the top of the fcode
 range (1.82 MHz at fcode 63). f0 at a fixed code spreads by about 2.4 times from ss_hot to ff_cold,
 mostly through mobility against a fixed reference current. The fine step is now 1/14 of the tail
-finger current and the unit 1.6 times larger, so the range reaches from ff_cold (trimmed near
+finger current and the unit is larger, so the range reaches from ff_cold (trimmed near
 fcode 3) to ss_hot (near fcode 51). The coarse levels overlap, so fcode is not monotonic: the trim
 search picks the coarse level first and bisects the fine code within it. A first version with
 levels of 3 to 6 units left a gap between levels at ss_hot (2.05 MHz at fcode 48 against a target
@@ -92,7 +92,8 @@ node's common mode has a slightly negative conductance through the two OTAs' tai
 conductance around the gyrator, so the open loop holds a right-half-plane pole that the loop gain
 keeps stable. The phase-margin measurement now accepts that shape and still refuses a loop whose
 phase runs the other way. With the fast error pair first chosen (W/L = 4) the margin at the top
-fcode was 18 deg; a slower pair (W/L = 1/2) gives 32 deg there and 55 deg at the trimmed codes.
+fcode was 18 deg at tt; a slower pair (W/L = 1/2) gives 25 deg there and 51 deg at the trimmed
+codes. The row still misses (see signoff/pending).
 
 The ADC's sampling capacitor in the tank
 ----------------------------------------
