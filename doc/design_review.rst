@@ -49,7 +49,8 @@ circuit or the benches, and the run that covers it. Case 11 came from a second r
        the tank magnifies the OTAs' distortion by Q.
      - serious
      - Pair overdrive near the highest the ss_hot stack allows, and long pairs against flicker
-       noise. The first measurement at tt is in the README; the row stays pending where it misses.
+       noise. First recorded attempt: -37.0 dBc at tt, -29.6 dBc at ff_cold, where the trim runs
+       the pairs at their lowest overdrive. The row stays pending; the next lever is C2 above C1.
      - im3 bench at every corner
    * - 6
      - Sixty minimum-width fcode units need channels tens of microns long, whose gate capacitance
@@ -75,8 +76,9 @@ circuit or the benches, and the run that covers it. Case 11 came from a second r
      - At ss_hot the fixed reference raises every overdrive, and the PMOS loads came out short of
        headroom with 50 mV of swing a side.
      - moderate
-     - The startup bench prints the least saturation margin among the signal-path devices at every
-       corner.
+     - The vcm replica sets a 0.15 V tail drop and the tail legs have wide fingers, so the loads
+       keep their headroom at ss_hot. The least saturation margin among the signal-path devices is
+       23 to 85 mV over the five corners.
      - startup bench (sat_margin_mv) at ss_cold and ss_hot
    * - 10
      - A mismatch sample carries several mV of DC offset at node 1, which an absolute 1 mV decay

@@ -329,6 +329,18 @@ def noise_rms(freq, density, f_lo, f_hi):
 
 # Decay after a kick
 
+def _after(t, v, t_start, minimum):
+    """The record from t_start on, with at least minimum samples."""
+    t, v = _record(t, v)
+    t_start = _scalar("t_start", t_start)
+    if t_start < t[0] or t_start >= t[-1]:
+        raise MeasureError(f"t_start {t_start:.6g} s is outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = t >= t_start
+    if np.count_nonzero(inside) < minimum:
+        raise MeasureError(f"only {np.count_nonzero(inside)} samples after t_start {t_start:.6g} s")
+    return t[inside], v[inside]
+
+
 def ringing(t, v, t_start):
     """Ringing of v about its own mean from t_start to the end of the record.
 
@@ -336,14 +348,7 @@ def ringing(t, v, t_start):
     last third of the window over that in the first third: well below 1 for
     a decaying resonator, about 1 or more for one that oscillates.
     """
-    t, v = _record(t, v)
-    t_start = _scalar("t_start", t_start)
-    if t_start < t[0] or t_start >= t[-1]:
-        raise MeasureError(f"t_start {t_start:.6g} s is outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
-    inside = t >= t_start
-    if np.count_nonzero(inside) < 12:
-        raise MeasureError(f"only {np.count_nonzero(inside)} samples after t_start {t_start:.6g} s")
-    t, v = t[inside], v[inside]
+    t, v = _after(t, v, t_start, 12)
 
     duration = t[-1] - t[0]
     mean = np.trapezoid(v, t) / duration
@@ -359,14 +364,8 @@ def ringing(t, v, t_start):
 
 def peak_abs(t, v, t_start):
     """Largest |v| from t_start to the end of the record."""
-    t, v = _record(t, v)
-    t_start = _scalar("t_start", t_start)
-    if t_start < t[0] or t_start >= t[-1]:
-        raise MeasureError(f"t_start {t_start:.6g} s is outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
-    inside = t >= t_start
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than 2 samples after t_start {t_start:.6g} s")
-    return float(np.abs(v[inside]).max())
+    t, v = _after(t, v, t_start, 2)
+    return float(np.abs(v).max())
 
 
 # Loop gain
