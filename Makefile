@@ -29,12 +29,14 @@ signoff: venv
 
 check: test signoff
 
-# every bench of the whole filter at the typical corner
+# every bench of the whole filter at the typical corner; a missed row or a failed bench is listed
+# at the end and makes the job fail, after every bench has run
 characterise: venv
-	@for bench in $(BENCHES); do \
+	@missed=""; for bench in $(BENCHES) adc_switch; do \
 	  case $$bench in yield) samples="--samples 2";; *) samples="";; esac; \
-	  signoff sim signoff/golf.toml $$bench --corner tt $$samples || exit 1; \
-	done
+	  signoff sim signoff/golf.toml $$bench --corner tt $$samples || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "missed rows or failed benches at tt:$$missed"; exit 1; fi
 
 # one bench at one corner, for example: make bench BENCH=im3 CORNER=ss_hot
 bench: venv

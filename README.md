@@ -107,7 +107,7 @@ Two commands set everything up on a fresh machine and run the work:
 
 | command | what it does |
 |---|---|
-| `make characterise` | the main job: every bench of the whole filter at the typical corner |
+| `make characterise` | the main job: every bench of the whole filter at the typical corner; it ends by listing the benches with a missed row (today im3 and stability) |
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
