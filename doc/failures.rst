@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry says what failed on the way to the first cut, why, and what we changed.
+Each entry says what failed on the way to the first cut, why, and what we changed. The figures
+come from runs of the design as it stood at the time, mostly single benches of signoff/golf.toml
+at the corner named (signoff sim), some from plain ngspice decks of one block outside the project.
 
 OTA reference diode on an inner net
 -----------------------------------

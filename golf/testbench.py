@@ -115,7 +115,7 @@ def _side(name, sign, stimulus):
     return lines
 
 
-def deck(corner, stimulus=None, core=None, extra=(), nodesets=None):
+def deck(corner, stimulus=None, core=None, nodesets=None):
     """Write the bench deck into the run folder and return its path.
 
     core replaces cells/golf_core.spice with another netlist text (the
@@ -166,7 +166,6 @@ def deck(corner, stimulus=None, core=None, extra=(), nodesets=None):
     for first in range(0, len(names), 6):
         lines.append(".nodeset " + " ".join(f"v({name})={_number(nodesets[name])}"
                                             for name in names[first:first + 6]))
-    lines += list(extra)
     lines.append(".end")
     path = corner.folder / ("bench_started.spice" if nodesets else "bench.spice")
     path.write_text("\n".join(lines) + "\n")
@@ -176,12 +175,11 @@ def deck(corner, stimulus=None, core=None, extra=(), nodesets=None):
 class Bench:
     """One ngspice session on the bench deck."""
 
-    def __init__(self, corner, stimulus=None, core=None, extra=()):
+    def __init__(self, corner, stimulus=None, core=None):
         self.corner = corner
         self.session = Session().start(("set ngbehavior=hsa", "set ng_nomodcheck"))
         stimulus = stimulus or Stimulus()
-        self.session.source(deck(corner, stimulus, core, extra))
-        self.codes = None
+        self.session.source(deck(corner, stimulus, core))
 
         # From scratch, Newton's method rarely converges here and gmin stepping takes seconds.
         # One such operating point at codes 0 starts every later one through nodesets, which
@@ -193,7 +191,7 @@ class Bench:
             nodes = {name: float(np.real(self.session.vector(name))[0])
                      for name in self.session.vectors()
                      if "#" not in name and not name.startswith("@") and not SWITCHED.search(name)}
-            self.session.source(deck(corner, stimulus, core, extra, nodes))
+            self.session.source(deck(corner, stimulus, core, nodes))
 
     def close(self):
         self.session.close()
@@ -202,7 +200,6 @@ class Bench:
         for prefix, code, count in (("fcode", fcode, FBITS), ("qcode", qcode, QBITS)):
             for index, bit in enumerate(bits(code, count)):
                 self.session.alter(f"vbit_{prefix}{index}", float(bit))
-        self.codes = (fcode, qcode)
 
     def response(self):
         """Differential AC response from the differential source to node 1."""
