@@ -4,7 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function function_trimmed trim im3 noise startup stability yield
+BENCHES := function function_trimmed trim im3 noise startup stability yield adc_switch
 BENCH ?= trim
 CORNER ?= tt
 
@@ -32,7 +32,7 @@ check: test signoff
 # every bench of the whole filter at the typical corner; a missed row or a failed bench is listed
 # at the end and makes the job fail, after every bench has run
 characterise: venv
-	@missed=""; for bench in $(BENCHES) adc_switch; do \
+	@missed=""; for bench in $(BENCHES); do \
 	  case $$bench in yield) samples="--samples 2";; *) samples="";; esac; \
 	  signoff sim signoff/golf.toml $$bench --corner tt $$samples || missed="$$missed $$bench"; \
 	done; \

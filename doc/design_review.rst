@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 The table keeps each fault they showed, with its failing case, what we did about it in the
 circuit or the benches, and the run that covers it. Case 11 came from a second reading of the plan.
+Figures are from `signoff run signoff/golf.toml` on the schematic netlists, at the corner and bench
+named, unless an entry says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -203,19 +203,15 @@ class Bench:
 
     def response(self):
         """Differential AC response from the differential source to node 1."""
-        self.solve(SWEEP)
+        self.session.run(SWEEP)
         frequency = np.real(self.session.vector("frequency"))
         output = self.session.vector("v(outp)") - self.session.vector("v(outn)")
         source = self.session.vector("v(ip)") - self.session.vector("v(in)")
         return frequency, output / source
 
-    def solve(self, analysis):
-        """Run an analysis on the steady-supply deck, which starts from its nodesets."""
-        return self.session.run(analysis)
-
     def latched(self):
         """Whether the DC point holds a differential offset that only a latch can make."""
-        self.solve("op")
+        self.session.run("op")
         for positive, negative in NODES:
             offset = self.session.vector(f"v({positive})") - self.session.vector(f"v({negative})")
             if abs(float(np.real(offset[0]))) > LATCHED:
