@@ -8,7 +8,7 @@ BENCHES := function function_trimmed trim im3 noise startup stability yield adc_
 BENCH ?= trim
 CORNER ?= tt
 
-.PHONY: all venv test signoff check characterise bench clean
+.PHONY: all venv test signoff check characterise bench clean schematic
 
 all: venv
 
@@ -22,8 +22,17 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# The drawn core's schematic for LVS and its own configuration: golf_core and its blocks, without the
+# estimated wire loads (lines starting Cw), which LVS refuses and the extraction replaces.
+CORE_CELLS := golf_core golf_ota golf_negr golf_cmfb
+schematic: build/schematic/golf_core.spice
+
+build/schematic/golf_core.spice: $(CORE_CELLS:%=cells/%.spice)
+	mkdir -p $(@D)
+	cat $^ | grep -v '^Cw' > $@
+
 # every configuration, whole; the pending list is printed first
-signoff: venv
+signoff: venv schematic
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -41,6 +50,16 @@ characterise: venv
 # one bench at one corner, for example: make bench BENCH=im3 CORNER=ss_hot
 bench: venv
 	signoff sim signoff/golf.toml $(BENCH) --corner $(CORNER)
+
+# the core's layout, drawn by Magic from the kit's generators; GDS and .mag under build/layout
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/golf_core.tcl
+
+# plot of the drawn core for the documentation
+.PHONY: layout-plot
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/golf_core.gds doc/layout.png
 
 clean:
 	rm -rf build

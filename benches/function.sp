@@ -21,18 +21,18 @@ Rsn in inn 500
 Clp outp 0 2p
 Cln outn 0 2p
 
-* default codes: fcode 23, qcode 4, the trim at tt
+* default codes: fcode 27, qcode 1, the trim at tt
 Vf5 fcode5 0 0
 Bf4 fcode4 0 v = v(vdd)
-Vf3 fcode3 0 0
-Bf2 fcode2 0 v = v(vdd)
+Bf3 fcode3 0 v = v(vdd)
+Vf2 fcode2 0 0
 Bf1 fcode1 0 v = v(vdd)
 Bf0 fcode0 0 v = v(vdd)
 Vq4 qcode4 0 0
 Vq3 qcode3 0 0
-Bq2 qcode2 0 v = v(vdd)
+Vq2 qcode2 0 0
 Vq1 qcode1 0 0
-Vq0 qcode0 0 0
+Bq0 qcode0 0 v = v(vdd)
 
 Xdut vdd 0 inp inn outp outn vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
 + qcode0 qcode1 qcode2 qcode3 qcode4 golf

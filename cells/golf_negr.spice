@@ -1,15 +1,7 @@
 * golf_negr: cross-coupled NMOS negative conductance with a qcode tail DAC
-.subckt golf_negr vdd vss np nn gl ntail fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4
+.subckt golf_negr vdd vss np nn gl ntail qcode0 qcode1 qcode2 qcode3 qcode4
 
 * code buffers
-XIb4 f4b fcode4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIt4 f4b fcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XJb4 f4 f4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJt4 f4 f4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIb5 f5b fcode5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIt5 f5b fcode5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XJb5 f5 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XJt5 f5 f5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKb0 q0b qcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKt0 q0b qcode0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLb0 q0 q0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -31,14 +23,8 @@ XKt4 q4b qcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XLb4 q4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLt4 q4 q4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* copy of the OTA tail, 1/62, switched with its segments
-XC0 pc ntail vss vss sky130_fd_pr__nfet_01v8 w=6.96 l=4 nf=4 ad=2.0184 as=2.0184 pd=16.24 ps=16.24 $ segment 0 tail / 62
-XC1 pc cg1 vss vss sky130_fd_pr__nfet_01v8 w=1.74 l=4 ad=0.5046 as=0.5046 pd=4.06 ps=4.06 $ segment 1 tail / 62
-XC2 pc cg2 vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=4 nf=2 ad=1.0092 as=1.0092 pd=8.12 ps=8.12 $ segment 2 tail / 62
-XSC1 ntail f4 cg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC1 cg1 f4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSC2 ntail f5 cg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDC2 cg2 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of the OTA tail
+XC0 pc ntail vss vss sky130_fd_pr__nfet_01v8 w=10.44 l=2 nf=6 ad=3.0276 as=3.0276 pd=24.36 ps=24.36 $ 0.87 of a tail finger
 
 * turnaround into the DAC diode, 1:1
 XPc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 1.2 uA

@@ -1,4 +1,4 @@
-* golf_ota: gyrator OTA, three NMOS pair segments with PMOS current-source loads
+* golf_ota: gyrator OTA, NMOS pair switched in width on a trimmed tail, PMOS current-source loads
 .subckt golf_ota vdd vss inp inn outp outn gl ib ntail icm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
 
 * code buffers
@@ -28,11 +28,11 @@ XJb5 f5 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XJt5 f5 f5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reference diode, 2.5 uA from ib
-XPref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=22.68 l=2 nf=27 ad=6.5772 as=6.5772 pd=61.02 ps=61.02 $ 27 fingers of 0.84/2, 2.5 uA
+XPref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=2 nf=31 ad=7.5516 as=7.5516 pd=70.06 ps=70.06 $ 31 fingers of 0.84/2
 
-* fine DAC into the tail diode, 1.3 uA x (1 + fine/14)
-XPmain ntail ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=2 nf=14 ad=3.4104 as=3.4104 pd=31.64 ps=31.64 $ 14 fingers, 1.3 uA
-XPf0 ntail pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one finger, a 1/14 step
+* fine DAC into the tail diode, 1.8 uA x (1 + fine/22)
+XPmain ntail ib vdd vdd sky130_fd_pr__pfet_01v8 w=18.48 l=2 nf=22 ad=5.3592 as=5.3592 pd=49.72 ps=49.72 $ 22 fingers, 1.8 uA
+XPf0 ntail pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one finger, a 1/22 step
 XPf1 ntail pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=2 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 $ two fingers
 XPf2 ntail pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=2 nf=4 ad=0.9744 as=0.9744 pd=9.04 ps=9.04 $ four fingers
 XPf3 ntail pg3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=2 nf=8 ad=1.9488 as=1.9488 pd=18.08 ps=18.08 $ eight fingers
@@ -47,40 +47,30 @@ XUf2 pg2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XSf3 ib f3 pg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUf3 pg3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail diode; ntail also feeds the tail copy in golf_negr
-XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one tail finger, 1.3 uA at fine 0
+* tail diode, two fingers; ntail also feeds the tail copy in golf_negr
+XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 0.9 uA a finger at fine 0
 
-* bias of the CMFB at the output node, so its nominal gate-line current follows the fine code
-XCM icm ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one tail finger
+* bias of the CMFB at the output node, one tail finger
+XCM icm ntail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one tail finger
 
-* segment 0, four units, always on
-XT0 s0 ntail vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=36 ad=31.32 as=31.32 pd=236.88 ps=236.88 $ 4 units of 9 fingers, 47 uA at fine 0, Vdsat about 0.085
-XA0 outn inp s0 vss sky130_fd_pr__nfet_01v8 w=4.68 l=4 nf=4 ad=1.3572 as=1.3572 pd=11.68 ps=11.68 $ gm/Id about 4, large against flicker noise
-XB0 outp inn s0 vss sky130_fd_pr__nfet_01v8 w=4.68 l=4 nf=4 ad=1.3572 as=1.3572 pd=11.68 ps=11.68 $ gm/Id about 4, large against flicker noise
-XLp0 outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=8 ad=6.525 as=6.525 pd=49.64 ps=49.64 $ fingers of the gate-line diode
-XLn0 outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=8 ad=6.525 as=6.525 pd=49.64 ps=49.64 $ fingers of the gate-line diode
+* tail, one for every width, short for a low vdsat
+XT st ntail vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=56 ad=48.72 as=48.72 pd=368.48 ps=368.48 $ 56 fingers, 50 to 85 uA over the fine code
 
-* segment 1, one unit, fcode4
-XT1 s1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 nf=9 ad=7.83 as=7.83 pd=59.22 ps=59.22 $ one unit
-XA1 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=1.17 l=4 ad=0.3393 as=0.3393 pd=2.92 ps=2.92 $ one unit
-XB1 outp inn s1 vss sky130_fd_pr__nfet_01v8 w=1.17 l=4 ad=0.3393 as=0.3393 pd=2.92 ps=2.92 $ one unit
-XLp1 outp lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.625 l=1 nf=2 ad=1.6312 as=1.6312 pd=12.41 ps=12.41 $ one unit
-XLn1 outn lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.625 l=1 nf=2 ad=1.6312 as=1.6312 pd=12.41 ps=12.41 $ one unit
-XST1 ntail f4 tg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDT1 tg1 f4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSL1 gl f4 lg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUL1 lg1 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pair, six units always on; a unit is 1.15/6, so the width moves gm at a fixed current
+XA0 outn inp st vss sky130_fd_pr__nfet_01v8 w=6.9 l=6 nf=6 ad=2.001 as=2.001 pd=17.28 ps=17.28 $ gm/Id about 3.5 at the design current, long against flicker noise
+XB0 outp inn st vss sky130_fd_pr__nfet_01v8 w=6.9 l=6 nf=6 ad=2.001 as=2.001 pd=17.28 ps=17.28 $ gm/Id about 3.5 at the design current, long against flicker noise
 
-* segment 2, two units, fcode5
-XT2 s2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=18 ad=15.66 as=15.66 pd=118.44 ps=118.44 $ two units
-XA2 outn inp s2 vss sky130_fd_pr__nfet_01v8 w=2.34 l=4 nf=2 ad=0.6786 as=0.6786 pd=5.84 ps=5.84 $ two units
-XB2 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=2.34 l=4 nf=2 ad=0.6786 as=0.6786 pd=5.84 ps=5.84 $ two units
-XLp2 outp lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=4 ad=3.2625 as=3.2625 pd=24.82 ps=24.82 $ two units
-XLn2 outn lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=4 ad=3.2625 as=3.2625 pd=24.82 ps=24.82 $ two units
-XST2 ntail f5 tg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDT2 tg2 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSL2 gl f5 lg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUL2 lg2 f5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three more units with fcode4, seven with fcode5, each switched at its common source
+XA1 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=3.45 l=6 nf=3 ad=1.0005 as=1.0005 pd=8.64 ps=8.64 $ three units
+XB1 outp inn s1 vss sky130_fd_pr__nfet_01v8 w=3.45 l=6 nf=3 ad=1.0005 as=1.0005 pd=8.64 ps=8.64 $ three units
+XW1 s1 f4 st vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at full current
+XA2 outn inp s2 vss sky130_fd_pr__nfet_01v8 w=8.05 l=6 nf=7 ad=2.3345 as=2.3345 pd=20.16 ps=20.16 $ seven units
+XB2 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=8.05 l=6 nf=7 ad=2.3345 as=2.3345 pd=20.16 ps=20.16 $ seven units
+XW2 s2 f5 st vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a few mV at full current
+
+* loads on the node's gate line, fingers of the CMFB's gate-line diode
+XLp outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 8 fingers, vdsat under 0.25 V at ss_hot
+XLn outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 8 fingers, vdsat under 0.25 V at ss_hot
 
 * wire loads
 Cwop outp vss 15f
@@ -89,4 +79,5 @@ Cwip inp vss 10f
 Cwin inn vss 10f
 Cwtl ntail vss 10f
 Cwgl gl vss 10f
+Cwst st vss 10f
 .ends golf_ota

@@ -1,4 +1,4 @@
-* golf_ota_in: input OTA at a tenth of the gyrator gm, same segments and codes
+* golf_ota_in: input OTA, the gyrator OTA's structure at about a tenth of its gm
 .subckt golf_ota_in vdd vss inp inn outp outn gl ib fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
 
 * code buffers
@@ -28,11 +28,11 @@ XJb5 f5 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XJt5 f5 f5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reference diode, 2.5 uA from ib
-XPref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=22.68 l=2 nf=27 ad=6.5772 as=6.5772 pd=61.02 ps=61.02 $ 27 fingers of 0.84/2, 2.5 uA
+XPref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=2 nf=31 ad=7.5516 as=7.5516 pd=70.06 ps=70.06 $ 31 fingers of 0.84/2
 
-* fine DAC into the tail diode, 1.3 uA x (1 + fine/14)
-XPmain ntail ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=2 nf=14 ad=3.4104 as=3.4104 pd=31.64 ps=31.64 $ 14 fingers, 1.3 uA
-XPf0 ntail pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one finger, a 1/14 step
+* fine DAC into the tail diode, 1.8 uA x (1 + fine/22)
+XPmain ntail ib vdd vdd sky130_fd_pr__pfet_01v8 w=18.48 l=2 nf=22 ad=5.3592 as=5.3592 pd=49.72 ps=49.72 $ 22 fingers, 1.8 uA
+XPf0 ntail pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one finger, a 1/22 step
 XPf1 ntail pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=2 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 $ two fingers
 XPf2 ntail pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=2 nf=4 ad=0.9744 as=0.9744 pd=9.04 ps=9.04 $ four fingers
 XPf3 ntail pg3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=2 nf=8 ad=1.9488 as=1.9488 pd=18.08 ps=18.08 $ eight fingers
@@ -47,43 +47,34 @@ XUf2 pg2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XSf3 ib f3 pg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUf3 pg3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail diode
-XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ three tail fingers, 1.3 uA at fine 0
+* tail diode, two fingers
+XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 0.9 uA a finger at fine 0
 
-* segment 0, four units, always on
-XT0 s0 ntail vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 4 units of two fingers, 0.87 uA a unit at fine 0
-XA0 outn inp s0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=8.6 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ W/L and current for 0 dB at the buffered output, overdrive low for headroom
-XB0 outp inn s0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=8.6 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ W/L and current for 0 dB at the buffered output, overdrive low for headroom
-XLp0 outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=1.4 nf=4 ad=0.6264 as=0.6264 pd=6.64 ps=6.64 $ narrow fingers carry more, so longer to match the gate-line density
-XLn0 outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=1.4 nf=4 ad=0.6264 as=0.6264 pd=6.64 ps=6.64 $ narrow fingers carry more, so longer to match the gate-line density
+* tail, one for every width, short for a low vdsat
+XT st ntail vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 5 fingers, a eleventh of the gyrator tail
 
-* segment 1, one unit, fcode4
-XT1 s1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ one unit
-XA1 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
-XB1 outp inn s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
-XLp1 outp lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=1.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ one unit
-XLn1 outn lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=1.4 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ one unit
-XST1 ntail f4 tg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDT1 tg1 f4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSL1 gl f4 lg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUL1 lg1 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pair, six units always on
+XA0 outn inp st vss sky130_fd_pr__nfet_01v8 w=2.52 l=16 nf=6 ad=0.7308 as=0.7308 pd=8.52 ps=8.52 $ units of 0.42/16, gm for 0 dB at the buffered output
+XB0 outp inn st vss sky130_fd_pr__nfet_01v8 w=2.52 l=16 nf=6 ad=0.7308 as=0.7308 pd=8.52 ps=8.52 $ units of 0.42/16, gm for 0 dB at the buffered output
 
-* segment 2, two units, fcode5
-XT2 s2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ two units
-XA2 outn inp s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.6 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units
-XB2 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.6 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two units
-XLp2 outp lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=1.4 nf=2 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ two units
-XLn2 outn lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.08 l=1.4 nf=2 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ two units
-XST2 ntail f5 tg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDT2 tg2 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSL2 gl f5 lg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUL2 lg2 f5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three more units with fcode4, seven with fcode5, each switched at its common source
+XA1 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=16 nf=3 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ three units
+XB1 outp inn s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=16 nf=3 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ three units
+XW1 s1 f4 st vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2 outn inp s2 vss sky130_fd_pr__nfet_01v8 w=2.94 l=16 nf=7 ad=0.8526 as=0.8526 pd=9.94 ps=9.94 $ seven units
+XB2 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=2.94 l=16 nf=7 ad=0.8526 as=0.8526 pd=9.94 ps=9.94 $ seven units
+XW2 s2 f5 st vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* loads on the node's gate line, fingers of the CMFB's gate-line diode
+XLp outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1.31 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one gate-line finger, longer for 0.76 of its current
+XLn outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1.31 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one gate-line finger, longer for 0.76 of its current
 
 * wire loads
 Cwop outp vss 10f
 Cwon outn vss 10f
 Cwip inp vss 10f
 Cwin inn vss 10f
-Cwtl ntail vss 5f
-Cwgl gl vss 5f
+Cwtl ntail vss 10f
+Cwgl gl vss 10f
+Cwst st vss 10f
 .ends golf_ota_in

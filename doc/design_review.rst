@@ -97,3 +97,63 @@ named, unless an entry says otherwise.
      - Node 1 reaches outp and outn through NMOS source followers (golf_buf), and C1 carries the
        2 pF on chip. f0 now moves by 0.009% at tt when the sampling capacitors are disconnected.
      - adc_switch bench and row of signoff/golf.toml, every corner
+
+Review of the first landing
+---------------------------
+
+The whole filter at the typical corner was reviewed after it landed, from its netlists, benches and
+the two-tone waveforms at tt, ss_cold and ff_cold. The cases below are that review's, with what we
+changed. Figures name their bench and corner; those marked scratch come from the same bench
+functions run one corner a process outside signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 12
+     - The gyrator pairs make 90 to 93% of the IM3 product at tt, ss_cold and ff_cold; the design
+       is about 1.3 dB of dynamic range short of both the IM3 and the noise rows at tt.
+     - serious
+     - Three recorded attempts (doc/failures.rst). IM3 meets at tt and ff_hot and misses at the slow
+       corners and ff_cold; noise misses at ff_hot. Both rows stand in signoff/pending. The per-block
+       table of the IM3 product was not made.
+     - im3 and noise rows, every corner
+   * - 13
+     - At ff_cold the trim reached gm with the pairs at their lowest current (effective overdrive
+       0.41 V against 0.67 V at tt), and IM3 fell to -29.6 dBc.
+     - serious
+     - fcode4 and fcode5 switch pair width at the common source on one fixed tail, and the fine
+       bits trim that tail over 1 + 15/22. ff_cold went from -29.6 to -36.2 dBc (attempt 2, scratch).
+     - im3 row at ff_cold and ss_cold
+   * - 14
+     - The IM3 bench accepted output tones within 10% of 50 mV, which can flatter the figure by up to
+       1.8 dB.
+     - moderate
+     - The bench corrects the input levels from the measured tones until both are within 2% of
+       50 mV, and fails otherwise.
+     - im3 bench
+   * - 15
+     - The followers' gain (0.836) makes the tank swing 59 mV for 50 mV out, and output noise scales
+       with the same gain.
+     - note
+     - Unchanged: the gain moves IM3 and noise in opposite directions.
+     - im3 and noise rows
+   * - 16
+     - The start-up bench's saturation list left out the switched segments.
+     - minor
+     - Every signal-path device is listed; a segment switched off by the code is printed as off and
+       not judged.
+     - startup bench (sat_margin_mv)
+   * - 17
+     - The CMFB centring was tuned by measurement (19 gate-line units against 2), and the gate-line
+       diode worked at a larger Vsd than its loads.
+     - moderate
+     - The loads no longer switch, the fold and tail currents are equal copies of one OTA tail
+       finger, seven gate-line units give the 3.5 tail fingers one load finger needs, and a
+       cascode gives the diode about the loads' Vsd.
+     - startup_bias and cmfb_stability rows

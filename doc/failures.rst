@@ -103,3 +103,84 @@ With node 1 driving the ADC directly, f0 moved by 10.05% (from 1.999 to 2.199 MH
 tt) when the 2 pF sampling capacitors were disconnected. Node 1 now reaches outp and outn through
 NMOS source followers (golf_buf, 7.5 uA a side from golf_bias), C1 carries the 2 pF on chip, and
 the shift is 0.009%.
+
+Trim by tail current lowered the pairs' overdrive at cold and fast corners
+--------------------------------------------------------------------------
+The first landing switched pair segments together with their own tail legs and trimmed the tail
+current with the fine bits. At ff_cold the trim reached gm at the lowest current (effective
+overdrive 0.41 V against 0.67 V at tt) and IM3 fell to -29.6 dBc. The gyrator OTA now has one
+56-finger tail whose current the fine bits trim over a narrow range, and fcode4 and fcode5 switch
+pair width by the segments' common-source switches, so the current per gm stays near its design
+value at every corner (IM3 attempt 2, below).
+
+vcm replica at a fixed current density
+--------------------------------------
+With width trimmed at a fixed current, the pair's gate-source voltage follows the chosen width,
+while the old vcm replica ran at a fixed density. At ff_cold vcm came out 1.11 V against a pair
+Vgs of 1.17 V, the tail went into triode (0.06 V) and the node common modes rose 144 mV above vcm.
+The replica in golf_bias is now a scaled copy of one pair side, switched in width by the same
+bits, on a 0.10 V resistor drop.
+
+Coarse levels that did not overlap
+----------------------------------
+Levels of 6, 9, 14 and 17 units left a gap between the second and third level at tt (2.001 and
+2.100 MHz at its ends), so the trim ended at 1.919 MHz. f0 moves as about W^0.5 and I^0.44 here.
+The levels are now 6, 9, 13 and 16 units and the fine code spans 1 + 15/22 of the current.
+
+PMOS loads in triode at ss_hot
+------------------------------
+Loads of W/L = 12 (L = 2) had a vdsat of 0.34 V at ss_hot and sat at 0.21 V of Vsd, and Q at
+qcode 0 fell to 0.6. The loads are now W/L = 24 at L = 1 (vdsat 0.25 V at ss_hot), the CMFB error
+pair has about three times its former gm, which took the node common-mode error at ss_hot from
++36 mV to +9 mV, and the gate-line diode has a cascode so it works near the loads' Vsd. A longer
+cascode (W/L = 1/2) put the diode stack out of current at ss_hot and was dropped.
+
+Narrow widths at slow and hot corners
+-------------------------------------
+At ss_hot the two narrowest levels carry the fixed tail current at a gate-source voltage that
+leaves the loads no headroom, and no resonance can be read there. The trim now leaves out a coarse
+level whose ends cannot be measured at qcode 0, as long as another level works, and prints it.
+
+Supply current of the fixed tail
+--------------------------------
+IM3 attempt 2 drew 318.8 uA at tt (startup bench), with the trim on the fine code's top half and
+117 uA outside the gyrator tails. The OTA references now carry 0.68 of that current and the pair
+units are 1.44 times wider (attempt 3): 217.4 uA at tt.
+
+IM3 and noise, the three recorded attempts
+------------------------------------------
+All figures are from the im3 and noise benches on the schematics. Attempt 1 is the first landing
+(signoff run). Attempts 2 and 3 were run from a scratch driver around the same bench functions,
+one corner a process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what changed
+     - IM3 tt / ss_cold / ss_hot / ff_cold / ff_hot (dBc)
+     - noise tt / ss_cold / ss_hot / ff_cold / ff_hot (uV)
+   * - 1
+     - first landing: segments with their own tails, fine trim of the tail current
+     - -37.0 / -32.0 / -37.4 / -29.6 / -40.2
+     - 243.1 / 206.5 / 249.7 / 226.5 / 283.6
+   * - 2
+     - pair width switched at a fixed 56-finger tail, loads at higher overdrive, vcm replica
+       switched in width, tail about 100 uA at tt
+     - -41.6 / -29.1 / -34.0 / -36.2 / -44.5
+     - 244.9 / 198.7 / 228.7 / 236.2 / 285.1
+   * - 3
+     - attempt 2 within the supply budget: references at 0.68, pair units 1.44 times wider, short
+       tail fingers, replica drop 0.10 V
+     - -36.0 at best, -27.3 at ss_cold (signoff run)
+     - 213.6 / 188.1 / 205.7 / 222.1 / 261.4
+
+Attempt 3 meets the supply row but gives back the overdrive that attempt 2 bought, and IM3
+misses at every corner. Attempt 2's figures are the best at tt, ff_cold and ff_hot, attempt 1's at
+ss_cold and ss_hot. No further step inside 240 uA and 1.62 V was found that widens the dynamic range:
+the loads' headroom at the slow corners sets the pairs' overdrive, and noise at ff_hot sets the
+loads' gm.
+
+Attempt 2 widened the range at tt and at the fast corners but drew 318.8 uA, and ss_cold fell to
+-29.1 dBc: there the node common mode sat 0.29 V below the supply, and the loads, 88 mV from
+triode at rest, leave saturation on the two-tone peaks.

@@ -2,15 +2,24 @@
 
 import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from golf import measure
-from golf.trim import Unstable
-from golf.testbench import NODES, ROOT, Bench, BenchError, Stimulus, figure, main, note, print_trim
+from golf.trim import TrimError, Unstable
+from golf.testbench import (FBITS, NODES, ROOT, Bench, BenchError, Stimulus, bits, figure, main, note,
+                            print_trim)
 
 # settling time after the stimulus starts, against a ringing time constant of 1.6 us at Q = 10
 SETTLE = 20e-6
+
+# A resonator common mode this far from vcm in the operating point is held at a rail.
+CM_LATCHED = 0.2
+
+# two-tone output levels: share of the target, and corrections allowed after the first run
+LEVEL_TOLERANCE = 0.02
+LEVEL_CORRECTIONS = 3
 
 
 def _differential(nodes):
@@ -56,11 +65,45 @@ def function_trimmed(corner):
     figure("rejection_db", rejection, 4)
 
 
+@dataclass(frozen=True)
+class Levels:
+    inputs: list
+    outputs: list
+    runs: int
+
+
+def settle_levels(run, levels, target, tolerance=LEVEL_TOLERANCE, corrections=LEVEL_CORRECTIONS):
+    """Input levels whose output tones all lie within tolerance of target.
+
+    run(levels) gives the output amplitude of each tone. After each run, every level is scaled by
+    target over the amplitude it gave, and the tones run again, at most corrections times.
+    """
+    if not (np.isfinite(target) and target > 0):
+        raise BenchError(f"target level {target!r} is not a positive number")
+    levels = [float(level) for level in levels]
+    if not levels or not all(np.isfinite(level) and level > 0 for level in levels):
+        raise BenchError(f"input levels {levels} are not all positive numbers")
+
+    for runs in range(1, corrections + 2):
+        outputs = [float(amplitude) for amplitude in run(levels)]
+        if len(outputs) != len(levels):
+            raise BenchError(f"{len(outputs)} output tones for {len(levels)} input tones")
+        if not all(np.isfinite(amplitude) and amplitude > 0 for amplitude in outputs):
+            raise BenchError(f"output tones {outputs} are not all positive numbers")
+        if all(abs(amplitude / target - 1) <= tolerance for amplitude in outputs):
+            return Levels(inputs=levels, outputs=outputs, runs=runs)
+        levels = [level * target / amplitude for level, amplitude in zip(levels, outputs)]
+
+    found = " and ".join(f"{amplitude * 1e3:.4g}" for amplitude in outputs)
+    raise BenchError(f"output tones of {found} mV after {corrections} level corrections, "
+                     f"not {target * 1e3:.4g} mV within {tolerance:.0%}")
+
+
 def im3(corner):
     tones = (1.98e6, 2.02e6)
     target = 0.05
 
-    # input levels for 50 mV a tone at node 1, from the AC gain at the trimmed codes
+    # first input levels for 50 mV a tone at the output, from the AC gain at the trimmed codes
     probe = Bench(corner)
     result = probe.trim()
     print_trim(result)
@@ -68,20 +111,27 @@ def im3(corner):
     gains = [abs(np.interp(tone, frequency, response)) for tone in tones]
     probe.close()
 
-    levels = [target / gain for gain in gains]
-    stimulus = Stimulus(tones=list(zip(tones, levels)))
-    bench = Bench(corner, stimulus)
-    bench.set_codes(result.fcode, result.qcode)
-
     # 50 us window: 99 and 101 periods of the tones, 97 and 103 of the products
-    settled = stimulus.start + SETTLE
-    time, nodes = bench.transient(2e-9, settled + 50e-6, start=settled - 1e-6)
-    products = measure.im3(time, _differential(nodes), *tones, settled, settled + 50e-6)
+    records = []
+
+    def two_tone(levels):
+        stimulus = Stimulus(tones=list(zip(tones, levels)))
+        bench = Bench(corner, stimulus)
+        bench.set_codes(result.fcode, result.qcode)
+        settled = stimulus.start + SETTLE
+        time, nodes = bench.transient(2e-9, settled + 50e-6, start=settled - 1e-6)
+        bench.close()
+        products = measure.im3(time, _differential(nodes), *tones, settled, settled + 50e-6)
+        records.append(products)
+        note("two-tone run {}: inputs {:.4g} and {:.4g} mV, outputs {:.4g} and {:.4g} mV".format(
+            len(records), levels[0] * 1e3, levels[1] * 1e3, products.a1 * 1e3, products.a2 * 1e3))
+        return products.a1, products.a2
+
+    levels = settle_levels(two_tone, [target / gain for gain in gains], target)
+    products = records[-1]
     figure("tone1_mv", products.a1 * 1e3, 4)
     figure("tone2_mv", products.a2 * 1e3, 4)
-    for amplitude in (products.a1, products.a2):
-        if abs(amplitude / target - 1) > 0.1:
-            raise BenchError(f"output tone of {amplitude * 1e3:.3g} mV, not 50 mV within 10%")
+    figure("two_tone_runs", levels.runs)
     figure("im3_dbc", products.im3_dbc, 4)
 
 
@@ -93,24 +143,69 @@ def noise(corner):
     figure("vn_uv", total * 1e6, 4)
 
 
-# Devices that carry the signal at every code, checked for saturation after start-up
-SIGNAL_PATH = [f"xdut.xcore.{ota}.{device}" for ota in ("xota1", "xota2")
-               for device in ("xa0", "xb0", "xlp0", "xln0", "xt0")]
-SIGNAL_PATH += [f"xdut.xin.{device}" for device in ("xa0", "xb0", "xlp0", "xln0", "xt0")]
+# Signal-path devices: both gyrator OTAs and the input OTA, the cross-coupled pairs, the followers
+OTAS = ("xdut.xcore.xota1", "xdut.xcore.xota2", "xdut.xin")
+OTA_DEVICES = ("xa0", "xb0", "xa1", "xb1", "xw1", "xa2", "xb2", "xw2", "xt", "xlp", "xln")
+SIGNAL_PATH = [f"{ota}.{device}" for ota in OTAS for device in OTA_DEVICES]
 SIGNAL_PATH += [f"xdut.xcore.{negr}.{device}" for negr in ("xnr1", "xnr2") for device in ("xna", "xnb")]
 SIGNAL_PATH += ["xdut.xbuf.xfp", "xdut.xbuf.xfn"]
 
+# fcode bit of each switched pair segment and its source switch
+SEGMENT_BITS = {"1": 4, "2": 5}
+SWITCH = re.compile(r"\.xw[12]$")
+
 
 def _model(instance):
-    kind = "pfet" if re.search(r"\.xl[pn]\d$", instance) else "nfet"
+    kind = "pfet" if re.search(r"\.xl[pn]$", instance) else "nfet"
     return f"@m.{instance}.msky130_fd_pr__{kind}_01v8"
 
 
+def switched_off(instance, fcode):
+    """Whether the code leaves this pair segment or source switch without current."""
+    segment = re.search(r"\.x[abw]([12])$", instance)
+    return bool(segment) and not bits(fcode, FBITS)[SEGMENT_BITS[segment.group(1)]]
+
+
+def largest_offset(pairs, reference):
+    """The common mode of (positive, negative) voltage pairs furthest from reference, signed."""
+    offsets = [(float(positive) + float(negative)) / 2 - float(reference) for positive, negative in pairs]
+    if not offsets or not all(np.isfinite(offset) for offset in offsets):
+        raise BenchError(f"common modes {offsets} are not all numbers")
+    return max(offsets, key=abs)
+
+
+def _operating_offset(bench):
+    """Resonator common mode furthest from vcm in the operating point at codes 0."""
+    bench.set_codes(0, 0)
+    bench.session.run("op")
+
+    def voltage(node):
+        return np.real(bench.session.vector(f"v({node})"))[0]
+
+    return largest_offset([(voltage(p), voltage(n)) for p, n in NODES], voltage("vcm"))
+
+
 def startup(corner):
-    result = _trimmed(corner)
+    # A common mode held at a rail leaves no resonance to trim; the ramp then runs at codes 0 to show it.
+    probe = Bench(corner)
+    try:
+        result = probe.trim()
+        fcode, qcode = result.fcode, result.qcode
+    except TrimError as error:
+        offset = _operating_offset(probe)
+        if abs(offset) < CM_LATCHED:
+            raise
+        fcode, qcode = 0, 0
+        note(f"trim failed with a common mode {offset * 1e3:+.0f} mV from vcm at the operating point; "
+             f"start-up judged at fcode 0, qcode 0 ({error})")
+    else:
+        print_trim(result)
+    finally:
+        probe.close()
+
     stimulus = Stimulus(kick=0.02, ramp=True)
     bench = Bench(corner, stimulus)
-    bench.set_codes(result.fcode, result.qcode)
+    bench.set_codes(fcode, qcode)
     settled = stimulus.start + SETTLE
 
     nodes = ("outp", "outn", "vcm") + sum(NODES, ())
@@ -134,16 +229,30 @@ def startup(corner):
     late = time >= settled
     figure("idd_ua", float(np.mean(current[late])) * 1e6, 4)
 
-    # least saturation margin among the signal-path devices
+    # least saturation margin among the conducting signal-path devices
     margins = []
+    drops = []
+    off = []
     for device in SIGNAL_PATH:
         vds = np.real(bench.session.vector(f"{_model(device)}[vds]"))
         vdsat = np.real(bench.session.vector(f"{_model(device)}[vdsat]"))
         if len(vds) != len(time) or len(vdsat) != len(time):
             raise BenchError(f"no saved operating point of {device} in the transient")
-        margins.append((_sample(time, np.abs(vds) - np.abs(vdsat), settled), device))
+        if switched_off(device, fcode):
+            off.append(device)
+        elif SWITCH.search(device):
+            drops.append((_sample(time, np.abs(vds), settled), device))
+        else:
+            margins.append((_sample(time, np.abs(vds) - np.abs(vdsat), settled), device))
+    if off:
+        note(f"off at fcode {fcode}, not judged: " + ", ".join(off))
+
+    # A source switch works in triode by design, so its drop is printed instead of a margin.
+    if drops:
+        drop, device = max(drops)
+        note(f"largest source switch drop: {drop * 1e3:.1f} mV, {device}")
     margin, device = min(margins)
-    note(f"least saturation margin: {device}")
+    note(f"least saturation margin: {margin * 1e3:.1f} mV, {device}")
     figure("sat_margin_mv", margin * 1e3, 4)
 
 
@@ -219,6 +328,7 @@ def yield_(corner):
         figure("pass", 0.0)
         return
     figure("q_sample", sample.q, 4)
+    figure("f0_sample_mhz", sample.f0 / 1e6, 5)
     if sample.q == nominal.q and sample.f0 == nominal.f0:
         raise BenchError("the sample equals the nominal circuit; mismatch is not applied")
 

@@ -255,6 +255,8 @@ def print_trim(result):
     figure("fcode", result.fcode)
     figure("qcode", result.qcode)
     figure("native_q", result.native_q, 4)
+    for level in result.skipped:
+        note(f"coarse level {level} left out: its ends could not be measured at qcode 0")
     figure("f0_low_mhz", result.f0_low / 1e6, 5)
     figure("f0_high_mhz", result.f0_high / 1e6, 5)
 

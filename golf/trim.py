@@ -17,8 +17,10 @@ class TrimResult:
     """Trimmed codes and the figures around them.
 
     f0 and q are at the trimmed codes. native_q is q at qcode 0 and the
-    trimmed fcode. f0_low is f0 at fcode 0 and f0_high is f0 at the top
-    fcode, both at qcode 0.
+    trimmed fcode. f0_low is f0 at the bottom of the lowest coarse level
+    that works at qcode 0 and f0_high at the top of the highest, so fcode 0
+    and the top fcode unless skipped names levels whose ends could not be
+    measured.
     """
     fcode: int
     qcode: int
@@ -28,6 +30,7 @@ class TrimResult:
     native_q: float
     f0_low: float
     f0_high: float
+    skipped: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -48,6 +51,7 @@ class _Resonator:
         self.q_limit = q_limit
         self.max_calls = max_calls
         self.readings = {}
+        self.skipped = {}
 
     def code(self, level, fine):
         return level << self.fine_bits | fine
@@ -147,14 +151,27 @@ def _choose_fcode(resonator, qcode, target):
     fine_top = resonator.fine_top
 
     # ends of every coarse level
+    # At qcode 0 a level whose ends can't be measured (a resonator too lossy to show a peak, say) is
+    # left out, as long as another level works; at other qcodes every failure stands.
     ends = {}
     for level in range(resonator.coarse_top + 1):
-        bottom = resonator.f0(resonator.code(level, 0), qcode)
-        high = resonator.f0(resonator.code(level, fine_top), qcode)
+        if level in resonator.skipped:
+            continue
+        try:
+            bottom = resonator.f0(resonator.code(level, 0), qcode)
+            high = resonator.f0(resonator.code(level, fine_top), qcode)
+        except TrimError as error:
+            if qcode != 0:
+                raise
+            resonator.skipped[level] = error
+            continue
         if not high > bottom:
             raise TrimError(f"f0 does not rise over coarse level {level} at qcode {qcode}: fine 0 "
                             f"gives {_megahertz(bottom)}, fine {fine_top} gives {_megahertz(high)}")
         ends[level] = (bottom, high)
+
+    if not ends:
+        raise next(iter(resonator.skipped.values()))
 
     # level holding the target with the widest margin
     holding = [level for level, (bottom, high) in ends.items() if bottom <= target <= high]
@@ -272,8 +289,9 @@ def search(measure, f_target=2.0e6, q_target=10.0, coarse_bits=2, fine_bits=4, q
     q_target + q_window, when no stable qcode reaches q_target - q_window,
     when the second f0 search meets an unstable code or ends on one, and
     when the search needs more than max_calls measurements. Results are
-    cached per (fcode, qcode). In the result, f0_low is f0 at fcode 0 and
-    f0_high is f0 at the top fcode, both at qcode 0.
+    cached per (fcode, qcode). A coarse level whose ends fail at qcode 0 is
+    left out of the search while another level works, and is named in
+    skipped; f0_low and f0_high are then the ends of the working levels.
     """
     if coarse_bits < 0 or fine_bits < 1 or qbits < 1:
         raise ValueError(f"bad code widths: coarse {coarse_bits}, fine {fine_bits}, q {qbits} bits")
@@ -299,8 +317,9 @@ def search(measure, f_target=2.0e6, q_target=10.0, coarse_bits=2, fine_bits=4, q
 
     trimmed = resonator.read(fcode, qcode)
     native_q = resonator.read(fcode, 0).q
-    f0_low = resonator.f0(0, 0)
-    f0_high = resonator.f0(resonator.fcode_top, 0)
+    working = [level for level in range(resonator.coarse_top + 1) if level not in resonator.skipped]
+    f0_low = resonator.f0(resonator.code(working[0], 0), 0)
+    f0_high = resonator.f0(resonator.code(working[-1], resonator.fine_top), 0)
     return TrimResult(fcode=fcode, qcode=qcode, f0=trimmed.f0, q=trimmed.q,
                       calls=len(resonator.readings), native_q=native_q,
-                      f0_low=f0_low, f0_high=f0_high)
+                      f0_low=f0_low, f0_high=f0_high, skipped=tuple(sorted(resonator.skipped)))

@@ -317,3 +317,39 @@ def test_call_budget_is_exact():
     assert search(Resonator(), max_calls=calls).calls == calls
     with pytest.raises(TrimError, match=f"more than {calls - 1} measurements"):
         search(Resonator(), max_calls=calls - 1)
+
+
+class DeadLevel(Resonator):
+    """Resonator whose coarse levels in dead fail to show a peak at qcode 0."""
+
+    def __init__(self, dead, **kwargs):
+        super().__init__(**kwargs)
+        self.dead = dead
+
+    def __call__(self, fcode, qcode):
+        if fcode // FINE in self.dead:
+            self.calls += 1
+            raise MeasureError("the -3 dB band runs off the sweep")
+        return super().__call__(fcode, qcode)
+
+
+@pytest.mark.parametrize("dead", [(0,), (3,), (0, 3)])
+def test_dead_levels_are_left_out(dead):
+    model = DeadLevel(dead)
+    result = search(model)
+    assert result.skipped == dead
+    assert abs(result.f0 / F_TARGET - 1) < 0.02
+    assert result.fcode // FINE not in dead
+    low = min(set(range(4)) - set(dead))
+    high = max(set(range(4)) - set(dead))
+    assert result.f0_low == pytest.approx(model.f0(low * FINE, 0))
+    assert result.f0_high == pytest.approx(model.f0(high * FINE + FINE - 1, 0))
+
+
+def test_every_level_dead_fails():
+    with pytest.raises(TrimError, match=r"fcode 0, qcode 0 failed: the -3 dB band"):
+        search(DeadLevel((0, 1, 2, 3)))
+
+
+def test_search_without_dead_levels_skips_none():
+    assert search(Resonator()).skipped == ()
