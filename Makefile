@@ -22,17 +22,16 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# The drawn core's schematic for LVS and its own configuration: golf_core and its blocks, without the
-# estimated wire loads (lines starting Cw), which LVS refuses and the extraction replaces.
+# the drawn core's schematic for LVS: golf_core and its blocks in one file
 CORE_CELLS := golf_core golf_ota golf_negr golf_cmfb
 schematic: build/schematic/golf_core.spice
 
 build/schematic/golf_core.spice: $(CORE_CELLS:%=cells/%.spice)
 	mkdir -p $(@D)
-	cat $^ | grep -v '^Cw' > $@
+	cat $^ > $@
 
 # every configuration, whole; the pending list is printed first
-signoff: venv schematic
+signoff: venv schematic layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -40,7 +39,7 @@ check: test signoff
 
 # every bench of the whole filter at the typical corner; a missed row or a failed bench is listed
 # at the end and makes the job fail, after every bench has run
-characterise: venv
+characterise: venv schematic layout
 	@missed=""; for bench in $(BENCHES); do \
 	  case $$bench in yield) samples="--samples 2";; *) samples="";; esac; \
 	  signoff sim signoff/golf.toml $$bench --corner tt $$samples || missed="$$missed $$bench"; \
@@ -48,8 +47,16 @@ characterise: venv
 	if [ -n "$$missed" ]; then echo "missed rows or failed benches at tt:$$missed"; exit 1; fi
 
 # one bench at one corner, for example: make bench BENCH=im3 CORNER=ss_hot
-bench: venv
+bench: venv schematic layout
 	signoff sim signoff/golf.toml $(BENCH) --corner $(CORNER)
+
+# each block's share of the IM3 product at node 1, schematics, one corner after another (doc/im3_shares.rst);
+# 3 to 4 minutes a corner, not part of check
+.PHONY: im3-shares
+im3-shares: venv
+	@for corner in tt ss_cold ff_cold ss_hot ff_hot; do \
+	  $(VENV)/bin/python -m golf.im3_split $$corner || exit 1; \
+	done
 
 # the core's layout, drawn by Magic from the kit's generators; GDS and .mag under build/layout
 .PHONY: layout

@@ -21,13 +21,13 @@ Rsn in inn 500
 Clp outp 0 2p
 Cln outn 0 2p
 
-* default codes: fcode 27, qcode 1, the trim at tt
-Vf5 fcode5 0 0
-Bf4 fcode4 0 v = v(vdd)
-Bf3 fcode3 0 v = v(vdd)
+* default codes: fcode 34, qcode 1, the trim at tt on the extracted core
+Bf5 fcode5 0 v = v(vdd)
+Vf4 fcode4 0 0
+Vf3 fcode3 0 0
 Vf2 fcode2 0 0
 Bf1 fcode1 0 v = v(vdd)
-Bf0 fcode0 0 v = v(vdd)
+Vf0 fcode0 0 0
 Vq4 qcode4 0 0
 Vq3 qcode3 0 0
 Vq2 qcode2 0 0

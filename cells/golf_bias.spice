@@ -80,14 +80,14 @@ xbuf5p f5 f5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * A scaled copy of one side of a gyrator pair, switched in width by the same bits, at the pair's current
 * per unit for the middle of the fine code. Its gate-source voltage follows the pair's at the chosen
 * width, so the tail under the real pair keeps its drop at every corner.
-xrep0 vcm vcm replica_tail vss sky130_fd_pr__nfet_01v8 w=2.52 l=12 nf=6 ad=0.7308 as=0.7308 pd=8.52 ps=8.52 $ six units of 0.42/12, about 1/5.5 of the pair unit's W/L
-xrep1 vcm vcm rs1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=12 nf=3 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ three units
+xrep0 vcm vcm replica_tail vss sky130_fd_pr__nfet_01v8 w=2.52 l=14.5 nf=6 ad=0.7308 as=0.7308 pd=8.52 ps=8.52 $ six units of 0.42/14.5, about 1/6 of the pair unit's W/L
+xrep1 vcm vcm rs1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=14.5 nf=3 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ three units
 xrsw1 rs1 f4 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep2 vcm vcm rs2 vss sky130_fd_pr__nfet_01v8 w=2.94 l=12 nf=7 ad=0.8526 as=0.8526 pd=9.94 ps=9.94 $ seven units
+xrep2 vcm vcm rs2 vss sky130_fd_pr__nfet_01v8 w=2.94 l=14.5 nf=7 ad=0.8526 as=0.8526 pd=9.94 ps=9.94 $ seven units
 xrsw2 rs2 f5 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica tail: 16.7 kohm at 6.0 uA, 0.10 V; 1.41 um wide so the poly width corners move it by
+* replica tail: 25 kohm at 6.0 uA, 0.15 V; 1.41 um wide so the poly width corners move it by
 * under 2%. A resistor because a saturated tail leg under a current-fed diode has no defined vds.
-xres_tail replica_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=72
+xres_tail replica_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=108
 
 * wire loads
 cw_mirror_gate mirror_gate vss 15f

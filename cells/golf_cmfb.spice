@@ -42,13 +42,6 @@ XNG7 gl fdio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58
 
 * gate-line diode, one finger of the loads
 * The cascode gives the diode about the loads' Vsd, so the loads copy it without a channel-length error.
-XPG dk gl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one load finger
+XPG dk gl vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.33 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one load finger
 XPK gl vss dk vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low overdrive puts dk near the nodes' common mode
-
-* wire loads
-Cw_gl gl vss 20f
-Cw_mid mid vss 15f
-Cw_fold fold vss 10f
-Cw_fdio fdio vss 10f
-
 .ends golf_cmfb

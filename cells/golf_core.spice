@@ -3,8 +3,8 @@
 + fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4
 
 * gyrator, node 1 (n1p, n1n) to node 2 (n2p, n2n) and back crossed
-XOTA1 vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
-XOTA2 vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
+XOTA1 vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
+XOTA2 vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 golf_ota
 
 * negative conductances, each fed from the tail of the OTA driving its node
 XNR1 vdd vss n2p n2n gl2 ntail1 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
@@ -39,10 +39,4 @@ XC2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2n3 n2n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2n4 n2n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2n5 n2n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* wire loads between blocks
-Cwn1p n1p vss 30f
-Cwn1n n1n vss 30f
-Cwn2p n2p vss 30f
-Cwn2n n2n vss 30f
 .ends golf_core

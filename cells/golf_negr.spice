@@ -24,7 +24,7 @@ XLb4 q4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XLt4 q4 q4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * copy of the OTA tail
-XC0 pc ntail vss vss sky130_fd_pr__nfet_01v8 w=10.44 l=2 nf=6 ad=3.0276 as=3.0276 pd=24.36 ps=24.36 $ 0.87 of a tail finger
+XC0 pc ntail vss vss sky130_fd_pr__nfet_01v8 w=10.44 l=4 nf=6 ad=3.0276 as=3.0276 pd=24.36 ps=24.36 $ 0.87 of a tail finger
 
 * turnaround into the DAC diode, 1:1
 XPc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 1.2 uA
@@ -73,11 +73,4 @@ XSR3 gl q3 rg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XUR3 rg3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSR4 gl q4 rg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUR4 rg4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-Cwnp np vss 10f
-Cwnn nn vss 10f
-Cwsn sn vss 5f
-Cwnd nd vss 5f
-Cwpc pc vss 5f
 .ends golf_negr

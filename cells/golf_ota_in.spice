@@ -28,10 +28,10 @@ XJb5 f5 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XJt5 f5 f5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reference diode, 2.5 uA from ib
-XPref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=2 nf=31 ad=7.5516 as=7.5516 pd=70.06 ps=70.06 $ 31 fingers of 0.84/2
+XPref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=23.52 l=2 nf=28 ad=6.8208 as=6.8208 pd=63.28 ps=63.28 $ 28 fingers of 0.84/2
 
-* fine DAC into the tail diode, 1.8 uA x (1 + fine/22)
-XPmain ntail ib vdd vdd sky130_fd_pr__pfet_01v8 w=18.48 l=2 nf=22 ad=5.3592 as=5.3592 pd=49.72 ps=49.72 $ 22 fingers, 1.8 uA
+* fine DAC into the tail diode, 2.0 uA x (1 + fine/22)
+XPmain ntail ib vdd vdd sky130_fd_pr__pfet_01v8 w=18.48 l=2 nf=22 ad=5.3592 as=5.3592 pd=49.72 ps=49.72 $ 22 fingers, 2.0 uA
 XPf0 ntail pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one finger, a 1/22 step
 XPf1 ntail pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=2 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 $ two fingers
 XPf2 ntail pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=2 nf=4 ad=0.9744 as=0.9744 pd=9.04 ps=9.04 $ four fingers
@@ -48,10 +48,10 @@ XSf3 ib f3 pg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XUf3 pg3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail diode, two fingers
-XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 0.9 uA a finger at fine 0
+XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 1.0 uA a finger at fine 0
 
-* tail, one for every width, short for a low vdsat
-XT st ntail vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 5 fingers, a eleventh of the gyrator tail
+* tail, one for every width
+XT st ntail vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 5 fingers, a eleventh of the gyrator tail
 
 * pair, six units always on
 XA0 outn inp st vss sky130_fd_pr__nfet_01v8 w=2.52 l=16 nf=6 ad=0.7308 as=0.7308 pd=8.52 ps=8.52 $ units of 0.42/16, gm for 0 dB at the buffered output
@@ -66,8 +66,8 @@ XB2 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=2.94 l=16 nf=7 ad=0.8526 as=0.8526
 XW2 s2 f5 st vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads on the node's gate line, fingers of the CMFB's gate-line diode
-XLp outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1.31 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one gate-line finger, longer for 0.76 of its current
-XLn outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1.31 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one gate-line finger, longer for 0.76 of its current
+XLp outp gl vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one gate-line finger, longer for 0.76 of its current
+XLn outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one gate-line finger, longer for 0.76 of its current
 
 * wire loads
 Cwop outp vss 10f

@@ -119,16 +119,17 @@ functions run one corner a process outside signoff.
      - The gyrator pairs make 90 to 93% of the IM3 product at tt, ss_cold and ff_cold; the design
        is about 1.3 dB of dynamic range short of both the IM3 and the noise rows at tt.
      - serious
-     - Three recorded attempts (doc/failures.rst). IM3 meets at tt and ff_hot and misses at the slow
-       corners and ff_cold; noise misses at ff_hot. Both rows stand in signoff/pending. The per-block
-       table of the IM3 product was not made.
+     - Three recorded attempts and the dynamic-range budget (doc/failures.rst). Noise now meets at
+       every corner; IM3 stands out of reach at every corner and is listed in signoff/pending with
+       its best figures. The block shares of the product are in doc/im3_shares.rst.
      - im3 and noise rows, every corner
    * - 13
      - At ff_cold the trim reached gm with the pairs at their lowest current (effective overdrive
        0.41 V against 0.67 V at tt), and IM3 fell to -29.6 dBc.
      - serious
      - fcode4 and fcode5 switch pair width at the common source on one fixed tail, and the fine
-       bits trim that tail over 1 + 15/22. ff_cold went from -29.6 to -36.2 dBc (attempt 2, scratch).
+       bits trim that tail over 1 + 15/22. At the same current, ff_cold went from -29.6 to
+       -36.2 dBc (attempt 2, scratch run of the im3 bench).
      - im3 row at ff_cold and ss_cold
    * - 14
      - The IM3 bench accepted output tones within 10% of 50 mV, which can flatter the figure by up to

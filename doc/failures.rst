@@ -144,14 +144,31 @@ level whose ends cannot be measured at qcode 0, as long as another level works, 
 Supply current of the fixed tail
 --------------------------------
 IM3 attempt 2 drew 318.8 uA at tt (startup bench), with the trim on the fine code's top half and
-117 uA outside the gyrator tails. The OTA references now carry 0.68 of that current and the pair
-units are 1.44 times wider (attempt 3): 217.4 uA at tt.
+117 uA outside the gyrator tails. The OTA references now carry 2.5 uA over 28 fingers instead of 21
+(0.75 of the current) and the pair units are 1.05 um: 233 uA at tt.
+
+Common mode of the nodes at 1.98 V
+----------------------------------
+With the tail fingers a little above their vdsat, the tail carried about 20% less than its copy
+that biases the CMFB, whose drain sat near 0.9 V, and the node common modes settled 36.6 mV above
+vcm at ff_hot (limit 25 mV). A cascode holds that copy's drain near the tail's voltage, and the vcm
+replica's drop is 0.15 V, which keeps the tail out of its knee: 2.5 to 19.4 mV over the five
+corners. A first cascode took its gate from the OTA inputs; during the supply ramp the inputs start
+at 0 V, the CMFB got no bias, and the filter stayed at 44 uA with the nodes at ground. Its gate is
+now on vcm, which the bias block starts with iref.
+
+Loads sized for headroom or for noise
+-------------------------------------
+Loads of W/L = 24 held the slow corners' headroom and gave 264 uV at ff_hot. At W/L = 12 (L = 1)
+it was 254 uV, and at W/L = 9 (L = 1.33) 240 uV, with vdsat 0.27 V at ss_cold where the loads have
+0.39 V. The crossing of slow devices with low capacitance loses those loads (doc/crossings.rst).
 
 IM3 and noise, the three recorded attempts
 ------------------------------------------
-All figures are from the im3 and noise benches on the schematics. Attempt 1 is the first landing
-(signoff run). Attempts 2 and 3 were run from a scratch driver around the same bench functions,
-one corner a process.
+Attempt 1 is the first landing (signoff run on the schematics). Attempts 2 and 3 were run from a
+scratch driver around the same bench functions on the schematics, one corner a process; the last
+row is attempt 3 in a signoff run on the extracted core, where the core's wiring capacitance moves
+the trim at tt to a wider level with less tail current (fcode 34 against 27).
 
 .. list-table::
    :header-rows: 1
@@ -165,22 +182,35 @@ one corner a process.
      - -37.0 / -32.0 / -37.4 / -29.6 / -40.2
      - 243.1 / 206.5 / 249.7 / 226.5 / 283.6
    * - 2
-     - pair width switched at a fixed 56-finger tail, loads at higher overdrive, vcm replica
-       switched in width, tail about 100 uA at tt
+     - pair width switched at a fixed 56-finger tail, about 100 to 120 uA a tail, loads W/L = 24,
+       vcm replica switched in width
      - -41.6 / -29.1 / -34.0 / -36.2 / -44.5
      - 244.9 / 198.7 / 228.7 / 236.2 / 285.1
    * - 3
-     - attempt 2 within the supply budget: references at 0.68, pair units 1.44 times wider, short
-       tail fingers, replica drop 0.10 V
-     - -36.0 at best, -27.3 at ss_cold (signoff run)
-     - 213.6 / 188.1 / 205.7 / 222.1 / 261.4
+     - attempt 2 within the supply (tail about 82 uA at tt), loads W/L = 9 for noise, CMFB bias copy
+       cascoded, vcm replica drop 0.15 V
+     - -34.3 / -29.4 / -31.9 / -30.8 / -38.3
+     - 213.7 / 173.4 / 192.5 / 208.0 / 240.4
+   * - 3, extracted
+     - this landing, core extracted
+     - -28.4 / -30.1 / -33.3 / -32.9 / -29.7
+     - 191.6 / 169.1 / 191.2 / 198.1 / 226.5
 
-Attempt 3 meets the supply row but gives back the overdrive that attempt 2 bought, and IM3
-misses at every corner. Attempt 2's figures are the best at tt, ff_cold and ff_hot, attempt 1's at
-ss_cold and ss_hot. No further step inside 240 uA and 1.62 V was found that widens the dynamic range:
-the loads' headroom at the slow corners sets the pairs' overdrive, and noise at ff_hot sets the
-loads' gm.
+Attempt 2 showed that width switching on a fixed tail does what it should: at the same codes'
+current per gm, tt moved from -37.0 to -41.6 dBc and ff_cold from -29.6 to -36.2 dBc. It drew 319 uA.
+Within 240 uA the tails fall to about 82 uA, which costs about 3 dB at tt, and the noise row asks
+for loads at the highest overdrive that the slow corners allow. A run of attempt 3 with the replica
+drop at 0.10 V instead of 0.15 V gave -36.1 dBc at tt (scratch), and loads of W/L = 24 gave -34.6, so
+the loads' noise and the tail's headroom each cost about 1 to 2 dB.
 
-Attempt 2 widened the range at tt and at the fast corners but drew 318.8 uA, and ss_cold fell to
--29.1 dBc: there the node common mode sat 0.29 V below the supply, and the loads, 88 mV from
-triode at rest, leave saturation on the two-tone peaks.
+Dynamic-range budget
+--------------------
+IM3 and noise share the resonator's dynamic range, which goes as the square root of I Vov/n. At
+1.62 V the stack is tail (0.15 V), pair gate-source voltage, and load vsd (vdsat plus 60 mV of
+two-tone peak and margin); at ss_cold the load keeps 0.39 V for a vdsat of 0.27 V. The pairs' current
+per gm is bounded by the 240 uA at tt (about 82 uA a tail after 70 uA of bias, followers, CMFB and
+negative-conductance currents), and the noise count n by the loads' gm, which the slow corners'
+headroom keeps at about 1.7 times the pairs'. With these bounds the figures above are the range this
+topology reaches: the noise row holds at every corner only with the loads at W/L = 9, and IM3 then
+misses by 1.7 (ff_hot) to 10.6 dB (ss_cold). Closing it would need more supply current, a higher
+supply, or a linearised OTA, which the specification rules out (plain pairs).

@@ -8,7 +8,7 @@ import numpy as np
 
 from golf import measure
 from golf.trim import TrimError, Unstable
-from golf.testbench import (FBITS, NODES, ROOT, Bench, BenchError, Stimulus, bits, figure, main, note,
+from golf.testbench import (FBITS, NODES, ROOT, Bench, BenchError, Stimulus, bits, figure, has_core, main, note,
                             print_trim)
 
 # settling time after the stimulus starts, against a ringing time constant of 1.6 us at Q = 10
@@ -136,7 +136,7 @@ def im3(corner):
 
 
 def noise(corner):
-    bench = Bench(corner)
+    bench = Bench(corner, klu=False)
     print_trim(bench.trim())
     spectrum = bench.session.noise("v(outp,outn)", "vip", "lin 401 0.9meg 3.1meg")
     total = measure.noise_rms(spectrum.freq, spectrum.output, 1e6, 3e6)
@@ -155,15 +155,76 @@ SEGMENT_BITS = {"1": 4, "2": 5}
 SWITCH = re.compile(r"\.xw[12]$")
 
 
-def _model(instance):
-    kind = "pfet" if re.search(r"\.xl[pn]$", instance) else "nfet"
-    return f"@m.{instance}.msky130_fd_pr__{kind}_01v8"
+@dataclass(frozen=True)
+class Device:
+    """A signal-path device: its instance path, fet kind, pair segment and whether it is a source switch."""
+    instance: str
+    kind: str
+    segment: str = ""
+    switch: bool = False
+
+    @property
+    def model(self):
+        return f"@m.{self.instance}.msky130_fd_pr__{self.kind}_01v8"
 
 
-def switched_off(instance, fcode):
-    """Whether the code leaves this pair segment or source switch without current."""
+def named_device(instance):
+    """A device of a hierarchical netlist, classed by its instance name."""
     segment = re.search(r"\.x[abw]([12])$", instance)
-    return bool(segment) and not bits(fcode, FBITS)[SEGMENT_BITS[segment.group(1)]]
+    return Device(instance, "pfet" if re.search(r"\.xl[pn]$", instance) else "nfet",
+                  segment.group(1) if segment else "", bool(SWITCH.search(instance)))
+
+
+NODE_NETS = {"n1p", "n1n", "n2p", "n2n"}
+GATE_LINES = {"gl1", "gl2"}
+
+
+def extracted_devices(text):
+    """Signal-path devices of a flat, extracted golf_core, classed by the nets on their terminals.
+
+    Dummies (drain on source) are left out. Pair and cross-coupled devices
+    are nfets with gate and one end on the resonator nodes (a segment by its common source _s1 or _s2), loads are
+    pfets on a gate line with one end on a node, tails are nfets on _ntail
+    ending on _st, and source switches are nfets on _f4 or _f5 between
+    _st and a segment's source.
+    """
+    devices = []
+    for line in _core_block(text).group(0).split("\n"):
+        nets = [net.lower() for net in _device_nets(line)] if line[:1] in "xX" else []
+        if len(nets) != 4:
+            continue
+        kind = "pfet" if "pfet" in line.lower() else "nfet"
+        drain, gate, source, _ = nets
+        ends = {drain, source}
+        if drain == source:
+            continue
+        instance = "xdut.xcore." + line.split()[0].lower()
+        sources = sorted(ends - NODE_NETS)
+        segment = next((name[-1] for name in sources if name.endswith(("_s1", "_s2"))), "")
+        if kind == "nfet" and gate in NODE_NETS and ends & NODE_NETS:
+            devices.append(Device(instance, kind, segment))
+        elif kind == "pfet" and gate in GATE_LINES and ends & NODE_NETS:
+            devices.append(Device(instance, kind))
+        elif kind == "nfet" and gate.endswith("_ntail") and any(end.endswith("_st") for end in ends):
+            devices.append(Device(instance, kind))
+        elif kind == "nfet" and gate.endswith(("_f4", "_f5")) and segment:
+            devices.append(Device(instance, kind, segment, True))
+    if not devices:
+        raise BenchError("no signal-path device found in the extracted golf_core")
+    return devices
+
+
+def signal_path(netlist):
+    """Every signal-path device of the bench: by name, or by terminals in an extracted core."""
+    if not has_core(netlist):
+        return [named_device(instance) for instance in SIGNAL_PATH]
+    outside = [named_device(instance) for instance in SIGNAL_PATH if not instance.startswith("xdut.xcore.")]
+    return extracted_devices(netlist) + outside
+
+
+def switched_off(device, fcode):
+    """Whether the code leaves this pair segment or source switch without current."""
+    return bool(device.segment) and not bits(fcode, FBITS)[SEGMENT_BITS[device.segment]]
 
 
 def largest_offset(pairs, reference):
@@ -209,8 +270,9 @@ def startup(corner):
     settled = stimulus.start + SETTLE
 
     nodes = ("outp", "outn", "vcm") + sum(NODES, ())
-    for device in SIGNAL_PATH:
-        bench.session.command(f"save {_model(device)}[vds] {_model(device)}[vdsat]")
+    devices = signal_path(corner.netlist.read_text())
+    for device in devices:
+        bench.session.command(f"save {device.model}[vds] {device.model}[vdsat]")
     time, values = bench.transient(10e-9, settled + 5e-6, nodes=nodes)
     current = -np.real(bench.session.vector("i(vdd)"))
 
@@ -233,17 +295,17 @@ def startup(corner):
     margins = []
     drops = []
     off = []
-    for device in SIGNAL_PATH:
-        vds = np.real(bench.session.vector(f"{_model(device)}[vds]"))
-        vdsat = np.real(bench.session.vector(f"{_model(device)}[vdsat]"))
+    for device in devices:
+        vds = np.real(bench.session.vector(f"{device.model}[vds]"))
+        vdsat = np.real(bench.session.vector(f"{device.model}[vdsat]"))
         if len(vds) != len(time) or len(vdsat) != len(time):
-            raise BenchError(f"no saved operating point of {device} in the transient")
+            raise BenchError(f"no saved operating point of {device.instance} in the transient")
         if switched_off(device, fcode):
-            off.append(device)
-        elif SWITCH.search(device):
-            drops.append((_sample(time, np.abs(vds), settled), device))
+            off.append(device.instance)
+        elif device.switch:
+            drops.append((_sample(time, np.abs(vds), settled), device.instance))
         else:
-            margins.append((_sample(time, np.abs(vds) - np.abs(vdsat), settled), device))
+            margins.append((_sample(time, np.abs(vds) - np.abs(vdsat), settled), device.instance))
     if off:
         note(f"off at fcode {fcode}, not judged: " + ", ".join(off))
 
@@ -256,22 +318,64 @@ def startup(corner):
     figure("sat_margin_mv", margin * 1e3, 4)
 
 
-def _break_loops(text):
-    """A copy of golf_core with both CMFB outputs cut from their gate lines by Tian probes."""
-    for line_name, gate_line in (("XCM1", "gl1"), ("XCM2", "gl2")):
-        pattern = re.compile(rf"^({line_name} .*?) {gate_line} ", re.MULTILINE | re.IGNORECASE)
-        text, count = pattern.subn(rf"\1 {gate_line}_cmfb ", text)
-        if count != 1:
-            raise BenchError(f"can't find the gate line of {line_name} in golf_core")
+# each CMFB with the gate line it drives and the prefix of its nets in a flat, extracted golf_core
+CMFBS = (("XCM1", "gl1", "xcm1_"), ("XCM2", "gl2", "xcm2_"))
+
+
+def _core_block(text):
+    match = re.search(r"^\.subckt\s+golf_core\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if match is None:
+        raise BenchError("no golf_core subcircuit in the netlist")
+    return match
+
+
+def _device_nets(line):
+    """Nets of a flat device line: the tokens between its name and its model."""
+    tokens = line.split()
+    for index, token in enumerate(tokens[1:], start=1):
+        if token.lower().startswith("sky130_"):
+            return tokens[1:index]
+    return []
+
+
+def break_loops(text):
+    """text with both CMFB outputs cut from their gate lines by Tian probes inside golf_core.
+
+    A hierarchical golf_core has the CMFB instances, whose gate-line pin is
+    moved. A flat, extracted one has devices whose nets carry the CMFB's
+    prefix (its gate-line diode, cascode and output mirror): their
+    gate-line terminals move, and the loads and negative-conductance legs
+    stay on the gate line.
+    """
+    match = _core_block(text)
+    core = match.group(0)
+    for instance, gate_line, prefix in CMFBS:
+        pattern = re.compile(rf"^({instance} .*?) {gate_line} ", re.MULTILINE | re.IGNORECASE)
+        core, count = pattern.subn(rf"\1 {gate_line}_cmfb ", core)
+        if count == 0:
+            lines = core.split("\n")
+            for index, line in enumerate(lines):
+                nets = [net.lower() for net in _device_nets(line)] if line[:1] in "xXmM" else []
+                if gate_line in nets and any(net.startswith(prefix) for net in nets):
+                    tokens = line.split()
+                    lines[index] = " ".join(f"{gate_line}_cmfb" if position <= len(nets) and token.lower() == gate_line
+                                            else token for position, token in enumerate(tokens))
+                    count += 1
+            core = "\n".join(lines)
+        if count == 0:
+            raise BenchError(f"can't find the output of {instance} on {gate_line} in golf_core")
         probes = (f"Vprobe_{gate_line} {gate_line} {gate_line}_cmfb dc 0 ac 0\n"
                   f"Iprobe_{gate_line} 0 {gate_line} dc 0 ac 0\n")
-        text = text.replace(".ends golf_core", probes + ".ends golf_core")
-    return text
+        core = re.sub(r"^(\.ends\b)", lambda end: probes + end.group(1), core, count=1,
+                      flags=re.MULTILINE | re.IGNORECASE)
+    return text[:match.start()] + core + text[match.end():]
 
 
 def stability(corner):
-    core = _break_loops((ROOT / "cells/golf_core.spice").read_text())
-    bench = Bench(corner, core=core)
+    netlist = corner.netlist.read_text()
+    if not has_core(netlist):
+        netlist += "\n" + (ROOT / "cells/golf_core.spice").read_text()
+    bench = Bench(corner, netlist=break_loops(netlist))
     result = bench.trim()
     print_trim(result)
 

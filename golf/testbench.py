@@ -21,7 +21,7 @@ SWEEP = "ac dec 400 500k 6meg"
 
 # Nets that a code swings from rail to rail (code pins and buffers, switch gates, the sources of
 # switched segments), and the supply: no nodeset may hold them.
-SWITCHED = re.compile(r"(^|\.)(vdd|[fq]\d+b?|[fq]code\d|bit_\w+|[ptlcqr]g\d|s[12])$")
+SWITCHED = re.compile(r"(^|[._])(vdd|[fq]\d+b?|[fq]code\d|bit_\w+|[ptlcqr]g\d|s[12])$")
 
 # the two resonator nodes inside golf; node 1 reaches outp and outn through followers
 NODES = (("xdut.n1p", "xdut.n1n"), ("xdut.xcore.n2p", "xdut.xcore.n2n"))
@@ -31,6 +31,7 @@ LATCHED = 0.1
 
 # The block levels above the listed leaves, which signoff does not write out.
 LEVELS = ("cells/golf_core.spice", "cells/golf.spice")
+CORE_SUBCKT = re.compile(r"^\.subckt\s+golf_core\s", re.MULTILINE | re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -115,23 +116,33 @@ def _side(name, sign, stimulus):
     return lines
 
 
-def deck(corner, stimulus=None, core=None, nodesets=None):
+def has_core(text):
+    """Whether a netlist text defines golf_core (signoff lists it once the core is drawn)."""
+    return CORE_SUBCKT.search(text) is not None
+
+
+def deck(corner, stimulus=None, netlist=None, nodesets=None, klu=True):
     """Write the bench deck into the run folder and return its path.
 
-    core replaces cells/golf_core.spice with another netlist text (the
-    stability bench breaks the CMFB loops in a copy). nodesets maps node
-    names to voltages that start every operating point.
+    netlist replaces the corner's netlist with another text (the stability
+    bench breaks the CMFB loops in a copy). golf_core comes from the
+    netlist where it is there, else from cells/. nodesets maps node names
+    to voltages that start every operating point. klu selects ngspice's
+    KLU solver, which is faster on the extracted core but breaks .noise.
     """
     stimulus = stimulus or Stimulus()
+    netlist_path = corner.netlist
+    if netlist is not None:
+        netlist_path = corner.folder / "netlist_bench.spice"
+        netlist_path.write_text(netlist)
     lines = ["* golf command bench",
              f".include {corner.header}",
-             f".include {corner.netlist}"]
+             f".include {netlist_path}"]
+    core_listed = has_core(netlist_path.read_text())
     for level in LEVELS:
-        path = ROOT / level
-        if core is not None and level.endswith("golf_core.spice"):
-            path = corner.folder / "golf_core_bench.spice"
-            path.write_text(core)
-        lines.append(f".include {path}")
+        if core_listed and level.endswith("golf_core.spice"):
+            continue
+        lines.append(f".include {ROOT / level}")
 
     # supply and reference, ramped together or steady
     vdd = _number(corner.vdd)
@@ -162,6 +173,8 @@ def deck(corner, stimulus=None, core=None, nodesets=None):
     # The shunt (0.1 nS a node, far below any loss here) ties the floating sources of switched-off
     # segments.
     lines.append(".options rshunt=1e10")
+    if klu:
+        lines.append(".options klu")
     names = sorted(nodesets or {})
     for first in range(0, len(names), 6):
         lines.append(".nodeset " + " ".join(f"v({name})={_number(nodesets[name])}"
@@ -175,11 +188,11 @@ def deck(corner, stimulus=None, core=None, nodesets=None):
 class Bench:
     """One ngspice session on the bench deck."""
 
-    def __init__(self, corner, stimulus=None, core=None):
+    def __init__(self, corner, stimulus=None, netlist=None, klu=True):
         self.corner = corner
         self.session = Session().start(("set ngbehavior=hsa", "set ng_nomodcheck"))
         stimulus = stimulus or Stimulus()
-        self.session.source(deck(corner, stimulus, core))
+        self.session.source(deck(corner, stimulus, netlist, klu=klu))
 
         # From scratch, Newton's method rarely converges here and gmin stepping takes seconds.
         # One such operating point at codes 0 starts every later one through nodesets, which
@@ -191,7 +204,7 @@ class Bench:
             nodes = {name: float(np.real(self.session.vector(name))[0])
                      for name in self.session.vectors()
                      if "#" not in name and not name.startswith("@") and not SWITCHED.search(name)}
-            self.session.source(deck(corner, stimulus, core, nodes))
+            self.session.source(deck(corner, stimulus, netlist, nodes, klu=klu))
 
     def close(self):
         self.session.close()

@@ -7,7 +7,7 @@ set golf_cmfb_devices {
 
     # fold cascode, gate-line diode and its cascode
     {XPC          pfet_01v8 1    1    1   {fdio vss fold}}
-    {XPG          pfet_01v8 3    1    1   {dk gl vdd}}
+    {XPG          pfet_01v8 1.5  1.33 1   {dk gl vdd}}
     {XPK          pfet_01v8 5    0.5  2   {gl vss dk}}
 
     # tail mirror
@@ -30,9 +30,10 @@ set golf_cmfb_stack {
     {rail vss}
 }
 
-# Sense resistors: segments in series, p chain on the left and n chain on the right, mid between
+# Sense resistors XRP and XRN: each is this many equal segments in series, the p chain in the
+# lower rows of one array and the n chain mirrored above it, mid between
+set golf_cmfb_sense_length 99.5
 set golf_cmfb_segments 4
-set golf_cmfb_segment_length 24.875
 
 # Bypass capacitors, top plate on the sensed node
 set golf_cmfb_cap 7
@@ -42,21 +43,25 @@ set golf_cmfb_ports {vdd vss senp senn vcm gl ib}
 
 proc draw_golf_cmfb {} {
     global golf_cmfb_devices golf_cmfb_stack golf_cmfb_exits golf_cmfb_ports
-    global golf_cmfb_segments golf_cmfb_segment_length golf_cmfb_cap
+    global golf_cmfb_sense_length golf_cmfb_segments golf_cmfb_cap
     layout::device_table $golf_cmfb_devices
     set block [layout::stack golf_cmfb $golf_cmfb_stack vss vdd $golf_cmfb_exits]
     set width [dict get $block width]
     set height [dict get $block height]
     set tracks [dict get $block tracks]
     set exits [dict get $block exits]
-    foreach rail [dict get $tracks vss] {
-        lassign $rail y x0 x1
-        if {$x0 == 0.0 && $x1 == $width} {set rail_y $y}
+    foreach rail [dict get $block rails] {
+        lassign $rail net y
+        if {$net eq "vss"} {set rail_y $y}
     }
 
     # Generator cells
+    set segment [layout::on_grid [expr {$golf_cmfb_sense_length / $golf_cmfb_segments}]]
+    if {abs($segment * $golf_cmfb_segments - $golf_cmfb_sense_length) > 1e-6} {
+        error "golf_cmfb: $golf_cmfb_segments segments of $golf_cmfb_sense_length um are off the grid"
+    }
     set resistors [layout::resistor_array sky130_fd_pr__res_high_po_0p35 \
-        $golf_cmfb_segment_length [expr {2 * $golf_cmfb_segments}]]
+        $segment [expr {2 * $golf_cmfb_segments}]]
     set shape $layout::geometry($resistors)
     lassign [dict get $shape ends] e0 e1
     lassign [dict get $shape ring] rx0 ry0 rx1 ry1

@@ -14,11 +14,11 @@ layout::setup [file join $root build layout]
 # in the cell's port order. The right column is the left one mirrored.
 set golf_core_blocks {
     {XNR2  golf_negr left  0 {vdd vss n1p n1n gl1 ntail2 qcode0 qcode1 qcode2 qcode3 qcode4}}
-    {XOTA2 golf_ota  left  1 {vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1
+    {XOTA2 golf_ota  left  1 {vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 vcm
                               fcode0 fcode1 fcode2 fcode3 fcode4 fcode5}}
     {XCM1  golf_cmfb left  2 {vdd vss n1p n1n vcm gl1 icm1}}
     {XNR1  golf_negr right 0 {vdd vss n2p n2n gl2 ntail1 qcode0 qcode1 qcode2 qcode3 qcode4}}
-    {XOTA1 golf_ota  right 1 {vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2
+    {XOTA1 golf_ota  right 1 {vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 vcm
                               fcode0 fcode1 fcode2 fcode3 fcode4 fcode5}}
     {XCM2  golf_cmfb right 2 {vdd vss n2p n2n vcm gl2 icm2}}
 }
@@ -67,7 +67,7 @@ proc core_via3 {x y} {
 proc draw_golf_core {} {
     global golf_core_blocks golf_core_nodes golf_core_mirror golf_core_outer golf_core_ports
     global golf_core_corridor golf_core_bus_pitch golf_core_bus_width golf_core_power_width
-    global golf_core_row_gap golf_tank_ports golf_negr_ports golf_ota_ports golf_cmfb_ports
+    global golf_core_row_gap
     layout::cell_begin golf_core
 
     # Tank at the origin, its centre line the core's
@@ -112,7 +112,7 @@ proc draw_golf_core {} {
     # Rows of blocks
     set row_y [dict create]
     set y [expr {$tank_top + 1.5 + 1.2 * [llength $golf_core_nodes] + $golf_core_row_gap}]
-    foreach row {0 1 2} {
+    foreach row [lsort -integer -unique [lmap entry $golf_core_blocks {lindex $entry 3}]] {
         set height 0.0
         set bottom 0.0
         foreach entry $golf_core_blocks {

@@ -25,7 +25,7 @@ set golf_negr_devices {
     {XLt4       pfet_01v8 0.84  0.15 1   {q4 q4b vdd}}
 
     # copy of the OTA tail
-    {XC0        nfet_01v8 1.74  2    6   {pc ntail vss}}
+    {XC0        nfet_01v8 1.74  4    6   {pc ntail vss}}
 
     # turnaround into the DAC diode, ABBA
     {XPc+XPm    pfet_01v8 2.63  4    8   {{pc vdd nd vdd pc vdd nd vdd pc} {pc pc pc pc pc pc pc pc}}}

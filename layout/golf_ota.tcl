@@ -29,7 +29,7 @@ set golf_ota_devices {
     {XJt5  pfet_01v8 0.84 0.15 1 {f5 f5b vdd}}
 
     # reference diode
-    {XPref pfet_01v8 0.84 2    31 {ib ib vdd}}
+    {XPref pfet_01v8 0.84 2    28 {ib ib vdd}}
 
     # fine leg gates
     {XSf0  nfet_01v8 0.42 0.15 1 {ib f0 pg0}}
@@ -40,6 +40,9 @@ set golf_ota_devices {
     {XUf2  pfet_01v8 0.42 0.15 1 {pg2 f2 vdd}}
     {XSf3  nfet_01v8 0.42 0.15 1 {ib f3 pg3}}
     {XUf3  pfet_01v8 0.42 0.15 1 {pg3 f3 vdd}}
+
+    # cascode of the CMFB bias finger
+    {XCC   nfet_01v8 0.42 4.5  1 {icm vcm cmx}}
 
     # segment switches, as parallel 2 um fingers
     {XW1a  nfet_01v8 2    0.15 1 {s1 f4 st}}
@@ -53,16 +56,16 @@ set golf_ota_devices {
 # Pair segments, each in its own row about the block's centre line:
 # name, w per finger, l, fingers a side, common source
 set golf_ota_pair {
-    {XA0+XB0  1.15 6 6 st}
-    {XA1+XB1  1.15 6 3 s1}
-    {XA2+XB2  1.15 6 7 s2}
+    {XA0+XB0  1.05 6 6 st}
+    {XA1+XB1  1.05 6 3 s1}
+    {XA2+XB2  1.05 6 7 s2}
 }
 
 # Tail diffusion: tail fingers with the diode's in their middle and the CMFB bias finger at one end
-set golf_ota_tail {w 3 l 0.5 tail 56 diode 2 bias 1}
+set golf_ota_tail {w 3 l 1 tail 56 diode 2 bias 1}
 
 # Loads, interleaved in drain-sharing pairs
-set golf_ota_loads {w 3 l 1 fingers 8}
+set golf_ota_loads {w 1.5 l 1.33 fingers 8}
 
 # Fine DAC in one diffusion: legs (pg0 to pg3) about the middle, main fingers between
 set golf_ota_dac {w 0.84 l 2 main 22 legs {1 2 4 8}}
@@ -70,7 +73,7 @@ set golf_ota_dac {w 0.84 l 2 main 22 legs {1 2 4 8}}
 # Rails, rows and channels from the bottom
 set golf_ota_stack {
     {rail vss}
-    {row tail {XT+XDt+XCM}}
+    {row tail {XCC XT+XDt+XCM}}
     {channel tail}
     {row pair0 {XA0+XB0} centre}
     {rail vss}
@@ -94,10 +97,10 @@ set golf_ota_stack {
 
 set golf_ota_exits {
     {inp right} {inn right} {outp right} {outn right}
-    {gl left} {ib left} {ntail left} {icm left}
+    {gl left} {ib left} {ntail left} {icm left} {vcm left}
     {fcode0 left} {fcode1 left} {fcode2 left} {fcode3 left} {fcode4 left} {fcode5 left}
 }
-set golf_ota_ports {vdd vss inp inn outp outn gl ib ntail icm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5}
+set golf_ota_ports {vdd vss inp inn outp outn gl ib ntail icm vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5}
 
 # Device table entries of the patterned rows
 proc golf_ota_patterned {} {
@@ -117,7 +120,7 @@ proc golf_ota_patterned {} {
         if {$tail % 4 || $diode % 2} {error "golf_ota: tail fingers by fours, diode fingers by twos"}
         set pattern [list {*}[lrepeat $bias C] {*}[lrepeat [expr {$tail / 2}] T] \
             {*}[lrepeat $diode D] {*}[lrepeat [expr {$tail / 2}] T] z]
-        set map {C {icm ntail vss} T {st ntail vss} D {ntail ntail vss} z {vss vss vss}}
+        set map {C {cmx ntail vss} T {st ntail vss} D {ntail ntail vss} z {vss vss vss}}
         lappend entries [list XT+XDt+XCM nfet_01v8 $w $l [llength $pattern] [layout::fingers $pattern $map]]
     }
 

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from golf.bench import (LEVEL_CORRECTIONS, SIGNAL_PATH, SWITCH, largest_offset, settle_levels,
-                        switched_off)
-from golf.testbench import BenchError
+from golf.bench import (LEVEL_CORRECTIONS, SIGNAL_PATH, SWITCH, Device, break_loops, extracted_devices,
+                        largest_offset, named_device, settle_levels, signal_path, switched_off)
+from golf.testbench import ROOT, BenchError
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 TARGET = 0.05
@@ -132,12 +132,12 @@ def test_cross_coupled_pairs_and_followers_are_listed():
                                                   (63, True, True), (30, True, False), (47, False, True)])
 def test_segments_follow_fcode4_and_fcode5(fcode, first, second):
     for device in ("xa1", "xb1", "xw1"):
-        assert switched_off(f"xdut.xcore.xota2.{device}", fcode) is not first
+        assert switched_off(named_device(f"xdut.xcore.xota2.{device}"), fcode) is not first
     for device in ("xa2", "xb2", "xw2"):
-        assert switched_off(f"xdut.xin.{device}", fcode) is not second
+        assert switched_off(named_device(f"xdut.xin.{device}"), fcode) is not second
     for device in ("xa0", "xb0", "xt", "xlp", "xln"):
-        assert not switched_off(f"xdut.xcore.xota1.{device}", fcode)
-    assert not switched_off("xdut.xcore.xnr1.xna", fcode)
+        assert not switched_off(named_device(f"xdut.xcore.xota1.{device}"), fcode)
+    assert not switched_off(named_device("xdut.xcore.xnr1.xna"), fcode)
 
 
 def test_only_source_switches_are_judged_by_their_drop():
@@ -163,3 +163,61 @@ def test_largest_offset_keeps_its_sign(pairs, offset):
 def test_largest_offset_of_garbled_voltages_fails(pairs):
     with pytest.raises(BenchError, match="not all numbers"):
         largest_offset(pairs, 1.32)
+
+
+# The extracted core
+
+EXTRACTED = (ROOT / "tests/cases/extracted_core.spice").read_text()
+
+
+def test_extracted_devices_are_classed_by_their_nets():
+    devices = {device.instance.rsplit(".", 1)[1]: device for device in extracted_devices(EXTRACTED)}
+    assert set(devices) == {"x0", "x1", "x2", "x3", "x4", "x5", "x9"}
+    assert devices["x1"].segment == "1" and not devices["x1"].switch
+    assert devices["x2"] == Device("xdut.xcore.x2", "nfet", "1", True)
+    assert devices["x0"].segment == "" and devices["x5"].segment == ""
+    assert devices["x4"].kind == "pfet" and devices["x9"].kind == "pfet"
+    assert devices["x3"].model == "@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8"
+
+
+def test_signal_path_of_an_extracted_core_keeps_the_blocks_outside_it():
+    instances = [device.instance for device in signal_path(EXTRACTED)]
+    assert "xdut.xin.xa0" in instances and "xdut.xbuf.xfp" in instances
+    assert not any(instance.startswith("xdut.xcore.xota") for instance in instances)
+
+
+def test_extracted_core_without_signal_path_fails():
+    with pytest.raises(BenchError, match="no signal-path device"):
+        extracted_devices(".subckt golf_core vdd vss\nX0 a b vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends\n")
+
+
+def _line(text, name):
+    return next(line for line in text.split("\n") if line.startswith(name + " "))
+
+
+def test_break_loops_moves_only_the_cmfb_side_of_a_flat_core():
+    text = break_loops(EXTRACTED)
+    assert _line(text, "X6").split()[2] == "gl1_cmfb"
+    assert _line(text, "X7").split()[1] == "gl1_cmfb"
+    assert _line(text, "X8").split()[3] == "gl1_cmfb"
+    assert _line(text, "X11").split()[1] == "gl2_cmfb"
+    assert _line(text, "X12").split()[2] == "gl2_cmfb"
+    for name, position, net in (("X9", 2, "gl1"), ("X10", 3, "gl1"), ("X4", 2, "gl2"), ("Cw0", 1, "gl1")):
+        assert _line(text, name).split()[position] == net
+    assert "Vprobe_gl1 gl1 gl1_cmfb dc 0 ac 0" in text and "Iprobe_gl2 0 gl2 dc 0 ac 0" in text
+    assert text.index("Vprobe_gl2") < text.index(".ends")
+
+
+def test_break_loops_moves_the_cmfb_pin_of_a_hierarchical_core():
+    text = break_loops((ROOT / "cells/golf_core.spice").read_text())
+    assert " gl1_cmfb " in _line(text, "XCM1") and " gl2_cmfb " in _line(text, "XCM2")
+    assert " gl1 " in _line(text, "XOTA2")
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED.replace("xcm2_", "xcmx_"), "output of XCM2"),
+    ("* no core\n.subckt golf_bias vdd vss\n.ends\n", "no golf_core"),
+])
+def test_break_loops_fails_without_a_cmfb_or_a_core(text, message):
+    with pytest.raises(BenchError, match=message):
+        break_loops(text)

@@ -26,7 +26,7 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 | golf_ota | cells/golf_ota.spice | gyrator OTA: NMOS pair of 6, 3 and 7 units switched in width on one trimmed tail, PMOS loads |
 | golf_ota_in | cells/golf_ota_in.spice | input OTA, the same structure at about a tenth of the gm |
 | golf_negr | cells/golf_negr.spice | cross-coupled pair, a copy of its OTA's tail and the qcode tail DAC |
-| golf_cmfb | cells/golf_cmfb.spice | resistive common-mode sense, NMOS error pair folded into the PMOS gate-line diode, biased from its OTA's tail |
+| golf_cmfb | cells/golf_cmfb.spice | resistive common-mode sense, NMOS error pair folded into the cascoded PMOS gate-line diode, biased from its OTA's tail |
 | golf_buf | cells/golf_buf.spice | NMOS source followers from node 1 to outp and outn |
 | golf_bias | cells/golf_bias.spice | wide-swing cascode mirror bank from iref (OTA references and follower sinks), vcm replica switched with the pair width |
 
@@ -44,38 +44,45 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 
 ## Results
 
-Every figure below comes from `signoff run signoff/golf.toml` on the schematic netlists (all blocks
-as transistors with estimated wire loads; the core is not drawn whole yet, so no figure comes from an
-extracted layout), at the corner named, codes trimmed by the bench unless the row says default
-codes. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C)
-and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
+The figures below come from `signoff run signoff/golf.toml` with the core drawn and extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads, at the corner
+named, codes trimmed by the bench. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V,
+-40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C). The start-up
+rows come from the startup bench on the same extracted core after the last change to the CMFB's bias
+copy (XCC), run one corner a process outside signoff; the CI run of this landing repeats every row.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.1 | 19.3 | 18.2 | 19.2 | 18.9 | function_trimmed |
-| f0 after trim (MHz) | 1.96 to 2.04 | 2.004 | 1.987 | 2.012 | 1.994 | 2.003 | trim |
-| Q after trim | 8 to 12 | 9.60 | 10.97 | 9.87 | 10.80 | 10.46 | trim |
-| native Q (qcode 0) | 4 to 8 (plan) | 7.11 | 8.15 | 9.87 | 5.52 | 5.94 | trim |
-| trimmed fcode, qcode | | 27, 1 | 22, 1 | 55, 0 | 3, 3 | 27, 3 | trim |
-| f0 at fcode 0 and 63, qcode 0 (MHz) | | 1.38, 2.83 | 1.46, 2.98 | 1.06, 2.20 | 1.89, 3.83 | 1.38, 2.87 | trim |
-| output noise, 1 to 3 MHz (uV rms) | <= 250 | 213.6 | 188.1 | 205.7 | 222.1 | 261.4 | noise |
-| zero-input output 20 us after the ramp (mV) | <= 1 | 4e-7 | 5e-5 | 8e-6 | 1e-5 | 9e-6 | startup |
-| common modes against vcm (mV) | <= 25 | 20.1 | 0.8 | 9.8 | 25.4 | 36.6 | startup |
-| supply current, iref included (uA) | <= 240 at tt | 217.4 | 193.3 | 200.2 | 175.8 | 219.1 | startup |
-| least saturation margin, conducting signal path (mV) | | 63 | 102 | 81 | 111 | 47 | startup |
-| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 61.6 | 65.6 | 65.8 | | 58.2 | stability |
+| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.6 | 18.6 | 18.3 | 18.5 | 18.8 | function_trimmed |
+| f0 after trim (MHz) | 1.96 to 2.04 | 2.011 | 1.988 | 1.992 | 2.003 | 2.014 | trim |
+| Q after trim | 8 to 12 | 10.33 | 10.08 | 9.69 | 10.01 | 10.62 | trim |
+| native Q (qcode 0) | 4 to 8 (plan) | 8.51 | 6.57 | 8.10 | 6.09 | 7.16 | trim |
+| trimmed fcode, qcode | | 34, 1 | 26, 4 | 60, 1 | 6, 3 | 33, 3 | trim |
+| f0 at fcode 0 and 63, qcode 0 (MHz) | | 1.30, 2.66 | 1.38, 2.81 | 1.24, 2.05 | 1.81, 3.66 | 1.30, 2.66 | trim |
+| gain at f0 (dB) | | -0.05 | -0.70 | -0.50 | -0.10 | +0.53 | trim |
+| IM3, 50 mV a tone at the output (dBc) | <= -40 | -28.4 | -30.1 | -33.3 | -32.9 | -29.7 | im3 |
+| output noise, 1 to 3 MHz (uV rms) | <= 250 | 191.6 | 169.1 | 191.2 | 198.1 | 226.5 | noise |
+| zero-input output 20 us after the ramp (mV) | <= 1 | 0.003 | 0.003 | 0.002 | 0.003 | 0.003 | startup |
+| common modes against vcm (mV) | <= 25 | 3.0 | 6.8 | 9.0 | 10.8 | 11.2 | startup |
+| supply current, iref included (uA) | <= 240 at tt | 183.3 | 226.6 | 239.9 | 204.5 | 181.1 | startup |
+| least saturation margin, conducting signal path (mV) | | 193 | 108 | 115 | 181 | 177 | startup |
+| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 53.4 | 59.2 | 60.0 | 48.8 | 48.2 | stability |
+| f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.009 | 0.007 | 0.012 | 0.007 | 0.011 | adc_switch |
+| yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
 
-The supply row is judged at tt alone. IM3, the function row at default codes, the ADC-switch row,
-the yield and the rest of the stability figures are in the last signoff run's report
-(build/signoff/golf/report.json) and the closing table of doc/failures.rst; missed rows stand in
-`signoff/pending` with their figures and reasons. The gyrator core alone (signoff/golf_core.toml,
-bench core, on the schematic) trims to Q 10.34, 11.05 and 9.51 at tt, ss_cold and ff_hot.
+The supply row is judged at tt alone. At ss_cold the 50 samples hold Q from 7.05 to 12.28 and f0
+from 1.951 to 2.050 MHz at the nominal sample's codes; at 1.55 V (the stretch row) the Q trim of the
+nominal sample runs out of qcode (Q 7.36 at qcode 31), so no sample is judged. The rejection at the
+default codes (fcode 34, qcode 1, the tt trim) is the row function_tt. The gyrator core alone
+(signoff/golf_core.toml, bench core, extracted) trims to a Q inside 8 to 12 at tt, ss_cold and
+ff_hot, and its layout passes DRC and LVS: that configuration signs off.
 
-IM3 is the design's principal risk, and it is recorded over three attempts in doc/failures.rst. The
-pairs are now switched in width on one fixed tail, so the current per gm holds across corners: IM3
-meets at tt and ff_hot and misses at the slow corners and ff_cold, where the PMOS loads' headroom at
-1.62 V and the 240 uA supply bound the pairs' overdrive. The crossings of doc/crossings.rst are not
-closed.
+IM3 is the design's principal risk and stands out of reach on three recorded attempts, with the
+dynamic-range budget, in doc/failures.rst; each block's share of the product is in
+doc/im3_shares.rst. The pairs are switched in width on one fixed tail, so the current per gm holds
+across corners, but within 240 uA at tt and at 1.62 V the pairs' overdrive and the loads' noise
+bound the range. Two of the six crossings (slow devices with low R and C at 1.62 V) fail the Q trim,
+as doc/crossings.rst records. Everything open stands in `signoff/pending`.
 
 ## Design notes
 
@@ -99,10 +106,19 @@ The measurement code is the package `golf` (trim search, AC peak with the sign o
 IM3, noise integral, ringing, Tian's loop gain), with its tests in `tests/`. The benches are
 `benches/function.sp` and the commands in `golf/bench.py` (the whole filter) and `golf/core.py`
 (the core alone); the design review's table is `doc/design_review.rst`, each design failure met on
-the way is in `doc/failures.rst`, and the crossing runs are in `doc/crossings.rst`.
+the way is in `doc/failures.rst`, the crossing runs are in `doc/crossings.rst`, and each block's share of the IM3 product is in
+`doc/im3_shares.rst` (`make im3-shares`, outside CI).
 
-The core is drawn by `layout/golf_core.tcl` (`make layout`) from the kit's generators: so far the
-tank array, golf_negr and golf_cmfb, each clean in DRC, LVS and extraction alone.
+The core is drawn by `layout/golf_core.tcl` (`make layout`, about 7 s) from the kit's generators:
+the tank array with each node's halves mirrored and dummy units at its ends, both gyrator OTAs with
+their pair segments interleaved about one centre, both negative-conductance cells and both CMFB
+amplifiers, wired by the script on fixed tracks. It measures 337 by 276 um. `signoff/golf_core.toml`
+checks it (DRC, LVS against `build/schematic/golf_core.spice`, which `make schematic` types out from
+the four cells, and extraction with capacitance) and trims the extracted core alone; the whole
+filter's rows in `signoff/golf.toml` run with that extracted core and the other blocks as
+schematics.
+
+![layout](doc/layout.png)
 
 ## Setting up and running
 
@@ -116,7 +132,7 @@ Two commands set everything up on a fresh machine and run the work:
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
 what the project uses and calls `make check`.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45 with
+The project needs `signoff`, the sign-off command installed on this machine, besides Magic (the layout) and ngspice 45 with
 its shared library and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and
 only SIGNOFF PASS means signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`,
 the list of what is not met or not built yet, which `make signoff` prints first.
