@@ -44,38 +44,38 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 
 ## Results
 
-The figures below come from `signoff run signoff/golf.toml` with the core drawn and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads, at the corner
-named, codes trimmed by the bench. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V,
--40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C). The start-up
-rows come from the startup bench on the same extracted core after the last change to the CMFB's bias
-copy (XCC), run one corner a process outside signoff; the CI run of this landing repeats every row.
+The figures below come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone)
+with the core drawn and extracted (capacitance only) and the other blocks as schematics with
+estimated wire loads, at the corner named, codes trimmed by the bench. The corners are tt (1.8 V,
+27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40
+and 85 C, low R and C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.6 | 18.6 | 18.3 | 18.5 | 18.8 | function_trimmed |
-| f0 after trim (MHz) | 1.96 to 2.04 | 2.011 | 1.988 | 1.992 | 2.003 | 2.014 | trim |
-| Q after trim | 8 to 12 | 10.33 | 10.08 | 9.69 | 10.01 | 10.62 | trim |
-| native Q (qcode 0) | 4 to 8 (plan) | 8.51 | 6.57 | 8.10 | 6.09 | 7.16 | trim |
-| trimmed fcode, qcode | | 34, 1 | 26, 4 | 60, 1 | 6, 3 | 33, 3 | trim |
-| f0 at fcode 0 and 63, qcode 0 (MHz) | | 1.30, 2.66 | 1.38, 2.81 | 1.24, 2.05 | 1.81, 3.66 | 1.30, 2.66 | trim |
-| gain at f0 (dB) | | -0.05 | -0.70 | -0.50 | -0.10 | +0.53 | trim |
-| IM3, 50 mV a tone at the output (dBc) | <= -40 | -28.4 | -30.1 | -33.3 | -32.9 | -29.7 | im3 |
-| output noise, 1 to 3 MHz (uV rms) | <= 250 | 191.6 | 169.1 | 191.2 | 198.1 | 226.5 | noise |
+| rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.5 | | | | | function |
+| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.6 | 18.5 | 18.5 | 18.5 | 18.8 | function_trimmed |
+| f0 after trim (MHz) | 1.96 to 2.04 | 2.012 | 1.989 | 2.000 | 2.004 | 2.015 | trim |
+| Q after trim | 8 to 12 | 10.33 | 9.88 | 9.93 | 10.01 | 10.63 | trim |
+| native Q (qcode 0) | 4 to 8 (plan) | 8.51 | 6.49 | 7.59 | 6.09 | 7.17 | trim |
+| trimmed fcode, qcode | | 34, 1 | 26, 4 | 60, 2 | 6, 3 | 33, 3 | trim |
+| f0 at fcode 0 and 63, qcode 0 (MHz) | | 1.30, 2.68 | 1.38, 2.82 | 1.24, 2.06 | 1.81, 3.68 | 1.30, 2.69 | trim |
+| gain at f0 (dB) | | -0.05 | -0.87 | -0.32 | -0.10 | +0.53 | trim |
+| IM3, 50 mV a tone at the output (dBc) | <= -40 | -28.4 | -30.2 | -32.9 | -32.9 | -29.6 | im3 |
+| output noise, 1 to 3 MHz (uV rms) | <= 250 | 191.6 | 167.4 | 193.9 | 198.1 | 226.4 | noise |
 | zero-input output 20 us after the ramp (mV) | <= 1 | 0.003 | 0.003 | 0.002 | 0.003 | 0.003 | startup |
 | common modes against vcm (mV) | <= 25 | 3.0 | 6.8 | 9.0 | 10.8 | 11.2 | startup |
 | supply current, iref included (uA) | <= 240 at tt | 183.3 | 226.6 | 239.9 | 204.5 | 181.1 | startup |
 | least saturation margin, conducting signal path (mV) | | 193 | 108 | 115 | 181 | 177 | startup |
-| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 53.4 | 59.2 | 60.0 | 48.8 | 48.2 | stability |
+| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 52.6 | 58.2 | 59.0 | 48.5 | 47.8 | stability |
 | f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.009 | 0.007 | 0.012 | 0.007 | 0.011 | adc_switch |
 | yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
 
-The supply row is judged at tt alone. At ss_cold the 50 samples hold Q from 7.05 to 12.28 and f0
-from 1.951 to 2.050 MHz at the nominal sample's codes; at 1.55 V (the stretch row) the Q trim of the
-nominal sample runs out of qcode (Q 7.36 at qcode 31), so no sample is judged. The rejection at the
-default codes (fcode 34, qcode 1, the tt trim) is the row function_tt. The gyrator core alone
-(signoff/golf_core.toml, bench core, extracted) trims to a Q inside 8 to 12 at tt, ss_cold and
-ff_hot, and its layout passes DRC and LVS: that configuration signs off.
+The supply row is judged at tt alone. At ss_cold the 50 samples hold Q from 7.57 to 12.37 and f0
+from 1.928 to 2.061 MHz at the nominal sample's codes; at 1.55 V (the stretch row) the Q trim of the
+nominal sample runs out of qcode (Q 6.84 at qcode 31), so no sample is judged. At ss_hot the top of
+the fcode range lies 3% above 2 MHz. The gyrator core alone (signoff/golf_core.toml, bench core,
+extracted) trims to a Q inside 8 to 12 at tt, ss_cold and ff_hot, and its layout passes DRC and LVS:
+that configuration signs off.
 
 IM3 is the design's principal risk and stands out of reach on three recorded attempts, with the
 dynamic-range budget, in doc/failures.rst; each block's share of the product is in
