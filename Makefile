@@ -1,6 +1,6 @@
 # GOLF: build, tests, sign-off and single benches
 PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

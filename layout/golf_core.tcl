@@ -2,6 +2,12 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/golf_core.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Without the kit's technology Magic draws nothing and still exits 0.
+if {[catch {tech name} technology] || $technology ne "sky130A"} {
+    puts stderr "golf_core.tcl: the sky130A technology is not loaded (is PDK_ROOT set?)"
+    exit 1
+}
 source [file join $root layout devices.tcl]
 source [file join $root layout golf_tank.tcl]
 source [file join $root layout golf_negr.tcl]
