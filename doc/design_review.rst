@@ -155,6 +155,7 @@ functions run one corner a process outside signoff.
        diode worked at a larger Vsd than its loads.
      - moderate
      - The loads no longer switch, the fold and tail currents are equal copies of one OTA tail
-       finger, seven gate-line units give the 3.5 tail fingers one load finger needs, and a
-       cascode gives the diode about the loads' Vsd.
+       finger, seven gate-line units give the 3.5 tail fingers one load finger needs, a cascode
+       gives the diode about the loads' Vsd, and another holds the bias copy's drain at the tail's
+       voltage. The node common modes sit 3.0 to 11.2 mV from vcm on the extracted core.
      - startup_bias and cmfb_stability rows

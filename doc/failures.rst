@@ -155,7 +155,9 @@ vcm at ff_hot (limit 25 mV). A cascode holds that copy's drain near the tail's v
 replica's drop is 0.15 V, which keeps the tail out of its knee: 2.5 to 19.4 mV over the five
 corners. A first cascode took its gate from the OTA inputs; during the supply ramp the inputs start
 at 0 V, the CMFB got no bias, and the filter stayed at 44 uA with the nodes at ground. Its gate is
-now on vcm, which the bias block starts with iref.
+now on vcm, which the bias block starts with iref. Sized for the middle levels, the cascode left
+the copy short at the widest level that ss_hot trims to, and the extracted core sat 28.6 mV below
+vcm there; sized for the widest level it sits 9.0 mV below (startup bench, extracted core).
 
 Loads sized for headroom or for noise
 -------------------------------------

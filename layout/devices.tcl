@@ -1045,3 +1045,20 @@ proc layout::port_on_track {tracks net} {
     lassign [lindex [dict get $tracks $net] 0] y x0 x1
     pin $net m3 $x0 [expr {$y - 0.15}] [expr {$x0 + 0.6}] [expr {$y + 0.15}]
 }
+
+# Ports on their exits or tracks, the block's record for the core, and the cell written
+proc layout::finish_block {name block ports} {
+    variable blocks
+    set tracks [dict get $block tracks]
+    set exits [dict get $block exits]
+    foreach net $ports {
+        if {[dict exists $exits $net]} {
+            port_on_exit $exits $net
+        } else {
+            port_on_track $tracks $net
+        }
+    }
+    set blocks($name) [dict create width [dict get $block width] \
+        height [dict get $block height] exits $exits rails [dict get $block rails]]
+    return [cell_end $name]
+}

@@ -48,7 +48,6 @@ proc draw_golf_cmfb {} {
     set block [layout::stack golf_cmfb $golf_cmfb_stack vss vdd $golf_cmfb_exits]
     set width [dict get $block width]
     set height [dict get $block height]
-    set tracks [dict get $block tracks]
     set exits [dict get $block exits]
     foreach rail [dict get $block rails] {
         lassign $rail net y
@@ -139,14 +138,6 @@ proc draw_golf_cmfb {} {
         layout::paint_rect m1 [expr {$x - 0.15}] $rail_y [expr {$x + 0.15}] $ring_y
     }
 
-    foreach net $golf_cmfb_ports {
-        if {[dict exists $exits $net]} {
-            layout::port_on_exit $exits $net
-        } else {
-            layout::port_on_track $tracks $net
-        }
-    }
-    set layout::blocks(golf_cmfb) [dict create width [dict get $block width] \
-        height [dict get $block height] exits $exits rails [dict get $block rails]]
-    return [layout::cell_end golf_cmfb]
+    dict set block exits $exits
+    return [layout::finish_block golf_cmfb $block $golf_cmfb_ports]
 }

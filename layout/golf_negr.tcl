@@ -96,17 +96,5 @@ proc draw_golf_negr {} {
     global golf_negr_devices golf_negr_stack golf_negr_exits golf_negr_ports
     layout::device_table $golf_negr_devices
     set block [layout::stack golf_negr $golf_negr_stack vss vdd $golf_negr_exits]
-
-    set tracks [dict get $block tracks]
-    set exits [dict get $block exits]
-    foreach net $golf_negr_ports {
-        if {[dict exists $exits $net]} {
-            layout::port_on_exit $exits $net
-        } else {
-            layout::port_on_track $tracks $net
-        }
-    }
-    set layout::blocks(golf_negr) [dict create width [dict get $block width] \
-        height [dict get $block height] exits $exits rails [dict get $block rails]]
-    return [layout::cell_end golf_negr]
+    return [layout::finish_block golf_negr $block $golf_negr_ports]
 }

@@ -156,16 +156,5 @@ proc draw_golf_ota {} {
     layout::device_table $golf_ota_devices
     layout::device_entries [golf_ota_patterned]
     set block [layout::stack golf_ota $golf_ota_stack vss vdd $golf_ota_exits]
-    set tracks [dict get $block tracks]
-    set exits [dict get $block exits]
-    foreach net $golf_ota_ports {
-        if {[dict exists $exits $net]} {
-            layout::port_on_exit $exits $net
-        } else {
-            layout::port_on_track $tracks $net
-        }
-    }
-    set layout::blocks(golf_ota) [dict create width [dict get $block width] \
-        height [dict get $block height] exits $exits rails [dict get $block rails]]
-    return [layout::cell_end golf_ota]
+    return [layout::finish_block golf_ota $block $golf_ota_ports]
 }
