@@ -216,3 +216,14 @@ headroom keeps at about 1.7 times the pairs'. With these bounds the figures abov
 topology reaches: the noise row holds at every corner only with the loads at W/L = 9, and IM3 then
 misses by 1.7 (ff_hot) to 10.6 dB (ss_cold). Closing it would need more supply current, a higher
 supply, or a linearised OTA, which the specification rules out (plain pairs).
+
+Benches on the extracted core ran 25 times slower
+-------------------------------------------------
+The first signoff run with golf_core extracted took 5 minutes for one trim at tt, against 12 s on
+the schematics. An operating point took 3711 Newton iterations against 23: the benches leave the
+nets that a code swings out of their nodesets, but Magic names internal nets with an underscore
+(xota1_f4), and the pattern only knew the schematic's dot (xota1.f4), so stale nodesets held the
+switched nets at each new code. The pattern now takes both. We also tried merging parallel fingers
+and grounding coupling capacitors under 1 fF; it changed the trim at tt (fcode 21 against 34), so it
+was dropped. With ngspice's KLU solver on every bench but noise, a trim on the extracted core takes
+about 22 s.

@@ -4,10 +4,7 @@ import numpy as np
 
 from golf import measure, trim
 from golf.ngspice import Session
-from golf.testbench import (FBITS, FINE_BITS, QBITS, ROOT, BenchError, Corner, bits, figure, main,
-                            print_trim)
-
-SWEEP = "ac dec 400 500k 6meg"
+from golf.testbench import FBITS, FINE_BITS, QBITS, ROOT, SWEEP, bits, figure, main, print_trim
 
 # a latched cross-coupled pair holds hundreds of mV across node 1
 LATCHED = 0.1
