@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function function_trimmed trim im3 noise startup stability yield adc_switch
+BENCHES := function function_trimmed trim im3 noise startup stability yield adc_switch model negr
 BENCH ?= trim
 CORNER ?= tt
 
@@ -68,6 +68,22 @@ layout:
 .PHONY: layout-plot
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/golf_core.gds doc/layout.png
+
+# the datasheet's curves in doc/: the trim bench at each corner, then doc/plots.py on its run folders;
+# about 14 minutes, most of it ff_cold, where most operating points above fcode 20 need ngspice's transient fallback.
+# For a quick look: make plots PLOT_CORNERS=tt PLOT_FLAGS="--output /tmp/look"
+PLOT_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+PLOT_FLAGS ?=
+.PHONY: plots
+plots: venv schematic layout
+	signoff sim signoff/golf.toml trim --corner $(PLOT_CORNERS) -j 2
+	$(VENV)/bin/python doc/plots.py build/signoff/golf.sim.trim/spec/trim --corners $(PLOT_CORNERS) $(PLOT_FLAGS)
+
+# IM3 against tone level (doc/im3_level.png): the model of each corner from the model bench's runs of
+# the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, about 5 minutes
+.PHONY: im3-plot
+im3-plot: venv
+	$(VENV)/bin/python doc/im3_level.py build/signoff/golf/spec/model --transistor tt
 
 clean:
 	rm -rf build

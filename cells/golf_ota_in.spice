@@ -51,7 +51,7 @@ XUf3 pg3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XDt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 1.0 uA a finger at fine 0
 
 * tail, one for every width
-XT st ntail vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 5 fingers, a eleventh of the gyrator tail
+XT st ntail vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 5 fingers, an eleventh of the gyrator tail
 
 * pair, six units always on
 XA0 outn inp st vss sky130_fd_pr__nfet_01v8 w=2.52 l=16 nf=6 ad=0.7308 as=0.7308 pd=8.52 ps=8.52 $ units of 0.42/16, gm for 0 dB at the buffered output

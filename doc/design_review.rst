@@ -27,8 +27,9 @@ named, unless an entry says otherwise.
      - At a fixed tail current the cancelled share grows about 2.4 times from ss_hot to ff_cold, so
        a code that reaches Q = 10 at ss_hot oscillates at ff_cold.
      - serious
-     - The qcode DAC in golf_negr takes its reference from a copy of its OTA's tail legs, switched
-       with the same coarse bits and fed from the same fine-trimmed tail line.
+     - The qcode DAC in golf_negr takes its reference from a copy of its OTA's tail, which the
+       fine bits trim; since the coarse bits switch pair width on that one tail, the copy needs no
+       coarse switch.
      - trim bench (sign of Q, stable codes only) and stability bench at the code extremes, every
        corner
    * - 3
@@ -58,9 +59,9 @@ named, unless an entry says otherwise.
      - Sixty minimum-width fcode units need channels tens of microns long, whose gate capacitance
        pulls f0 down to 1.4 MHz.
      - serious
-     - Three segments of 4, 1 and 2 units with a fine step of 1/14 of the tail finger current, every
-       ratioed device drawn in fingers of one width. Every segment stays connected to the nodes, so
-       its capacitance is in C at every code.
+     - Pair segments of 6, 3 and 7 units on one tail, the last two switched at their common
+       sources, and a fine step of 1/22 of the tail, every ratioed device drawn in fingers of one
+       width. Every segment stays connected to the nodes, so its capacitance is in C at every code.
      - trim bench (f0_low_mhz, f0_high_mhz) at every corner
    * - 7
      - The model's 1% fit rule leaves the cubic term, and so IM3, far off.
@@ -79,8 +80,8 @@ named, unless an entry says otherwise.
        headroom with 50 mV of swing a side.
      - moderate
      - The vcm replica sets a 0.15 V tail drop and the tail legs have wide fingers, so the loads
-       keep their headroom at ss_hot. The least saturation margin among the signal-path devices is
-       23 to 85 mV over the five corners.
+       keep their headroom at ss_hot. The least saturation margin among the conducting signal-path
+       devices is 108 to 193 mV over the five corners (startup bench, CI run of the extracted core).
      - startup bench (sat_margin_mv) at ss_cold and ss_hot
    * - 10
      - A mismatch sample carries several mV of DC offset at node 1, which an absolute 1 mV decay

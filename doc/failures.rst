@@ -227,3 +227,13 @@ switched nets at each new code. The pattern now takes both. We also tried mergin
 and grounding coupling capacitors under 1 fF; it changed the trim at tt (fcode 21 against 34), so it
 was dropped. With ngspice's KLU solver on every bench but noise, a trim on the extracted core takes
 about 22 s.
+
+Block sweeps that needed gmin stepping at every point
+-----------------------------------------------------
+The model bench first traced each block's i(v) as a DC sweep of a hold across a node. At tt on the
+extracted core one sweep of 201 points took 456 s: Newton's method failed at most points, even 10 uV
+from a converged one, and each point went through gmin stepping (about 1000 iterations). Nodesets
+from one operating point fixed the first points only. The holds now follow a slow triangle in a
+transient (0, +0.5, 0, -0.5, 0 V in legs of 100 us) and the rising and falling legs are averaged at
+each voltage, which cancels the capacitive current. The same sweep takes 3 s and gives the same
+curve: the negative conductance read 9.005 and 9.023 uS a side both ways.

@@ -7,12 +7,14 @@ from dataclasses import dataclass
 import numpy as np
 
 from golf import measure
+from golf.model import SETTLE, TONES, WINDOW
 from golf.trim import TrimError, Unstable
 from golf.testbench import (FBITS, NODES, ROOT, Bench, BenchError, Stimulus, bits, figure, has_core, main, note,
                             print_trim)
 
-# settling time after the stimulus starts, against a ringing time constant of 1.6 us at Q = 10
-SETTLE = 20e-6
+# Against a 2 ns step, 5 ns moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot at the same levels
+# and halves the run.
+TWO_TONE_STEP = 5e-9
 
 # A resonator common mode this far from vcm in the operating point is held at a rail.
 CM_LATCHED = 0.2
@@ -99,35 +101,41 @@ def settle_levels(run, levels, target, tolerance=LEVEL_TOLERANCE, corrections=LE
                      f"not {target * 1e3:.4g} mV within {tolerance:.0%}")
 
 
-def im3(corner):
-    tones = (1.98e6, 2.02e6)
-    target = 0.05
+def first_levels(bench, tones, target):
+    """Input levels for target volts a tone at the output, from the AC gain at the bench's codes."""
+    frequency, response = bench.response()
+    return [target / abs(np.interp(tone, frequency, response)) for tone in tones]
 
-    # first input levels for 50 mV a tone at the output, from the AC gain at the trimmed codes
+
+def two_tone(corner, codes, levels, tones=TONES):
+    """Two tones of peak differential levels through the filter at codes, measured over the window."""
+    stimulus = Stimulus(tones=list(zip(tones, levels)))
+    bench = Bench(corner, stimulus)
+    bench.set_codes(*codes)
+    settled = stimulus.start + SETTLE
+    time, nodes = bench.transient(TWO_TONE_STEP, settled + WINDOW, start=settled - 1e-6)
+    bench.close()
+    return measure.im3(time, _differential(nodes), *tones, settled, settled + WINDOW)
+
+
+def im3(corner):
+    target = 0.05
     probe = Bench(corner)
     result = probe.trim()
     print_trim(result)
-    frequency, response = probe.response()
-    gains = [abs(np.interp(tone, frequency, response)) for tone in tones]
+    levels = first_levels(probe, TONES, target)
     probe.close()
 
-    # 50 us window: 99 and 101 periods of the tones, 97 and 103 of the products
     records = []
 
-    def two_tone(levels):
-        stimulus = Stimulus(tones=list(zip(tones, levels)))
-        bench = Bench(corner, stimulus)
-        bench.set_codes(result.fcode, result.qcode)
-        settled = stimulus.start + SETTLE
-        time, nodes = bench.transient(2e-9, settled + 50e-6, start=settled - 1e-6)
-        bench.close()
-        products = measure.im3(time, _differential(nodes), *tones, settled, settled + 50e-6)
+    def run(levels):
+        products = two_tone(corner, (result.fcode, result.qcode), levels)
         records.append(products)
         note("two-tone run {}: inputs {:.4g} and {:.4g} mV, outputs {:.4g} and {:.4g} mV".format(
             len(records), levels[0] * 1e3, levels[1] * 1e3, products.a1 * 1e3, products.a2 * 1e3))
         return products.a1, products.a2
 
-    levels = settle_levels(two_tone, [target / gain for gain in gains], target)
+    levels = settle_levels(run, levels, target)
     products = records[-1]
     figure("tone1_mv", products.a1 * 1e3, 4)
     figure("tone2_mv", products.a2 * 1e3, 4)

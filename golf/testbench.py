@@ -170,19 +170,35 @@ def deck(corner, stimulus=None, netlist=None, nodesets=None, klu=True):
             pins.append(pin)
 
     lines.append("Xdut vdd 0 inp inn outp outn vcm iref " + " ".join(pins) + " golf")
+    return finish_deck(lines, corner.folder / ("bench_started.spice" if nodesets else "bench.spice"),
+                       nodesets, klu)
+
+
+def finish_deck(lines, path, nodesets, klu):
+    """Options, nodesets and the end of a deck; writes it to path and returns path."""
     # The shunt (0.1 nS a node, far below any loss here) ties the floating sources of switched-off
     # segments.
-    lines.append(".options rshunt=1e10")
+    lines = lines + [".options rshunt=1e10"]
     if klu:
         lines.append(".options klu")
-    names = sorted(nodesets or {})
-    for first in range(0, len(names), 6):
-        lines.append(".nodeset " + " ".join(f"v({name})={_number(nodesets[name])}"
-                                            for name in names[first:first + 6]))
+    lines += nodeset_lines(nodesets)
     lines.append(".end")
-    path = corner.folder / ("bench_started.spice" if nodesets else "bench.spice")
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def nodeset_lines(nodesets):
+    """.nodeset lines, six nodes a line."""
+    names = sorted(nodesets or {})
+    return [".nodeset " + " ".join(f"v({name})={_number(nodesets[name])}" for name in names[first:first + 6])
+            for first in range(0, len(names), 6)]
+
+
+def operating_nodes(session):
+    """Node voltages of the last operating point, less the supply and the nets a code swings."""
+    return {name: float(np.real(session.vector(name))[0])
+            for name in session.vectors()
+            if "#" not in name and not name.startswith("@") and not SWITCHED.search(name)}
 
 
 class Bench:
@@ -201,10 +217,7 @@ class Bench:
         if not stimulus.ramp:
             self.set_codes(0, 0)
             self.session.run("op")
-            nodes = {name: float(np.real(self.session.vector(name))[0])
-                     for name in self.session.vectors()
-                     if "#" not in name and not name.startswith("@") and not SWITCHED.search(name)}
-            self.session.source(deck(corner, stimulus, netlist, nodes, klu=klu))
+            self.session.source(deck(corner, stimulus, netlist, operating_nodes(self.session), klu=klu))
 
     def close(self):
         self.session.close()
@@ -215,7 +228,7 @@ class Bench:
                 self.session.alter(f"vbit_{prefix}{index}", float(bit))
 
     def response(self):
-        """Differential AC response from the differential source to node 1."""
+        """Differential AC response from the source to outp-outn."""
         self.session.run(SWEEP)
         frequency = np.real(self.session.vector("frequency"))
         output = self.session.vector("v(outp)") - self.session.vector("v(outn)")

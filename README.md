@@ -86,8 +86,8 @@ as doc/crossings.rst records. Everything open stands in `signoff/pending`.
 
 ## Design notes
 
-The gyrator OTAs are plain NMOS pairs (L = 6, units of 1.15 um) on one tail of 56 fingers, with
-PMOS loads (W/L = 24) on the node's gate line. fcode4 and fcode5 switch three and seven more pair
+The gyrator OTAs are plain NMOS pairs (L = 6, units of 1.05 um) on one tail of 56 fingers, with
+PMOS loads (W/L = 9) on the node's gate line. fcode4 and fcode5 switch three and seven more pair
 units onto the tail through switches at the segments' common sources, so gm moves with width while
 the current stays put, and the fine bits (fcode0 to fcode3) trim the tail over 1 + 15/22. The
 coarse levels (6, 9, 13 and 16 units) overlap, so the trim picks the coarse level first and bisects
