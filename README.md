@@ -44,7 +44,8 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 
 ## Results
 
-The figures below come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone)
+The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
+yield, the main curves, the model against the transistors, and what is not met. The figures below come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone)
 with the core drawn and extracted (capacitance only) and the other blocks as schematics with
 estimated wire loads, at the corner named, codes trimmed by the bench. The corners are tt (1.8 V,
 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40
@@ -60,7 +61,7 @@ and 85 C, low R and C).
 | trimmed fcode, qcode | | 34, 1 | 26, 4 | 60, 2 | 6, 3 | 33, 3 | trim |
 | f0 at fcode 0 and 63, qcode 0 (MHz) | | 1.30, 2.68 | 1.38, 2.82 | 1.24, 2.06 | 1.81, 3.68 | 1.30, 2.69 | trim |
 | gain at f0 (dB) | | -0.05 | -0.87 | -0.32 | -0.10 | +0.53 | trim |
-| IM3, 50 mV a tone at the output (dBc) | <= -40 | -28.4 | -30.2 | -32.9 | -32.9 | -29.6 | im3 |
+| IM3, 50 mV a tone at the output (dBc) | <= -40 | -28.4 | -30.1 | -32.9 | -32.8 | -29.7 | im3 |
 | output noise, 1 to 3 MHz (uV rms) | <= 250 | 191.6 | 167.4 | 193.9 | 198.1 | 226.4 | noise |
 | zero-input output 20 us after the ramp (mV) | <= 1 | 0.003 | 0.003 | 0.002 | 0.003 | 0.003 | startup |
 | common modes against vcm (mV) | <= 25 | 3.0 | 6.8 | 9.0 | 10.8 | 11.2 | startup |
@@ -69,6 +70,11 @@ and 85 C, low R and C).
 | CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 52.6 | 58.2 | 59.0 | 48.5 | 47.8 | stability |
 | f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.009 | 0.007 | 0.012 | 0.007 | 0.011 | adc_switch |
 | yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
+| model IM3 against transistors, same levels (dB) | <= 3 | 0.87 | 0.43 | 0.09 | 1.02 | 0.67 | model |
+| transistor IM3 of the model bench, about 48 mV a tone (dBc) | | -29.1 | -31.0 | -33.5 | -33.4 | -30.2 | model |
+| model IM3 at the same levels (dBc) | | -28.2 | -30.6 | -33.6 | -32.4 | -29.6 | model |
+| model noise against .noise, 1 to 3 MHz (uV rms) | | 191.6, 191.6 | 167.4, 167.4 | 193.9, 193.9 | 198.2, 198.1 | 226.6, 226.4 | model |
+| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 9.0 | 9.9 | 6.3 | 12.1 | 8.4 | negr |
 
 The supply row is judged at tt alone. At ss_cold the 50 samples hold Q from 7.57 to 12.37 and f0
 from 1.928 to 2.061 MHz at the nominal sample's codes; at 1.55 V (the stretch row) the Q trim of the
@@ -76,6 +82,10 @@ nominal sample runs out of qcode (Q 6.84 at qcode 31), so no sample is judged. A
 the fcode range lies 3% above 2 MHz. The gyrator core alone (signoff/golf_core.toml, bench core,
 extracted) trims to a Q inside 8 to 12 at tt, ss_cold and ff_hot, and its layout passes DRC and LVS:
 that configuration signs off.
+
+The model's orders and its IM3 against tone level are in the datasheet; by the model, IM3 meets
+-40 dBc up to 23.8 mV a tone at tt and 26 to 33 mV at the other corners. The IM3 transient runs
+with a 5 ns step, which moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot against 2 ns.
 
 IM3 is the design's principal risk and stands out of reach on three recorded attempts, with the
 dynamic-range budget, in doc/failures.rst; each block's share of the product is in
@@ -104,8 +114,8 @@ so the ADC's sampling capacitor is not part of the tank.
 
 The measurement code is the package `golf` (trim search, AC peak with the sign of Q, two-tone
 IM3, noise integral, ringing, Tian's loop gain), with its tests in `tests/`. The benches are
-`benches/function.sp` and the commands in `golf/bench.py` (the whole filter) and `golf/core.py`
-(the core alone); the design review's table is `doc/design_review.rst`, each design failure met on
+`benches/function.sp` and the commands in `golf/bench.py` (the whole filter), `golf/core.py`
+(the core alone) and `golf/model_bench.py` (the model and the negative-conductance gate); the design review's table is `doc/design_review.rst`, each design failure met on
 the way is in `doc/failures.rst`, the crossing runs are in `doc/crossings.rst`, and each block's share of the IM3 product is in
 `doc/im3_shares.rst` (`make im3-shares`, outside CI).
 
@@ -120,6 +130,23 @@ schematics.
 
 ![layout](doc/layout.png)
 
+## The model
+
+`golf/model.py` is the resonator's two node equations, each block a fitted odd polynomial. The
+model bench measures the blocks where they sit, at the corner and the trimmed codes: floating
+sources hold node 1 and node 2 at a differential voltage while the CMFB sets their common mode, and
+the current through a hold is what the node's blocks draw. Each block's i(v) from -0.5 to 0.5 V is
+traced along a slow triangle in time (a DC sweep needed gmin stepping at most points), its odd part
+is fitted at rising order until the error is under 1% of full scale, and all orders then rise
+together until the model's IM3 moves by less than 0.5 dB. The linear part of both nodes is the
+admittance matrix read by AC at 2 MHz. The model integrates the two nodes in time with the IM3
+row's two tones, at the input levels of the bench's own transistor two-tone run, and prints the
+distance between the two (row model_im3). It also estimates the output noise from the nodes'
+short-circuit noise currents and prints it beside the whole filter's .noise. The bench negr reads
+each negative-conductance cell's conductance at full qcode the same way, for the planted fault of
+the pair wired as diodes. `make im3-plot` draws IM3 against tone level from the model bench's
+records of the last `make signoff`.
+
 ## Setting up and running
 
 Two commands set everything up on a fresh machine and run the work:
@@ -130,7 +157,10 @@ Two commands set everything up on a fresh machine and run the work:
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ (golf.toml for the whole filter, golf_core.toml for the drawn core) |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
-what the project uses and calls `make check`.
+what the project uses and calls `make check`; its last run took 21 minutes on 8 cores (135 CPU
+minutes). The datasheet's curves come from `make plots` (trim runs at every corner, then
+doc/plots.py, about 14 minutes) and `make im3-plot` (after `make check`, about 5 minutes); neither
+is part of CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides Magic (the layout) and ngspice 45 with
 its shared library and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and
