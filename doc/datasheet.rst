@@ -46,8 +46,9 @@ fcode0 to fcode5            static input    frequency code, CMOS levels
 qcode0 to qcode4            static input    Q code, CMOS levels
 ==========================  ==============  ===================================================
 
-The common modes of outp, outn and vcm are from operating points of the whole filter at the five
-corners, with the core extracted and the codes trimmed for each corner.
+The common modes of outp, outn and vcm are from one operating point a corner of the benches'
+whole-filter deck (golf/testbench.py) at each corner's trimmed codes, on the netlists of a CI run
+with the core extracted, run outside CI.
 
 Operating conditions
 --------------------
@@ -207,8 +208,8 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone, ``signoff run
-signoff/golf.toml``) on the extracted core: golf_core as drawn, extracted with capacitance, and the
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 441a9a3,
+``signoff run signoff/golf.toml``) on the extracted core: golf_core as drawn, extracted with capacitance, and the
 other blocks as schematics with estimated wire loads. signoff's own table (build/signoff/golf/spec)
 labels these rows "schematic", the kind "models" configuration's word for the run; the netlist it
 gave the benches holds the flat extracted golf_core. Each corner's codes are trimmed by the bench.
@@ -391,9 +392,9 @@ trimmed on its own response.
 Curves
 ------
 
-The first three are made by ``make plots`` (doc/plots.py) from the trim runs of the CI run before
-this one, on the same circuit and with the same trimmed codes and trim figures, core extracted; the
-fourth by ``make im3-plot`` (doc/im3_level.py) from the model bench's records of this CI run.
+The first three are made by doc/plots.py (``make plots``) from the trim runs of the CI run of
+commit 441a9a3, core extracted; the fourth by doc/im3_level.py (``make im3-plot``) from the model
+bench's records of the same run.
 
 .. image:: response.png
 

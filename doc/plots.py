@@ -177,7 +177,11 @@ def _figure():
     return figure, axes
 
 
-def _save(figure, path):
+def _finish(figure, axes, path, xlabel, ylabel):
+    """Axis labels and legend, then the PNG."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize="small")
     figure.savefig(path, dpi=DPI)
     pyplot.close(figure)
 
@@ -191,10 +195,7 @@ def plot_response(corners, curves, path):
         magnitude = 20 * np.log10(np.abs(result.response[inside]))
         axes.plot(result.frequency[inside] / 1e6, magnitude, color=COLOURS[name], label=_label(trimmed))
     axes.set_xlim(PLOTTED[0] / 1e6, PLOTTED[1] / 1e6)
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("|H| (dB)")
-    axes.legend(fontsize="small")
-    _save(figure, path)
+    _finish(figure, axes, path, "Frequency (MHz)", "|H| (dB)")
 
 
 def plot_f0_range(corners, curves, path):
@@ -211,10 +212,7 @@ def plot_f0_range(corners, curves, path):
             axes.plot(trimmed.fcode, result.f0[trimmed.fcode] / 1e6, linestyle="none", marker="o",
                       markersize=8, markerfacecolor="none", color=COLOURS[name])
     axes.set_xlim(-1, 2 ** FBITS)
-    axes.set_xlabel("fcode")
-    axes.set_ylabel("f0 (MHz)")
-    axes.legend(fontsize="small")
-    _save(figure, path)
+    _finish(figure, axes, path, "fcode", "f0 (MHz)")
 
 
 def plot_noise(corners, curves, path):
@@ -231,11 +229,8 @@ def plot_noise(corners, curves, path):
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
     low, high = axes.get_ylim()
-    axes.set_yticks([tick for tick in (10, 20, 50, 100, 200, 500, 1000) if low <= tick <= high])
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Output noise (nV/\u221aHz)")
-    axes.legend(fontsize="small")
-    _save(figure, path)
+    axes.set_yticks([tick for tick in (10, 20, 50, 100, 200, 400, 1000) if low <= tick <= high])
+    _finish(figure, axes, path, "Frequency (MHz)", "Output noise (nV/\u221aHz)")
 
 
 def _shown(path):

@@ -16,6 +16,8 @@ from golf.testbench import (FBITS, NODES, ROOT, Bench, BenchError, Stimulus, bit
 # and halves the run.
 TWO_TONE_STEP = 5e-9
 
+NOISE_SWEEP = "lin 401 0.9meg 3.1meg"
+
 # A resonator common mode this far from vcm in the operating point is held at a rail.
 CM_LATCHED = 0.2
 
@@ -143,12 +145,16 @@ def im3(corner):
     figure("im3_dbc", products.im3_dbc, 4)
 
 
+def output_noise(bench):
+    """rms of outp-outn from 1 to 3 MHz by .noise at the bench's codes; the bench must not use KLU."""
+    spectrum = bench.session.noise("v(outp,outn)", "vip", NOISE_SWEEP)
+    return measure.noise_rms(spectrum.freq, spectrum.output, 1e6, 3e6)
+
+
 def noise(corner):
     bench = Bench(corner, klu=False)
     print_trim(bench.trim())
-    spectrum = bench.session.noise("v(outp,outn)", "vip", "lin 401 0.9meg 3.1meg")
-    total = measure.noise_rms(spectrum.freq, spectrum.output, 1e6, 3e6)
-    figure("vn_uv", total * 1e6, 4)
+    figure("vn_uv", output_noise(bench) * 1e6, 4)
 
 
 # Signal-path devices: both gyrator OTAs and the input OTA, the cross-coupled pairs, the followers

@@ -142,8 +142,9 @@ def settle_orders(first, im3_of, step_db=IM3_STEP_DB, max_order=MAX_ORDER):
     while True:
         raised = {name: order + 2 for name, order in orders.items()}
         if max(raised.values()) > max_order:
-            raise ModelError(f"IM3 still moved {abs(history[-1] - history[-2]) if len(history) > 1 else float('nan'):.2f} dB "
-                             f"at order {max(orders.values())}, the highest allowed")
+            steps = ", ".join(f"{value:.2f}" for value in history)
+            raise ModelError(f"IM3 still moving at order {max(orders.values())}, the highest allowed "
+                             f"({steps} dBc as the orders rose)")
         history.append(float(im3_of(raised)))
         orders = raised
         if abs(history[-1] - history[-2]) < step_db:

@@ -15,10 +15,10 @@ import sys
 import numpy as np
 
 from golf import measure, model
-from golf.bench import first_levels, settle_levels, two_tone
+from golf.bench import NOISE_SWEEP, first_levels, output_noise, settle_levels, two_tone
 from golf.model import TONES, Block, ModelError, OddPolynomial, Resonator
 from golf.ngspice import Session
-from golf.testbench import (FBITS, QBITS, Bench, BenchError, bits, figure, finish_deck, main, note,
+from golf.testbench import (FBITS, QBITS, ROOT, Bench, BenchError, bits, figure, finish_deck, main, note,
                             operating_nodes, print_trim)
 
 # fit range, differential, its grid step, and the triangle's leg
@@ -31,45 +31,56 @@ LEG_STEP = 1e-6
 DEFAULT_FCODE = 34
 FULL_QCODE = 2 ** QBITS - 1
 
-NOISE_SWEEP = "lin 401 0.9meg 3.1meg"
 TARGET = 0.05
 
-CORE_HEADER = re.compile(r"^\.subckt\s+golf_core\s[^\n]*(?:\n\+[^\n]*)*", re.MULTILINE | re.IGNORECASE)
-CORE_END = re.compile(r"^\.ends\b[^\n]*", re.MULTILINE | re.IGNORECASE)
+NODE_2 = ("n2p", "n2n")
+NODES = ("n1p", "n1n") + NODE_2
+END = re.compile(r"^\.ends\b[^\n]*", re.MULTILINE | re.IGNORECASE)
 
 
-def core_with_nodes(text):
-    """golf_core again as golf_core_nodes, with node 2 (n2p, n2n) added to its ports."""
-    header = CORE_HEADER.search(text)
+def opened(text, name, nets, inner=None):
+    """Subcircuit `name` again as NAME_nodes, with inner nets added to its ports.
+
+    With inner, each instance of that subcircuit in it becomes one of INNER_nodes, and the nets of
+    NODE_2 are added to the instance.
+    """
+    header = re.search(rf"^\.subckt\s+{name}\s[^\n]*(?:\n\+[^\n]*)*", text, re.MULTILINE | re.IGNORECASE)
     if header is None:
-        raise BenchError("the netlist holds no golf_core")
-    end = CORE_END.search(text, header.end())
+        raise BenchError(f"the netlist holds no {name}")
+    end = END.search(text, header.end())
     if end is None:
-        raise BenchError("golf_core has no .ends")
+        raise BenchError(f"{name} has no .ends")
     body = text[header.end():end.start()]
-    for net in ("n2p", "n2n"):
+    if inner:
+        body, count = re.subn(rf"^(X[^\n]*(?:\n\+[^\n]*)*?)\s+{inner}[ \t]*$",
+                              rf"\1 {' '.join(NODE_2)} {inner}_nodes", body,
+                              flags=re.MULTILINE | re.IGNORECASE)
+        if count == 0:
+            raise BenchError(f"{name} holds no instance of {inner}")
+    for net in nets:
         if not re.search(rf"\s{net}(\s|$)", body, re.MULTILINE):
-            raise BenchError(f"golf_core has no net {net}")
-    renamed = re.sub(r"golf_core", "golf_core_nodes", header.group(0), count=1, flags=re.IGNORECASE)
-    return f"{renamed} n2p n2n{body}.ends golf_core_nodes\n"
+            raise BenchError(f"{name} has no net {net}")
+    renamed = re.sub(name, f"{name}_nodes", header.group(0), count=1, flags=re.IGNORECASE)
+    return f"{renamed} {' '.join(nets)}{body}.ends {name}_nodes\n"
 
 
 def held_deck(corner, codes, nodesets=None, klu=True):
-    """The filter's blocks with both nodes held; returns the deck's path."""
+    """The filter with both nodes held; returns the deck's path.
+
+    golf and golf_core come again with the nodes as ports, so the wiring is golf's own.
+    """
     netlist = corner.netlist.read_text()
     netlist_path = corner.folder / "model_netlist.spice"
-    netlist_path.write_text(netlist + "\n" + core_with_nodes(netlist))
+    netlist_path.write_text("\n".join([netlist, opened(netlist, "golf_core", NODE_2),
+                                       opened((ROOT / "cells/golf.spice").read_text(), "golf", NODES,
+                                              inner="golf_core")]))
     pins = [f"fcode{i}" for i in range(FBITS)] + [f"qcode{i}" for i in range(QBITS)]
-    fpins = " ".join(pins[:FBITS])
-    lines = ["* golf model bench: the filter's blocks, both nodes held",
+    lines = ["* golf model bench: the filter, both nodes held",
              f".include {corner.header}",
              f".include {netlist_path}",
              f"Vdd vdd 0 dc {corner.vdd:.9g}",
              "Iref vdd iref dc 10u",
-             f"Xbias vdd 0 iref vcm ib_ota1 ib_ota2 ib_otain outp outn {' '.join(pins[4:6])} golf_bias",
-             f"Xin vdd 0 inp inn n1p n1n gl1 ib_otain {fpins} golf_ota_in",
-             f"Xcore vdd 0 n1p n1n gl1 vcm ib_ota1 ib_ota2 {' '.join(pins)} n2p n2n golf_core_nodes",
-             "Xbuf vdd 0 n1p n1n outp outn golf_buf",
+             f"Xdut vdd 0 inp inn outp outn vcm iref {' '.join(pins)} {' '.join(NODES)} golf_nodes",
              "Clp outp 0 2p",
              "Cln outn 0 2p",
              # the triangle, which a selector passes to one hold or the input
@@ -249,9 +260,9 @@ def noise_estimate(corner, codes, resonator):
 
     bench = Bench(corner, klu=False)
     bench.set_codes(*codes)
-    spectrum = bench.session.noise("v(outp,outn)", "vip", NOISE_SWEEP)
+    total = output_noise(bench)
     bench.close()
-    return estimate, measure.noise_rms(spectrum.freq, spectrum.output, 1e6, 3e6)
+    return estimate, total
 
 
 def run(corner):

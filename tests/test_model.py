@@ -5,8 +5,8 @@ import pytest
 
 from golf import model
 from golf.model import Block, ModelError, OddPolynomial, Resonator
-from golf.model_bench import core_with_nodes, least, triangle_curves
-from golf.testbench import BenchError
+from golf.model_bench import NODE_2, NODES, least, opened, triangle_curves
+from golf.testbench import ROOT, BenchError
 
 SPAN = 0.5
 GRID = np.linspace(-SPAN, SPAN, 201)
@@ -227,24 +227,34 @@ def test_least_of_nothing_fails():
 
 def test_core_gets_node_two_as_ports(cases):
     text = (cases / "extracted_core.spice").read_text()
-    opened = core_with_nodes(text)
-    header = opened.splitlines()[0]
-    assert header.startswith(".subckt golf_core_nodes vdd vss")
-    assert header.endswith(" n2p n2n")
-    assert opened.rstrip().endswith(".ends golf_core_nodes")
+    lines = opened(text, "golf_core", NODE_2).splitlines()
+    assert lines[0].startswith(".subckt golf_core_nodes vdd vss")
+    assert lines[0].endswith(" n2p n2n")
+    assert lines[-1] == ".ends golf_core_nodes"
+
+
+def test_filter_gets_both_nodes_as_ports_and_the_open_core():
+    text = (ROOT / "cells/golf.spice").read_text()
+    lines = opened(text, "golf", NODES, inner="golf_core").splitlines()
+    assert lines[1].endswith(" n1p n1n n2p n2n")
+    assert lines[0].startswith(".subckt golf_nodes vdd vss inp inn")
+    core = [line for line in lines if line.endswith("golf_core_nodes")]
+    assert core == ["+ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4 n2p n2n "
+                    "golf_core_nodes"]
 
 
 def test_core_with_continued_header_gets_node_two_last():
     text = ".subckt golf_core vdd vss n1p\n+ n1n qcode0\nX0 n2p n1p a vss nfet\nX1 n2n n1n a vss nfet\n.ends\n"
-    lines = core_with_nodes(text).splitlines()
+    lines = opened(text, "golf_core", NODE_2).splitlines()
     assert lines[:2] == [".subckt golf_core_nodes vdd vss n1p", "+ n1n qcode0 n2p n2n"]
 
 
-@pytest.mark.parametrize("text, match", [
-    (".subckt golf_ota a b\n.ends\n", "no golf_core"),
-    (".subckt golf_core a b\nX0 n2p a b c nfet\n", "no .ends"),
-    (".subckt golf_core a b\nX0 n2p a b c nfet\n.ends\n", "no net n2n"),
+@pytest.mark.parametrize("text, inner, match", [
+    (".subckt golf_ota a b\n.ends\n", None, "no golf_core"),
+    (".subckt golf_core a b\nX0 n2p a b c nfet\n", None, "no .ends"),
+    (".subckt golf_core a b\nX0 n2p a b c nfet\n.ends\n", None, "no net n2n"),
+    (".subckt golf_core a b\nX0 n2p n2n b c nfet\n.ends\n", "golf_ota", "no instance of golf_ota"),
 ])
-def test_core_without_its_nodes_fails(text, match):
+def test_core_without_its_nodes_fails(text, inner, match):
     with pytest.raises(BenchError, match=match):
-        core_with_nodes(text)
+        opened(text, "golf_core", NODE_2, inner=inner)

@@ -45,7 +45,7 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 ## Results
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
-yield, the main curves, the model against the transistors, and what is not met. The figures below come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone)
+yield, the main curves, the model against the transistors, and what is not met. The figures below come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 441a9a3)
 with the core drawn and extracted (capacitance only) and the other blocks as schematics with
 estimated wire loads, at the corner named, codes trimmed by the bench. The corners are tt (1.8 V,
 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40
