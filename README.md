@@ -157,8 +157,8 @@ Two commands set everything up on a fresh machine and run the work:
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ (golf.toml for the whole filter, golf_core.toml for the drawn core) |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
-what the project uses and calls `make check`; its last run took 21 minutes on 8 cores (135 CPU
-minutes). The datasheet's curves come from `make plots` (trim runs at every corner, then
+what the project uses and calls `make check`; its last two runs, on the same work, took 21 and 28 minutes on 8 cores (135
+and 183 CPU minutes). The datasheet's curves come from `make plots` (trim runs at every corner, then
 doc/plots.py, about 14 minutes) and `make im3-plot` (after `make check`, about 5 minutes); neither
 is part of CI.
 
