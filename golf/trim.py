@@ -41,8 +41,11 @@ class _Reading:
 
 
 class _Resonator:
-    def __init__(self, measure, coarse_bits, fine_bits, qbits, q_limit, max_calls):
+    def __init__(self, measure, coarse_bits, fine_bits, qbits, q_limit, max_calls, order=None):
         self.measure = measure
+        self.order = tuple(range(2 ** coarse_bits)) if order is None else tuple(order)
+        if sorted(self.order) != list(range(2 ** coarse_bits)):
+            raise ValueError(f"level order {self.order} is not one of each of {2 ** coarse_bits} levels")
         self.fine_bits = fine_bits
         self.fine_top = 2 ** fine_bits - 1
         self.coarse_top = 2 ** coarse_bits - 1
@@ -173,14 +176,11 @@ def _choose_fcode(resonator, qcode, target):
     if not ends:
         raise next(iter(resonator.skipped.values()))
 
-    # level holding the target with the widest margin
-    holding = [level for level, (bottom, high) in ends.items() if bottom <= target <= high]
+    # first level in the fixed order whose ends bracket the target, as the tuning loop takes it
+    holding = [level for level in resonator.order if level in ends
+               and ends[level][0] <= target <= ends[level][1]]
     if holding:
-        def margin(level):
-            bottom, high = ends[level]
-            return min(math.log(target / bottom), math.log(high / target))
-
-        level = max(holding, key=margin)
+        level = holding[0]
         fine = _bisect_fine(resonator, qcode, target, level, 0, fine_top)
         return resonator.code(level, fine), level
 
@@ -263,7 +263,7 @@ def _q_code(resonator, fcode, target, window):
 
 
 def search(measure, f_target=2.0e6, q_target=10.0, coarse_bits=2, fine_bits=4, qbits=5, q_window=1.0,
-           q_limit=100.0, max_calls=40):
+           q_limit=100.0, max_calls=40, order=None, native_q_min=4.0):
     """Trim fcode for f0 and qcode for Q.
 
     measure(fcode, qcode) returns a Resonance with f0 in Hz and a signed q,
@@ -275,9 +275,11 @@ def search(measure, f_target=2.0e6, q_target=10.0, coarse_bits=2, fine_bits=4, q
     above 0. The Q search never picks such a code.
 
     The steps are:
-    1. f0 at qcode 0: the ends of every coarse level, the level holding
-       f_target with the widest margin in log frequency, then bisection of
-       fine within it. In a gap between levels the nearest end code is taken.
+    1. f0 at qcode 0: the ends of every coarse level, the first level in
+       order (narrowest pair first unless given) whose ends bracket
+       f_target, then bisection of fine within it. The tuning loop tries
+       the levels in the same fixed order and keeps the first that brackets
+       its reference. In a gap between levels the nearest end code is taken.
     2. Q over the stable qcodes at that fcode, the one nearest q_target.
     3. f0 again at the chosen qcode, within the same level from the first
        fine code, or over all levels again if that level no longer holds
@@ -288,6 +290,7 @@ def search(measure, f_target=2.0e6, q_target=10.0, coarse_bits=2, fine_bits=4, q
     levels by more than one fine step, when Q at qcode 0 is above
     q_target + q_window, when no stable qcode reaches q_target - q_window,
     when the second f0 search meets an unstable code or ends on one, and
+    when the native Q at the trimmed fcode is below native_q_min, and
     when the search needs more than max_calls measurements. Results are
     cached per (fcode, qcode). A coarse level whose ends fail at qcode 0 is
     left out of the search while another level works, and is named in
@@ -295,7 +298,7 @@ def search(measure, f_target=2.0e6, q_target=10.0, coarse_bits=2, fine_bits=4, q
     """
     if coarse_bits < 0 or fine_bits < 1 or qbits < 1:
         raise ValueError(f"bad code widths: coarse {coarse_bits}, fine {fine_bits}, q {qbits} bits")
-    resonator = _Resonator(measure, coarse_bits, fine_bits, qbits, q_limit, max_calls)
+    resonator = _Resonator(measure, coarse_bits, fine_bits, qbits, q_limit, max_calls, order)
 
     # f0 at qcode 0
     first_fcode, level = _choose_fcode(resonator, 0, f_target)
@@ -317,6 +320,9 @@ def search(measure, f_target=2.0e6, q_target=10.0, coarse_bits=2, fine_bits=4, q
 
     trimmed = resonator.read(fcode, qcode)
     native_q = resonator.read(fcode, 0).q
+    if native_q < native_q_min:
+        raise TrimError(f"native Q {native_q:.4g} at fcode {fcode} is below {native_q_min:g}: the level "
+                        "that the fixed order reaches first leaves the negative conductance too much to cancel")
     working = [level for level in range(resonator.coarse_top + 1) if level not in resonator.skipped]
     f0_low = resonator.f0(resonator.code(working[0], 0), 0)
     f0_high = resonator.f0(resonator.code(working[-1], resonator.fine_top), 0)

@@ -85,10 +85,10 @@ def _margin(model, level, qcode):
     return min(math.log(F_TARGET / bottom), math.log(top / F_TARGET))
 
 
-def _choose(model, qcode):
-    holding = [level for level in range(4) if _margin(model, level, qcode) >= 0]
+def _choose(model, qcode, order=range(4)):
+    holding = [level for level in order if _margin(model, level, qcode) >= 0]
     if holding:
-        level = max(holding, key=lambda level: _margin(model, level, qcode))
+        level = holding[0]
         codes = range(level * FINE, level * FINE + FINE)
         return min(codes, key=lambda c: _distance(model, c, qcode)), level
     ends = [level * FINE + fine for level in range(4) for fine in (0, FINE - 1)]
@@ -121,8 +121,8 @@ def test_search_finds_the_planned_codes(gm_target, f_pull):
 
 
 @pytest.mark.parametrize("gm_target, fcode", [
-    (5.5, 36),   # overlap of levels 1 and 2, wider margin in level 2
-    (4.1, 17),   # overlap of levels 0 and 1, wider margin in level 1
+    (5.5, 30),   # overlap of levels 1 and 2, the first in order
+    (4.1, 14),   # overlap of levels 0 and 1, the first in order
     (4.02, 13),  # just above the bottom of level 1, so level 0
     (3.5, 6),    # level 0 only
     (7.5, 58),   # level 3 only
@@ -146,19 +146,44 @@ def test_q_trim_moves_f0_within_the_level():
     model = Resonator(f_pull=0.2)
     result = search(model)
     assert (result.fcode, result.qcode) == plan(model)
-    assert result.fcode // FINE == 2
+    assert result.fcode // FINE == 1
     assert result.fcode != search(Resonator(f_pull=0.0)).fcode
 
 
 def test_q_trim_moves_f0_out_of_the_level():
-    # level 1 holds the target at qcode 0 but not after f0 rises with qcode
-    model = Resonator(gm_target=4.15, f_pull=0.1)
-    first = search(Resonator(gm_target=4.15, f_pull=0.0))
+    # level 1 holds the target at qcode 0; after f0 rises with qcode, level 0 does and comes first
+    model = Resonator(gm_target=4.2, f_pull=0.15)
+    first = search(Resonator(gm_target=4.2, f_pull=0.0))
     assert first.fcode // FINE == 1
     result = search(model)
     assert (result.fcode, result.qcode) == plan(model)
     assert result.fcode // FINE == 0
     assert result.f0 == pytest.approx(F_TARGET, rel=0.015)
+
+
+@pytest.mark.parametrize("order, fcode", [((3, 2, 1, 0), 36), ((2, 1, 0, 3), 36), ((1, 0, 2, 3), 30)])
+def test_given_order_takes_its_first_bracketing_level(order, fcode):
+    # 5.5 lies in levels 1 and 2
+    model = Resonator(f_pull=0.0)
+    assert search(model, order=order).fcode == fcode
+    assert _choose(model, 0, order)[0] == fcode
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (0, 1, 1, 3), (0, 1, 2, 4)])
+def test_order_must_name_each_level_once(order):
+    with pytest.raises(ValueError, match="level order"):
+        search(Resonator(), order=order)
+
+
+def test_native_q_below_the_floor_is_refused():
+    # native Q 3.9 and 4.1 at fcode 30; a larger share per code still reaches Q 10
+    def model(native_q):
+        return Resonator(native_q=native_q / (1 + 0.003 * (30 - 32)), f_pull=0.0,
+                         share_per_code=0.6 / 13.6)
+
+    with pytest.raises(TrimError, match=r"native Q 3\.9 at fcode 30 is below 4"):
+        search(model(3.9))
+    assert search(model(4.1)).native_q == pytest.approx(4.1)
 
 
 @pytest.mark.parametrize("gm_target, fcode", [(3.75, 15), (3.9, 16)])
@@ -256,31 +281,31 @@ def test_unstable_at_qcode_zero(model):
 
 
 class Detuned(Resonator):
-    """Resonator whose fcodes other than 36 turn unstable above qcode 5."""
+    """Resonator whose fcodes other than 30, the first fcode, turn unstable above qcode 5."""
 
     def __init__(self, raising, **kwargs):
         super().__init__(**kwargs)
         self.raising = raising
 
     def __call__(self, fcode, qcode):
-        if fcode != 36 and qcode > 5 and self.raising:
+        if fcode != 30 and qcode > 5 and self.raising:
             self.calls += 1
             raise Unstable("latched DC point")
         return super().__call__(fcode, qcode)
 
     def q(self, fcode, qcode):
-        return -20.0 if fcode != 36 and qcode > 5 else super().q(fcode, qcode)
+        return -20.0 if fcode != 30 and qcode > 5 else super().q(fcode, qcode)
 
 
 def test_unstable_trimmed_codes_are_refused():
-    # f0 rises with qcode, so the second f0 search leaves fcode 36
-    message = r"unstable at the trimmed codes fcode 3[0-5], qcode 1\d: q = -20"
+    # f0 rises with qcode, so the second f0 search leaves fcode 30
+    message = r"unstable at the trimmed codes fcode 2\d, qcode 1\d: q = -20"
     with pytest.raises(TrimError, match=message):
         search(Detuned(False, f_pull=0.2))
 
 
 def test_latch_in_the_second_f0_search_is_refused():
-    message = r"no f0 at fcode 3\d, qcode 1\d: unstable \(latched DC point\)"
+    message = r"no f0 at fcode 2\d, qcode 1\d: unstable \(latched DC point\)"
     with pytest.raises(TrimError, match=message):
         search(Detuned(True, f_pull=0.2))
 
