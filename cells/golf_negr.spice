@@ -1,5 +1,5 @@
 * golf_negr: cross-coupled NMOS negative conductance with a qcode tail DAC
-.subckt golf_negr vdd vss np nn gl ntail qcode0 qcode1 qcode2 qcode3 qcode4
+.subckt golf_negr vdd vss np nn gl ib qcode0 qcode1 qcode2 qcode3 qcode4
 
 * code buffers
 XKb0 q0b qcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,20 +23,18 @@ XKt4 q4b qcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XLb4 q4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLt4 q4 q4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* copy of the OTA tail
-XC0 pc ntail vss vss sky130_fd_pr__nfet_01v8 w=10.44 l=4 nf=6 ad=3.0276 as=3.0276 pd=24.36 ps=24.36 $ 0.87 of a tail finger
+* turnaround of the tail copy from the OTA into the DAC diode, 1:1
+XPc ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 1.5 uA, one tail finger
+XPm nd ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ matches XPc
+XDn nd nd vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=3.8976 as=3.8976 pd=31.52 ps=31.52 $ 8 DAC fingers, full scale 3.9x the copy
 
-* turnaround into the DAC diode, 1:1
-XPc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 1.2 uA
-XPm nd pc vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ matches XPc
-XDn nd nd vss vss sky130_fd_pr__nfet_01v8 w=3.365 l=4 nf=8 ad=0.9758 as=0.9758 pd=11.37 ps=11.37 $ 8 DAC fingers (0.4206 um, since 0.42 can round below the model bin), full scale 3.9x the copy
-
-* tail DAC, one finger 1/8 of the copy
-XQ0 sn qg0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one finger
-XQ1 sn qg1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ two fingers
-XQ2 sn qg2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ four fingers
-XQ3 sn qg3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36 $ eight fingers
-XQ4 sn qg4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=1.9488 as=1.9488 pd=22.72 ps=22.72 $ sixteen fingers
+* tail DAC, one finger 1/8 of the copy; fingers four times the minimum width keep the DAC
+* out of triode at qcode 31, slow and cold
+XQ0 sn qg0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one finger
+XQ1 sn qg1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=2 ad=0.9744 as=0.9744 pd=7.88 ps=7.88 $ two fingers
+XQ2 sn qg2 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=4 ad=1.9488 as=1.9488 pd=15.76 ps=15.76 $ four fingers
+XQ3 sn qg3 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=3.8976 as=3.8976 pd=31.52 ps=31.52 $ eight fingers
+XQ4 sn qg4 vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=4 nf=16 ad=7.7952 as=7.7952 pd=63.04 ps=63.04 $ sixteen fingers
 XSQ0 nd q0 qg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDQ0 qg0 q0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSQ1 nd q1 qg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,20 +47,20 @@ XSQ4 nd q4 qg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XDQ4 qg4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cross-coupled pair, about 1 uA and 5 uS a device at mid code
-XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for a small gm
-XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for a small gm
+XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a small gm
+XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a small gm
 
 * supply legs, half a DAC leg a side, on the node's gate line
-XRp0 np rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.07 uA, long instead of narrow
-XRn0 nn rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.07 uA, long instead of narrow
-XRp1 np rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.14 uA
-XRn1 nn rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.14 uA
-XRp2 np rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.29 uA
-XRn2 nn rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.29 uA
-XRp3 np rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ 0.58 uA
-XRn3 nn rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ 0.58 uA
-XRp4 np rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ 1.15 uA
-XRn4 nn rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ 1.15 uA
+XRp0 np rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.07 uA, 0.5 um fingers, long instead of narrow
+XRn0 nn rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.07 uA, 0.5 um fingers, long instead of narrow
+XRp1 np rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.05 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.14 uA
+XRn1 nn rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.05 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.14 uA
+XRp2 np rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.29 uA
+XRn2 nn rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.29 uA
+XRp3 np rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.58 uA
+XRn3 nn rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.58 uA
+XRp4 np rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.02 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 1.15 uA
+XRn4 nn rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.02 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 1.15 uA
 XSR0 gl q0 rg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUR0 rg0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSR1 gl q1 rg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

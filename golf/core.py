@@ -19,7 +19,7 @@ def deck(corner):
              f".include {ROOT / 'cells/golf_bias.spice'}",
              f"Vdd vdd 0 dc {corner.vdd:.9g}",
              "Iref vdd iref dc 10u",
-             "Xbias vdd 0 iref vcm ib_ota1 ib_ota2 vdd vdd vdd fcode4 fcode5 golf_bias",
+             "Xbias vdd 0 iref vcm ib_ota1 ib_ota2 vdd vdd vdd fcode5 fcode6 golf_bias",
              "Iinp 0 n1p dc 0 ac 0.5u",
              "Iinn n1n 0 dc 0 ac 0.5u"]
     pins = []

@@ -12,8 +12,11 @@ from golf import measure, trim
 from golf.ngspice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-FBITS = 6
-FINE_BITS = 4
+FBITS = 7
+FINE_BITS = 5
+# default codes, the trim at tt with the core extracted
+DEFAULT_FCODE = 34
+DEFAULT_QCODE = 1
 QBITS = 5
 RAMP = 5e-6
 KICK = 1e-6
