@@ -26,9 +26,9 @@ XLt4 q4 q4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * turnaround of the tail copy from the OTA into the DAC diode, 1:1
 XPc ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 1.5 uA, one tail finger
 XPm nd ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ matches XPc
-XDn nd nd vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=3.8976 as=3.8976 pd=31.52 ps=31.52 $ 8 DAC fingers, full scale 3.9x the copy
+XDn nd nd vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=4 nf=6 ad=2.9232 as=2.9232 pd=23.64 ps=23.64 $ 6 DAC fingers, full scale 5.2x the copy
 
-* tail DAC, one finger 1/8 of the copy; fingers four times the minimum width keep the DAC
+* tail DAC, one finger 1/6 of the copy; fingers four times the minimum width keep the DAC
 * out of triode at qcode 31, slow and cold
 XQ0 sn qg0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one finger
 XQ1 sn qg1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=2 ad=0.9744 as=0.9744 pd=7.88 ps=7.88 $ two fingers
@@ -47,8 +47,8 @@ XSQ4 nd q4 qg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XDQ4 qg4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cross-coupled pair, about 1 uA and 5 uS a device at mid code
-XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a small gm
-XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a small gm
+XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cancels the loss of 1.62 V, 85 C at qcode 31
+XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XNa
 
 * supply legs, half a DAC leg a side, on the node's gate line
 XRp0 np rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.07 uA, 0.5 um fingers, long instead of narrow

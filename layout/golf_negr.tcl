@@ -24,19 +24,16 @@ set golf_negr_devices {
     {XLb4       nfet_01v8 0.42  0.15 1   {q4 q4b vss}}
     {XLt4       pfet_01v8 0.84  0.15 1   {q4 q4b vdd}}
 
-    # copy of the OTA tail
-    {XC0        nfet_01v8 1.74  4    6   {pc ntail vss}}
-
-    # turnaround into the DAC diode, ABBA
-    {XPc+XPm    pfet_01v8 2.63  4    8   {{pc vdd nd vdd pc vdd nd vdd pc} {pc pc pc pc pc pc pc pc}}}
-    {XDn        nfet_01v8 0.42  4    8   {nd nd vss}}
+    # turnaround of the tail copy from the OTA into the DAC diode, ABBA
+    {XPc+XPm    pfet_01v8 2.63  4    8   {{ib vdd nd vdd ib vdd nd vdd ib} {ib ib ib ib ib ib ib ib}}}
+    {XDn        nfet_01v8 1.68  4    6   {nd nd vss}}
 
     # tail DAC
-    {XQ0        nfet_01v8 0.42  4    1   {sn qg0 vss}}
-    {XQ1        nfet_01v8 0.42  4    2   {sn qg1 vss}}
-    {XQ2        nfet_01v8 0.42  4    4   {sn qg2 vss}}
-    {XQ3        nfet_01v8 0.42  4    8   {sn qg3 vss}}
-    {XQ4        nfet_01v8 0.42  4    16  {sn qg4 vss}}
+    {XQ0        nfet_01v8 1.68  4    1   {sn qg0 vss}}
+    {XQ1        nfet_01v8 1.68  4    2   {sn qg1 vss}}
+    {XQ2        nfet_01v8 1.68  4    4   {sn qg2 vss}}
+    {XQ3        nfet_01v8 1.68  4    8   {sn qg3 vss}}
+    {XQ4        nfet_01v8 1.68  4    16  {sn qg4 vss}}
     {XSQ0       nfet_01v8 0.42  0.15 1   {nd q0 qg0}}
     {XDQ0       nfet_01v8 0.42  0.15 1   {qg0 q0b vss}}
     {XSQ1       nfet_01v8 0.42  0.15 1   {nd q1 qg1}}
@@ -49,14 +46,14 @@ set golf_negr_devices {
     {XDQ4       nfet_01v8 0.42  0.15 1   {qg4 q4b vss}}
 
     # cross-coupled pair sharing its source, a dummy finger at each end with all its terminals on one net
-    {XNa+XNb    nfet_01v8 0.42  4    4   {{np np sn nn nn} {np nn np nn}}}
+    {XNa+XNb    nfet_01v8 0.5   3    4   {{np np sn nn nn} {np nn np nn}}}
 
-    # supply legs, the two of a code sharing their source
-    {XRp0+XRn0  pfet_01v8 0.42  6.9  2   {{np vdd nn} {rg0 rg0}}}
-    {XRp1+XRn1  pfet_01v8 0.42  3.4  2   {{np vdd nn} {rg1 rg1}}}
-    {XRp2+XRn2  pfet_01v8 0.42  1.7  2   {{np vdd nn} {rg2 rg2}}}
-    {XRp3+XRn3  pfet_01v8 0.49  1    2   {{np vdd nn} {rg3 rg3}}}
-    {XRp4+XRn4  pfet_01v8 0.98  1    2   {{np vdd nn} {rg4 rg4}}}
+    # supply legs, the two of a code sharing their source; code 4 is two fingers a side
+    {XRp0+XRn0  pfet_01v8 0.5   8.2  2   {{np vdd nn} {rg0 rg0}}}
+    {XRp1+XRn1  pfet_01v8 0.5   4.05 2   {{np vdd nn} {rg1 rg1}}}
+    {XRp2+XRn2  pfet_01v8 0.5   2.02 2   {{np vdd nn} {rg2 rg2}}}
+    {XRp3+XRn3  pfet_01v8 0.5   1.02 2   {{np vdd nn} {rg3 rg3}}}
+    {XRp4+XRn4  pfet_01v8 0.5   1.02 4   {{vdd np vdd nn vdd} {rg4 rg4 rg4 rg4}}}
     {XSR0       nfet_01v8 0.42  0.15 1   {gl q0 rg0}}
     {XUR0       pfet_01v8 0.42  0.15 1   {rg0 q0 vdd}}
     {XSR1       nfet_01v8 0.42  0.15 1   {gl q1 rg1}}
@@ -74,7 +71,7 @@ set golf_negr_stack {
     {rail vss}
     {row dac {XQ4 XQ3}}
     {channel tail}
-    {row mirror {XDn XQ2 XQ1 XQ0 XC0 XNa+XNb}}
+    {row mirror {XDn XQ2 XQ1 XQ0 XNa+XNb}}
     {rail vss}
     {row switches {
         XKb0 XLb0 XSQ0 XDQ0 XSR0 XKb1 XLb1 XSQ1 XDQ1 XSR1 XKb2 XLb2 XSQ2 XDQ2 XSR2
@@ -88,9 +85,9 @@ set golf_negr_stack {
 
 set golf_negr_exits {
     {np right} {nn right}
-    {gl left} {ntail left} {qcode0 left} {qcode1 left} {qcode2 left} {qcode3 left} {qcode4 left}
+    {gl left} {ib left} {qcode0 left} {qcode1 left} {qcode2 left} {qcode3 left} {qcode4 left}
 }
-set golf_negr_ports {vdd vss np nn gl ntail qcode0 qcode1 qcode2 qcode3 qcode4}
+set golf_negr_ports {vdd vss np nn gl ib qcode0 qcode1 qcode2 qcode3 qcode4}
 
 proc draw_golf_negr {} {
     global golf_negr_devices golf_negr_stack golf_negr_exits golf_negr_ports

@@ -27,9 +27,13 @@ set golf_ota_devices {
     {XIt5  pfet_01v8 0.84 0.15 1 {f5b fcode5 vdd}}
     {XJb5  nfet_01v8 0.42 0.15 1 {f5 f5b vss}}
     {XJt5  pfet_01v8 0.84 0.15 1 {f5 f5b vdd}}
+    {XIb6  nfet_01v8 0.42 0.15 1 {f6b fcode6 vss}}
+    {XIt6  pfet_01v8 0.84 0.15 1 {f6b fcode6 vdd}}
+    {XJb6  nfet_01v8 0.42 0.15 1 {f6 f6b vss}}
+    {XJt6  pfet_01v8 0.84 0.15 1 {f6 f6b vdd}}
 
     # reference diode
-    {XPref pfet_01v8 0.84 2    28 {ib ib vdd}}
+    {XPref pfet_01v8 0.84 1    28 {ib ib vdd}}
 
     # fine leg gates
     {XSf0  nfet_01v8 0.42 0.15 1 {ib f0 pg0}}
@@ -40,17 +44,20 @@ set golf_ota_devices {
     {XUf2  pfet_01v8 0.42 0.15 1 {pg2 f2 vdd}}
     {XSf3  nfet_01v8 0.42 0.15 1 {ib f3 pg3}}
     {XUf3  pfet_01v8 0.42 0.15 1 {pg3 f3 vdd}}
+    {XSf4  nfet_01v8 0.42 0.15 1 {ib f4 pg4}}
+    {XUf4  pfet_01v8 0.42 0.15 1 {pg4 f4 vdd}}
 
-    # cascode of the CMFB bias finger
-    {XCC   nfet_01v8 0.42 4.5  1 {icm vcm cmx}}
+    # cascodes of the tail-finger copies
+    {XCC   nfet_01v8 0.5  5.36 1 {icm vcm cmx}}
+    {XCK   nfet_01v8 0.5  5.36 1 {inr vcm cmn}}
 
     # segment switches, as parallel 2 um fingers
-    {XW1a  nfet_01v8 2    0.15 1 {s1 f4 st}}
-    {XW1b  nfet_01v8 2    0.15 1 {s1 f4 st}}
-    {XW2a  nfet_01v8 2    0.15 1 {s2 f5 st}}
-    {XW2b  nfet_01v8 2    0.15 1 {s2 f5 st}}
-    {XW2c  nfet_01v8 2    0.15 1 {s2 f5 st}}
-    {XW2d  nfet_01v8 2    0.15 1 {s2 f5 st}}
+    {XW1a  nfet_01v8 2    0.15 1 {s1 f5 st}}
+    {XW1b  nfet_01v8 2    0.15 1 {s1 f5 st}}
+    {XW2a  nfet_01v8 2    0.15 1 {s2 f6 st}}
+    {XW2b  nfet_01v8 2    0.15 1 {s2 f6 st}}
+    {XW2c  nfet_01v8 2    0.15 1 {s2 f6 st}}
+    {XW2d  nfet_01v8 2    0.15 1 {s2 f6 st}}
 }
 
 # Pair segments, each in its own row about the block's centre line:
@@ -61,19 +68,20 @@ set golf_ota_pair {
     {XA2+XB2  1.05 6 7 s2}
 }
 
-# Tail diffusion: tail fingers with the diode's in their middle and the CMFB bias finger at one end
-set golf_ota_tail {w 3 l 1 tail 56 diode 2 bias 1}
+# Tail diffusion: tail fingers with the diode's in their middle, the copy for the CMFB bias at
+# one end and the copy for the negative conductance at the other (copy: fingers of each)
+set golf_ota_tail {w 3 l 1 tail 56 diode 2 copy 1}
 
 # Loads, interleaved in drain-sharing pairs
 set golf_ota_loads {w 1.5 l 1.33 fingers 8}
 
-# Fine DAC in one diffusion: legs (pg0 to pg3) about the middle, main fingers between
-set golf_ota_dac {w 0.84 l 2 main 22 legs {1 2 4 8}}
+# Fine DAC in one diffusion: legs (pg0 to pg4) about the middle, main fingers between
+set golf_ota_dac {w 0.84 l 1 main 44 legs {1 2 4 8 16}}
 
 # Rails, rows and channels from the bottom
 set golf_ota_stack {
     {rail vss}
-    {row tail {XCC XT+XDt+XCM}}
+    {row tail {XCC XT+XDt+XCM+XCN XCK}}
     {channel tail}
     {row pair0 {XA0+XB0} centre}
     {rail vss}
@@ -82,12 +90,12 @@ set golf_ota_stack {
     {row pair2 {XA2+XB2} centre}
     {rail vss}
     {row switches {
-        {XIb0 XJb0 XSf0} {XIb1 XJb1 XSf1} {XIb2 XJb2 XSf2} {XIb3 XJb3 XSf3}
-        {XIb4 XJb4 XW1a XW1b} {XIb5 XJb5 XW2a XW2b XW2c XW2d}} spread}
+        {XIb0 XJb0 XSf0} {XIb1 XJb1 XSf1} {XIb2 XJb2 XSf2} {XIb3 XJb3 XSf3} {XIb4 XJb4 XSf4}
+        {XIb5 XJb5 XW1a XW1b} {XIb6 XJb6 XW2a XW2b XW2c XW2d}} spread}
     {channel codes}
     {row buffers {
-        {XIt0 XJt0 XUf0} {XIt1 XJt1 XUf1} {XIt2 XJt2 XUf2} {XIt3 XJt3 XUf3}
-        {XIt4 XJt4} {XIt5 XJt5}} spread}
+        {XIt0 XJt0 XUf0} {XIt1 XJt1 XUf1} {XIt2 XJt2 XUf2} {XIt3 XJt3 XUf3} {XIt4 XJt4 XUf4}
+        {XIt5 XJt5} {XIt6 XJt6}} spread}
     {rail vdd}
     {row dac {XPmain+XPf}}
     {channel bias}
@@ -97,10 +105,11 @@ set golf_ota_stack {
 
 set golf_ota_exits {
     {inp right} {inn right} {outp right} {outn right}
-    {gl left} {ib left} {ntail left} {icm left} {vcm left}
-    {fcode0 left} {fcode1 left} {fcode2 left} {fcode3 left} {fcode4 left} {fcode5 left}
+    {gl left} {ib left} {icm left} {inr left} {vcm left}
+    {fcode0 left} {fcode1 left} {fcode2 left} {fcode3 left} {fcode4 left} {fcode5 left} {fcode6 left}
 }
-set golf_ota_ports {vdd vss inp inn outp outn gl ib ntail icm vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5}
+set golf_ota_ports {vdd vss inp inn outp outn gl ib ntail icm inr vcm
+    fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6}
 
 # Device table entries of the patterned rows
 proc golf_ota_patterned {} {
@@ -115,13 +124,13 @@ proc golf_ota_patterned {} {
         lappend entries [list $name nfet_01v8 $w $l [llength $pattern] [layout::fingers $pattern $map]]
     }
 
-    # bias finger, tail half, diode, tail half, vss dummy
+    # CMFB copy, tail half, diode, tail half, negative-conductance copy
     dict with golf_ota_tail {
         if {$tail % 4 || $diode % 2} {error "golf_ota: tail fingers by fours, diode fingers by twos"}
-        set pattern [list {*}[lrepeat $bias C] {*}[lrepeat [expr {$tail / 2}] T] \
-            {*}[lrepeat $diode D] {*}[lrepeat [expr {$tail / 2}] T] z]
-        set map {C {cmx ntail vss} T {st ntail vss} D {ntail ntail vss} z {vss vss vss}}
-        lappend entries [list XT+XDt+XCM nfet_01v8 $w $l [llength $pattern] [layout::fingers $pattern $map]]
+        set pattern [list {*}[lrepeat $copy C] {*}[lrepeat [expr {$tail / 2}] T] \
+            {*}[lrepeat $diode D] {*}[lrepeat [expr {$tail / 2}] T] {*}[lrepeat $copy N]]
+        set map {C {cmx ntail vss} N {cmn ntail vss} T {st ntail vss} D {ntail ntail vss}}
+        lappend entries [list XT+XDt+XCM+XCN nfet_01v8 $w $l [llength $pattern] [layout::fingers $pattern $map]]
     }
 
     dict with golf_ota_loads {
