@@ -38,14 +38,25 @@ signoff: venv schematic layout
 
 check: test signoff
 
-# every bench of the whole filter at the typical corner; a missed row or a failed bench is listed
-# at the end and makes the job fail, after every bench has run
+# every bench of the whole filter at the typical corner, as many at once as there are cores, each
+# reported as it finishes with its log in build/characterise/BENCH.log; a missed row or a failed bench
+# is listed at the end and makes the job fail, after every bench has run
+CHARACTERISE ?= build/characterise
+CHARACTERISE_CONFIG ?= signoff/golf.toml
 characterise: venv schematic layout
-	@missed=""; for bench in $(BENCHES); do \
-	  case $$bench in yield) samples="--samples 2";; *) samples="";; esac; \
-	  signoff sim signoff/golf.toml $$bench --corner tt $$samples || missed="$$missed $$bench"; \
+	@rm -rf $(CHARACTERISE); mkdir -p $(CHARACTERISE)
+	@$(MAKE) --no-print-directory -j $$(nproc) $(BENCHES:%=$(CHARACTERISE)/%.log); \
+	missed=""; for bench in $(BENCHES); do \
+	  if [ ! -f $(CHARACTERISE)/$$bench.log ] || [ -f $(CHARACTERISE)/$$bench.failed ]; then missed="$$missed $$bench"; fi; \
 	done; \
 	if [ -n "$$missed" ]; then echo "missed rows or failed benches at tt:$$missed"; exit 1; fi
+
+# one bench of characterise; a failure leaves BENCH.failed beside its log
+$(CHARACTERISE)/%.log:
+	@start=$$(date +%s); \
+	if signoff sim $(CHARACTERISE_CONFIG) $* --corner tt $(if $(filter yield,$*),--samples 2) > $@ 2>&1; \
+	then verdict=done; else verdict=FAILED; touch $(CHARACTERISE)/$*.failed; fi; \
+	echo "$*: $$verdict in $$(( $$(date +%s) - start )) s, $@"
 
 # one bench at one corner, for example: make bench BENCH=im3 CORNER=ss_hot
 bench: venv schematic layout

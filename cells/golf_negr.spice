@@ -47,8 +47,8 @@ XSQ4 nd q4 qg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XDQ4 qg4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cross-coupled pair, about 1 uA and 5 uS a device at mid code
-XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cancels the loss of 1.62 V, 85 C at qcode 31
-XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XNa
+XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a small gm at a high overdrive
+XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XNa
 
 * supply legs, half a DAC leg a side, on the node's gate line
 XRp0 np rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.07 uA, 0.5 um fingers, long instead of narrow

@@ -15,7 +15,7 @@ import numpy as np
 from plots import COLOURS, CORNERS, DPI, ROOT, SIZE, PlotError, _number, _read, pyplot
 
 from golf import model
-from golf.bench import two_tone
+from golf.bench import TWO_TONE_TARGET, two_tone
 from golf.testbench import Corner
 
 LEVELS = np.array([0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.1])
@@ -34,10 +34,10 @@ def corner_of(folder, record):
 
 
 def model_curve(resonator, levels):
-    """Mean output tone and IM3 at inputs scaled from the bench's 50 mV levels."""
+    """Mean output tone and IM3 at inputs scaled from the model bench's levels, which give 50 mV a tone."""
     tones, im3 = [], []
     for target in LEVELS:
-        products = resonator.im3(np.asarray(levels) * target / 0.05)
+        products = resonator.im3(np.asarray(levels) * target / TWO_TONE_TARGET)
         tones.append(0.5 * (products.a1 + products.a2))
         im3.append(products.im3_dbc)
     return np.array(tones), np.array(im3)
@@ -73,7 +73,7 @@ def main():
             except PlotError as error:
                 sys.exit(f"im3 plot failed: {error}")
             for target in TRANSISTOR_LEVELS:
-                scaled = np.asarray(record["levels"]) * target / 0.05
+                scaled = np.asarray(record["levels"]) * target / TWO_TONE_TARGET
                 products = two_tone(corner, (record["fcode"], record["qcode"]), scaled)
                 tone = 0.5 * (products.a1 + products.a2)
                 axes.plot(tone * 1e3, products.im3_dbc, "s", color=COLOURS[name], markerfacecolor="none")

@@ -9,8 +9,8 @@ import numpy as np
 from golf import measure
 from golf.model import SETTLE, TONES, WINDOW
 from golf.trim import TrimError, Unstable
-from golf.testbench import (FBITS, NODES, ROOT, Bench, BenchError, Stimulus, bits, figure, has_core, main, note,
-                            print_trim)
+from golf.testbench import (DEFAULT_FCODE, DEFAULT_QCODE, FBITS, FINE_BITS, NODES, QBITS, ROOT, Bench, BenchError,
+                            Stimulus, bits, figure, has_core, instance_nets, main, note, print_trim, subcircuits)
 
 # Against a 2 ns step, 5 ns moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot at the same levels
 # and halves the run.
@@ -21,7 +21,8 @@ NOISE_SWEEP = "lin 401 0.9meg 3.1meg"
 # A resonator common mode this far from vcm in the operating point is held at a rail.
 CM_LATCHED = 0.2
 
-# two-tone output levels: share of the target, and corrections allowed after the first run
+# two-tone output level a tone, its share, and corrections allowed after the first run
+TWO_TONE_TARGET = 0.05
 LEVEL_TOLERANCE = 0.02
 LEVEL_CORRECTIONS = 3
 
@@ -120,25 +121,30 @@ def two_tone(corner, codes, levels, tones=TONES):
     return measure.im3(time, _differential(nodes), *tones, settled, settled + WINDOW)
 
 
-def im3(corner):
-    target = 0.05
-    probe = Bench(corner)
-    result = probe.trim()
-    print_trim(result)
-    levels = first_levels(probe, TONES, target)
-    probe.close()
-
+def settled_two_tone(corner, codes, levels, target=TWO_TONE_TARGET):
+    """Two tones at codes from the first input levels, corrected until each output tone lies within
+    LEVEL_TOLERANCE of target (settle_levels); returns the levels and the last run's products."""
     records = []
 
     def run(levels):
-        products = two_tone(corner, (result.fcode, result.qcode), levels)
+        products = two_tone(corner, codes, levels)
         records.append(products)
         note("two-tone run {}: inputs {:.4g} and {:.4g} mV, outputs {:.4g} and {:.4g} mV".format(
             len(records), levels[0] * 1e3, levels[1] * 1e3, products.a1 * 1e3, products.a2 * 1e3))
         return products.a1, products.a2
 
     levels = settle_levels(run, levels, target)
-    products = records[-1]
+    return levels, records[-1]
+
+
+def im3(corner):
+    probe = Bench(corner)
+    result = probe.trim()
+    print_trim(result)
+    levels = first_levels(probe, TONES, TWO_TONE_TARGET)
+    probe.close()
+
+    levels, products = settled_two_tone(corner, (result.fcode, result.qcode), levels)
     figure("tone1_mv", products.a1 * 1e3, 4)
     figure("tone2_mv", products.a2 * 1e3, 4)
     figure("two_tone_runs", levels.runs)
@@ -164,9 +170,12 @@ SIGNAL_PATH = [f"{ota}.{device}" for ota in OTAS for device in OTA_DEVICES]
 SIGNAL_PATH += [f"xdut.xcore.{negr}.{device}" for negr in ("xnr1", "xnr2") for device in ("xna", "xnb")]
 SIGNAL_PATH += ["xdut.xbuf.xfp", "xdut.xbuf.xfn"]
 
-# fcode bit of each switched pair segment and its source switch
-SEGMENT_BITS = {"1": 4, "2": 5}
+# fcode bit of each switched pair segment and its source switch: the two bits above the fine ones
+SEGMENT_BITS = {"1": FINE_BITS, "2": FINE_BITS + 1}
 SWITCH = re.compile(r"\.xw[12]$")
+
+# the schematic that an extracted golf_core is checked against
+SCHEMATIC = ("cells/golf_core.spice", "cells/golf_ota.spice")
 
 
 @dataclass(frozen=True)
@@ -193,15 +202,74 @@ NODE_NETS = {"n1p", "n1n", "n2p", "n2n"}
 GATE_LINES = {"gl1", "gl2"}
 
 
-def extracted_devices(text):
+@dataclass(frozen=True)
+class Tail:
+    """A gyrator OTA's tail in a flat golf_core: the nets its gate may take, its two ends, its fingers."""
+    ota: str
+    gates: frozenset
+    ends: frozenset
+    fingers: int
+
+
+def ota_tails(cells):
+    """The tail XT of each golf_ota in golf_core, from the schematic's cells (as subcircuits() reads them).
+
+    Magic names the tail's gate net by the golf_core net on the OTA's tail pin (ntail1) or, where
+    golf_core has no label on it, by the instance and the pin (xota1_ntail); either is taken.
+    """
+    for cell in ("golf_core", "golf_ota"):
+        if cell not in cells:
+            raise BenchError(f"the schematic holds no {cell}")
+    ports, body = cells["golf_ota"]
+    tail = next((words for words in body if words[0] == "xt"), None)
+    if tail is None:
+        raise BenchError("golf_ota has no tail XT")
+    nets, _ = instance_nets(tail)
+    if len(nets) != 4 or nets[1] not in ports:
+        raise BenchError(f"golf_ota's tail XT is not a fet with its gate on a pin: {' '.join(tail)}")
+    drain, gate, source, _ = nets
+    parameters = dict(word.split("=", 1) for word in tail if "=" in word)
+    try:
+        fingers = int(parameters.get("nf", "1")) * int(parameters.get("m", "1"))
+    except ValueError:
+        raise BenchError(f"golf_ota's tail XT has no whole number of fingers: {' '.join(tail)}") from None
+
+    tails = []
+    for words in cells["golf_core"][1]:
+        nets, cell = instance_nets(words)
+        if cell != "golf_ota":
+            continue
+        if len(nets) != len(ports):
+            raise BenchError(f"{words[0]}: {len(nets)} nets on golf_ota, which has {len(ports)} pins")
+        local = dict(zip(ports, nets))
+        prefix = words[0] + "_"
+
+        def outer(net):
+            return local.get(net, prefix + net)
+
+        tails.append(Tail(words[0], frozenset({outer(gate), prefix + gate}),
+                          frozenset({outer(drain), outer(source)}), fingers))
+    if not tails:
+        raise BenchError("golf_core holds no golf_ota")
+    return tails
+
+
+def _schematic():
+    return "\n".join((ROOT / path).read_text() for path in SCHEMATIC)
+
+
+def extracted_devices(text, schematic=None, segment_bits=SEGMENT_BITS):
     """Signal-path devices of a flat, extracted golf_core, classed by the nets on their terminals.
 
-    Dummies (drain on source) are left out. Pair and cross-coupled devices
-    are nfets with gate and one end on the resonator nodes (a segment by its common source _s1 or _s2), loads are
-    pfets on a gate line with one end on a node, tails are nfets on _ntail
-    ending on _st, and source switches are nfets on _f4 or _f5 between
-    _st and a segment's source.
+    Dummies (drain on source) are left out. Pair and cross-coupled devices are nfets with gate and
+    one end on the resonator nodes (a segment by its common source _s1 or _s2), loads are pfets on a
+    gate line with one end on a node, tails are nfets on an OTA's tail pin between its st and vss
+    (ota_tails), and source switches are nfets between _st and a segment's source, gated by _f5 for
+    _s1 and _f6 for _s2 (segment_bits). Each OTA must hold as many tail fingers as golf_ota's XT in
+    schematic (cells/ by default), and each switch the gate of its segment's bit.
     """
+    tails = ota_tails(subcircuits(_schematic() if schematic is None else schematic))
+    found = {tail.ota: 0 for tail in tails}
     devices = []
     for line in _core_block(text).group(0).split("\n"):
         nets = [net.lower() for net in _device_nets(line)] if line[:1] in "xX" else []
@@ -215,22 +283,39 @@ def extracted_devices(text):
         instance = "xdut.xcore." + line.split()[0].lower()
         sources = sorted(ends - NODE_NETS)
         segment = next((name[-1] for name in sources if name.endswith(("_s1", "_s2"))), "")
-        if kind == "nfet" and gate in NODE_NETS and ends & NODE_NETS:
+        tail = next((tail for tail in tails if gate in tail.gates and ends == tail.ends), None)
+        if kind == "nfet" and tail is not None:
+            found[tail.ota] += 1
+            devices.append(Device(instance, kind))
+        elif kind == "nfet" and gate in NODE_NETS and ends & NODE_NETS:
             devices.append(Device(instance, kind, segment))
         elif kind == "pfet" and gate in GATE_LINES and ends & NODE_NETS:
             devices.append(Device(instance, kind))
-        elif kind == "nfet" and gate.endswith("_ntail") and any(end.endswith("_st") for end in ends):
-            devices.append(Device(instance, kind))
-        elif kind == "nfet" and gate.endswith(("_f4", "_f5")) and segment:
+        elif kind == "nfet" and segment and any(end.endswith("_st") for end in ends):
+            if not gate.endswith(f"_f{segment_bits[segment]}"):
+                raise BenchError(f"source switch {line.split()[0]} of segment {segment} has its gate on {gate}, "
+                                 f"not on fcode{segment_bits[segment]}'s buffer: the netlist's code bits "
+                                 "are not the bench's")
             devices.append(Device(instance, kind, segment, True))
     if not devices:
         raise BenchError("no signal-path device found in the extracted golf_core")
+    expected = sum(tail.fingers for tail in tails)
+    if any(found[tail.ota] != tail.fingers for tail in tails):
+        counts = ", ".join(f"{count} on {ota}" for ota, count in found.items())
+        raise BenchError(f"{sum(found.values())} tail fingers in the extracted golf_core ({counts}), "
+                         f"not {expected}: {tails[0].fingers} a golf_ota as its XT")
     return devices
+
+
+def _hierarchical_core(netlist):
+    """Whether the netlist's golf_core holds the OTAs as instances (a schematic), not flat devices."""
+    _, instances = subcircuits(_core_block(netlist).group(0))["golf_core"]
+    return any(instance_nets(words)[1] == "golf_ota" for words in instances)
 
 
 def signal_path(netlist):
     """Every signal-path device of the bench: by name, or by terminals in an extracted core."""
-    if not has_core(netlist):
+    if not has_core(netlist) or _hierarchical_core(netlist):
         return [named_device(instance) for instance in SIGNAL_PATH]
     outside = [named_device(instance) for instance in SIGNAL_PATH if not instance.startswith("xdut.xcore.")]
     return extracted_devices(netlist) + outside
@@ -249,6 +334,24 @@ def largest_offset(pairs, reference):
     return max(offsets, key=abs)
 
 
+def _checked(pairs, what):
+    pairs = list(pairs)
+    values = [value for value, _ in pairs]
+    if not pairs or not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise BenchError(f"{what} {values} are not all numbers")
+    return [(float(value), name) for value, name in pairs]
+
+
+def least(pairs, what):
+    """The (value, name) pair of least value; what names the values in the error."""
+    return min(_checked(pairs, what), key=lambda pair: pair[0])
+
+
+def furthest(pairs, what):
+    """The (value, name) pair furthest from zero, its sign kept; what names the values in the error."""
+    return max(_checked(pairs, what), key=lambda pair: abs(pair[0]))
+
+
 def _operating_offset(bench):
     """Resonator common mode furthest from vcm in the operating point at codes 0."""
     bench.set_codes(0, 0)
@@ -260,21 +363,53 @@ def _operating_offset(bench):
     return largest_offset([(voltage(p), voltage(n)) for p, n in NODES], voltage("vcm"))
 
 
+@dataclass(frozen=True)
+class Bias:
+    """vcm, the output common mode and the supply current, 10 uA reference included."""
+    vcm: float
+    output_cm: float
+    idd: float
+
+
+def _steady_bias(bench, fcode, qcode):
+    """The bias in the operating point of steady supplies at the codes."""
+    bench.set_codes(fcode, qcode)
+    bench.session.run("op")
+
+    def value(name):
+        return float(np.real(bench.session.vector(name))[0])
+
+    return Bias(value("v(vcm)"), (value("v(outp)") + value("v(outn)")) / 2, -value("i(vdd)"))
+
+
+def bias_errors(started, steady):
+    """vcm and output common mode errors (V) and the supply current's error (%) of a start-up
+    against the steady supply's operating point."""
+    if not all(np.isfinite(value) for value in (*vars(started).values(), *vars(steady).values())):
+        raise BenchError(f"bias figures {started} and {steady} are not all numbers")
+    if steady.idd <= 0:
+        raise BenchError(f"supply current {steady.idd * 1e6:.4g} uA in the steady operating point")
+    voltages = [(started.vcm - steady.vcm, "vcm"), (started.output_cm - steady.output_cm, "output common mode")]
+    return voltages, (started.idd / steady.idd - 1) * 100
+
+
 def startup(corner):
     # A common mode held at a rail leaves no resonance to trim; the ramp then runs at codes 0 to show it.
     probe = Bench(corner)
     try:
-        result = probe.trim()
-        fcode, qcode = result.fcode, result.qcode
-    except TrimError as error:
-        offset = _operating_offset(probe)
-        if abs(offset) < CM_LATCHED:
-            raise
-        fcode, qcode = 0, 0
-        note(f"trim failed with a common mode {offset * 1e3:+.0f} mV from vcm at the operating point; "
-             f"start-up judged at fcode 0, qcode 0 ({error})")
-    else:
-        print_trim(result)
+        try:
+            result = probe.trim()
+            fcode, qcode = result.fcode, result.qcode
+        except TrimError as error:
+            offset = _operating_offset(probe)
+            if abs(offset) < CM_LATCHED:
+                raise
+            fcode, qcode = 0, 0
+            note(f"trim failed with a common mode {offset * 1e3:+.0f} mV from vcm at the operating point; "
+                 f"start-up judged at fcode 0, qcode 0 ({error})")
+        else:
+            print_trim(result)
+        steady = _steady_bias(probe, fcode, qcode)
     finally:
         probe.close()
 
@@ -296,14 +431,28 @@ def startup(corner):
 
     # both resonator common modes against vcm, 20 us after the ramp
     reference = _sample(time, values["vcm"], settled)
-    errors = [_sample(time, (values[p] + values[n]) / 2, settled) - reference for p, n in NODES]
-    note("common mode against vcm: node 1 {:+.1f} mV, node 2 {:+.1f} mV".format(*(e * 1e3 for e in errors)))
-    figure("cm_error_mv", max(abs(error) for error in errors) * 1e3, 4)
+    pairs = [(_sample(time, values[p], settled), _sample(time, values[n], settled)) for p, n in NODES]
+    note("common mode against vcm: node 1 {:+.1f} mV, node 2 {:+.1f} mV".format(
+        *(((p + n) / 2 - reference) * 1e3 for p, n in pairs)))
+    figure("cm_error_mv", abs(largest_offset(pairs, reference)) * 1e3, 4)
     figure("vcm_v", reference, 4)
 
     # supply current, 10 uA reference included, averaged over the last 5 us
     late = time >= settled
     figure("idd_ua", float(np.mean(current[late])) * 1e6, 4)
+
+    # The same over the last 5 us against the steady supply's operating point: a dead bias with
+    # the nodes near vcm passes the common-mode row, not these.
+    started = Bias(float(np.mean(values["vcm"][late])),
+                   float(np.mean((values["outp"] + values["outn"])[late])) / 2,
+                   float(np.mean(current[late])))
+    voltages, idd_error = bias_errors(started, steady)
+    note("against the steady supply's operating point: vcm {:+.2f} mV ({:.4f} V), output common mode "
+         "{:+.2f} mV ({:.4f} V), supply {:+.2f}% ({:.1f} uA)".format(
+             voltages[0][0] * 1e3, steady.vcm, voltages[1][0] * 1e3, steady.output_cm, idd_error,
+             steady.idd * 1e6))
+    figure("vcm_error_mv", furthest(voltages, "bias errors")[0] * 1e3, 4)
+    figure("idd_error_pct", idd_error, 4)
 
     # least saturation margin among the conducting signal-path devices
     margins = []
@@ -322,12 +471,13 @@ def startup(corner):
             margins.append((_sample(time, np.abs(vds) - np.abs(vdsat), settled), device.instance))
     if off:
         note(f"off at fcode {fcode}, not judged: " + ", ".join(off))
+    note(f"{len(margins)} devices judged for saturation, {len(drops)} source switches")
 
     # A source switch works in triode by design, so its drop is printed instead of a margin.
     if drops:
-        drop, device = max(drops)
+        drop, device = furthest(drops, "source switch drops")
         note(f"largest source switch drop: {drop * 1e3:.1f} mV, {device}")
-    margin, device = min(margins)
+    margin, device = least(margins, "saturation margins")
     note(f"least saturation margin: {margin * 1e3:.1f} mV, {device}")
     figure("sat_margin_mv", margin * 1e3, 4)
 
@@ -393,11 +543,11 @@ def stability(corner):
     result = bench.trim()
     print_trim(result)
 
-    top_f = 2 ** 6 - 1
-    top_q = 2 ** 5 - 1
+    top_f = 2 ** FBITS - 1
+    top_q = 2 ** QBITS - 1
     codes = [(result.fcode, result.qcode), (0, 0), (0, top_q), (top_f, 0), (top_f, top_q)]
     session = bench.session
-    worst = None
+    margins = []
     for fcode, qcode in codes:
         bench.set_codes(fcode, qcode)
         # gl1 is a port of golf_core, so its net takes the top-level name
@@ -415,9 +565,11 @@ def stability(corner):
             frequency = np.real(session.vector("frequency"))
             gain = measure.tian_loop_gain(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
             margin = measure.phase_margin(frequency, gain)
-            note(f"CMFB loop at {gate_line}, fcode {fcode}, qcode {qcode}: {margin:.1f} deg")
-            if worst is None or margin < worst:
-                worst = margin
+            loop = f"CMFB loop at {gate_line}, fcode {fcode}, qcode {qcode}"
+            note(f"{loop}: {margin:.1f} deg")
+            margins.append((margin, loop))
+    worst, loop = least(margins, "phase margins")
+    note(f"least phase margin: {worst:.1f} deg, {loop}")
     figure("pm_deg", worst, 4)
 
 
@@ -428,12 +580,23 @@ def yield_(corner):
     bench = Bench(corner, stimulus)
     session = bench.session
 
-    # trim on the nominal sample
+    # trim on the nominal sample; a part that can't be trimmed fails the row, it is no bench error
     session.command("alterparam mc_mm_switch=0")
     session.command("reset")
-    result = bench.trim()
-    print_trim(result)
-    nominal = bench.resonance(result.fcode, result.qcode)
+    try:
+        result = bench.trim()
+        print_trim(result)
+        nominal = bench.resonance(result.fcode, result.qcode)
+    except (TrimError, Unstable, measure.MeasureError) as error:
+        # The sample's offset at the default codes shows that mismatch acts on the run.
+        note(f"the nominal sample can't be trimmed: {error}; the sample's offset is taken at the default "
+             f"codes, fcode {DEFAULT_FCODE}, qcode {DEFAULT_QCODE}")
+        session.command("alterparam mc_mm_switch=1")
+        session.command("reset")
+        bench.set_codes(DEFAULT_FCODE, DEFAULT_QCODE)
+        _kicked(bench, stimulus)
+        figure("pass", 0.0)
+        return
 
     # the sample at those codes; a latched or peakless sample fails the row, it is no bench error
     session.command("alterparam mc_mm_switch=1")
@@ -443,24 +606,47 @@ def yield_(corner):
         sample = bench.resonance(result.fcode, result.qcode)
     except (Unstable, measure.MeasureError) as error:
         note(f"sample fails: {error}")
+        sample = None
+    else:
+        figure("q_sample", sample.q, 4)
+        figure("f0_sample_mhz", sample.f0 / 1e6, 5)
+        if sample.q == nominal.q and sample.f0 == nominal.f0:
+            raise BenchError("the sample equals the nominal circuit; mismatch is not applied")
+
+    ringing = _kicked(bench, stimulus)
+    if sample is None:
         figure("pass", 0.0)
         return
-    figure("q_sample", sample.q, 4)
-    figure("f0_sample_mhz", sample.f0 / 1e6, 5)
-    if sample.q == nominal.q and sample.f0 == nominal.f0:
-        raise BenchError("the sample equals the nominal circuit; mismatch is not applied")
-
-    # kicked decay, judged about its mean
-    start = stimulus.start + 10e-6
-    time, values = bench.transient(10e-9, start + 15e-6)
-    differential = values["outp"] - values["outn"]
-    ringing = measure.ringing(time, differential, start)
     figure("ringing_mv", ringing.peak * 1e3, 4)
     figure("growth", ringing.growth, 4)
-    figure("offset_mv", float(np.mean(differential[time >= start])) * 1e3, 4)
     stable = ringing.growth < 1 and ringing.peak < 1e-3
     passed = 7 <= sample.q <= 14 and stable
     figure("pass", 1.0 if passed else 0.0)
+
+
+def _kicked(bench, stimulus):
+    """The kicked decay at the bench's codes: prints the static output offset, returns the ringing.
+
+    Both are taken from 10 us after the kick, over four time constants of the ringing at Q 14; the
+    ringing is judged about the mean, which is the offset.
+    """
+    start = stimulus.start + 10e-6
+    time, values = bench.transient(10e-9, start + 15e-6)
+    differential = values["outp"] - values["outn"]
+    figure("offset_mv", static_offset(time, differential, start) * 1e3, 4)
+    return measure.ringing(time, differential, start)
+
+
+def static_offset(time, differential, start):
+    """Mean differential output from start to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    after = time >= start
+    if time.shape != differential.shape or np.count_nonzero(after) < 2:
+        raise BenchError(f"no output record after {start * 1e6:.4g} us to take the offset from")
+    if not np.all(np.isfinite(differential[after])):
+        raise BenchError("the output record holds NaN")
+    return float(np.trapezoid(differential[after], time[after]) / (time[after][-1] - time[after][0]))
 
 
 def adc_switch(corner):

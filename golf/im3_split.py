@@ -11,15 +11,16 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from golf import measure
-from golf.bench import SETTLE, settle_levels
+from golf.bench import SETTLE, TWO_TONE_TARGET, settle_levels
 from golf.measure import MeasureError
 from golf.ngspice import SpiceError
-from golf.testbench import LEVELS, NODES, ROOT, Bench, BenchError, Corner, Stimulus, deck, has_core
+from golf.testbench import (LEVELS, NODES, ROOT, Bench, BenchError, Corner, Stimulus, deck, has_core,
+                            instance_nets, subcircuits)
 from golf.trim import TrimError, Unstable
 
 TONES = (1.98e6, 2.02e6)
 PRODUCT = 2 * TONES[0] - TONES[1]
-TARGET = 0.05
+TARGET = TWO_TONE_TARGET
 
 # 50 us window: 99 and 101 periods of the tones, 97 and 103 of the products
 WINDOW = 50e-6
@@ -188,55 +189,13 @@ def make_corner(name, folder):
 
 # Hierarchy
 
-def _statements(text):
-    """Lines of a netlist, continuations joined, comments dropped, lower case."""
-    statements = []
-    for line in text.lower().split("\n"):
-        line = line.split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise BenchError(f"continuation with nothing to continue: {line!r}")
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    return statements
-
-
-def subcircuits(text):
-    """Ports and instance lines of every subcircuit in a netlist text, by name."""
-    cells = {}
-    current = None
-    for statement in _statements(text):
-        words = statement.split()
-        if words[0] == ".subckt":
-            if current is not None:
-                raise BenchError(f"subcircuit {words[1]} opens inside {current}")
-            current = words[1]
-            cells[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            cells[current][1].append(words)
-    return cells
-
-
-def _instance(words):
-    """Nets and cell of an instance line."""
-    names = [word for word in words[1:] if "=" not in word]
-    if len(names) < 2:
-        raise BenchError(f"instance {words[0]} names no cell")
-    return names[:-1], names[-1]
-
-
 def flatten(cells, top):
     """Every fet under the top instance line, and each instance's map from its nets to flat names."""
     fets = []
     maps = {}
 
     def visit(words, path, outer):
-        nets, cell = _instance(words)
+        nets, cell = instance_nets(words)
         nets = [outer(net) for net in nets]
         if cell in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
             if len(nets) != 4:

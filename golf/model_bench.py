@@ -15,11 +15,11 @@ import sys
 import numpy as np
 
 from golf import measure, model
-from golf.bench import NOISE_SWEEP, first_levels, output_noise, settle_levels, two_tone
+from golf.bench import NOISE_SWEEP, TWO_TONE_TARGET, first_levels, output_noise, settle_levels, settled_two_tone
 from golf.model import TONES, Block, ModelError, OddPolynomial, Resonator
 from golf.ngspice import Session
-from golf.testbench import (FBITS, QBITS, ROOT, Bench, BenchError, bits, figure, finish_deck, main, note,
-                            operating_nodes, print_trim)
+from golf.testbench import (DEFAULT_FCODE, FBITS, QBITS, ROOT, Bench, BenchError, bits, figure, finish_deck,
+                            main, note, operating_nodes, print_trim)
 
 # fit range, differential, its grid step, and the triangle's leg
 SPAN = 0.5
@@ -27,11 +27,8 @@ STEP = 0.005
 LEG = 100e-6
 LEG_STEP = 1e-6
 
-# the function bench's default codes; the negative conductance is read at full qcode
-DEFAULT_FCODE = 34
+# the negative conductance is read at full qcode, at the default fcode
 FULL_QCODE = 2 ** QBITS - 1
-
-TARGET = 0.05
 
 NODE_2 = ("n2p", "n2n")
 NODES = ("n1p", "n1n") + NODE_2
@@ -270,15 +267,14 @@ def run(corner):
     result = probe.trim()
     print_trim(result)
     codes = (result.fcode, result.qcode)
-    levels = first_levels(probe, TONES, TARGET)
+    levels = first_levels(probe, TONES, TWO_TONE_TARGET)
     probe.close()
 
-    # the blocks and the fit orders
+    # the blocks and the fit orders; the transistors at the im3 bench's corrected levels
     curves, linear = measure_blocks(corner, codes)
     first = {name: model.lowest_order(*curve) for name, (_, _, curve) in curves.items()}
-    transistor = two_tone(corner, codes, levels)
-    note("two-tone run: inputs {:.4g} and {:.4g} mV, outputs {:.4g} and {:.4g} mV".format(
-        levels[0] * 1e3, levels[1] * 1e3, transistor.a1 * 1e3, transistor.a2 * 1e3))
+    settled, transistor = settled_two_tone(corner, codes, levels)
+    levels = settled.inputs
 
     def im3_of(orders):
         return build(curves, orders, linear).im3(levels).im3_dbc
@@ -297,6 +293,7 @@ def run(corner):
     # IM3, model against transistors at the same input levels
     figure("tone1_mv", transistor.a1 * 1e3, 4)
     figure("tone2_mv", transistor.a2 * 1e3, 4)
+    figure("two_tone_runs", settled.runs)
     figure("transistor_im3_dbc", transistor.im3_dbc, 4)
     figure("im3_dbc", predicted, 4)
     figure("im3_error_db", abs(predicted - transistor.im3_dbc), 3)
@@ -308,7 +305,7 @@ def run(corner):
         runs.append(resonator.im3(trial))
         return runs[-1].a1, runs[-1].a2
 
-    settle_levels(model_run, levels, TARGET, tolerance=0.002, corrections=8)
+    settle_levels(model_run, levels, TWO_TONE_TARGET, tolerance=0.002, corrections=8)
     figure("im3_50mv_dbc", runs[-1].im3_dbc, 4)
 
     estimate, filter_noise = noise_estimate(corner, codes, resonator)

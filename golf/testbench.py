@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FBITS = 7
 FINE_BITS = 5
 # default codes, the trim at tt with the core extracted
-DEFAULT_FCODE = 34
-DEFAULT_QCODE = 1
+DEFAULT_FCODE = 58
+DEFAULT_QCODE = 2
 QBITS = 5
 RAMP = 5e-6
 KICK = 1e-6
@@ -264,6 +264,50 @@ class Bench:
         self.session.run(f"tran {_number(step)} {_number(stop)} {_number(start)} {_number(step)}")
         time = np.real(self.session.vector("time"))
         return time, {node: np.real(self.session.vector(f"v({node})")) for node in nodes}
+
+
+# Netlists
+
+def statements(text):
+    """Lines of a netlist, continuations joined, comments dropped, lower case."""
+    joined = []
+    for line in text.lower().split("\n"):
+        line = line.split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise BenchError(f"continuation with nothing to continue: {line!r}")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(text):
+    """Ports and instance lines of every subcircuit in a netlist text, by name."""
+    cells = {}
+    current = None
+    for statement in statements(text):
+        words = statement.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise BenchError(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            cells[current][1].append(words)
+    return cells
+
+
+def instance_nets(words):
+    """Nets and cell of an instance line."""
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise BenchError(f"instance {words[0]} names no cell")
+    return names[:-1], names[-1]
 
 
 def figure(name, value, digits=6):

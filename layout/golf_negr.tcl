@@ -46,7 +46,7 @@ set golf_negr_devices {
     {XDQ4       nfet_01v8 0.42  0.15 1   {qg4 q4b vss}}
 
     # cross-coupled pair sharing its source, a dummy finger at each end with all its terminals on one net
-    {XNa+XNb    nfet_01v8 0.5   3    4   {{np np sn nn nn} {np nn np nn}}}
+    {XNa+XNb    nfet_01v8 0.5   4.76 4   {{np np sn nn nn} {np nn np nn}}}
 
     # supply legs, the two of a code sharing their source; code 4 is two fingers a side
     {XRp0+XRn0  pfet_01v8 0.5   8.2  2   {{np vdd nn} {rg0 rg0}}}

@@ -3,7 +3,7 @@
 # Columns left to right; p and n halves mirror about the centre line, dummies (vss) at both ends
 set golf_tank_columns {vss n1p n2p n1p n2p n2n n1n n2n n1n vss}
 set golf_tank_rows 3
-set golf_tank_unit 30
+set golf_tank_unit 29.6
 
 # Top-plate buses above the array, lowest first: nets on one level never share a column range
 set golf_tank_levels {{n1p n2n} {n2p n1n}}

@@ -2,11 +2,13 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from golf.bench import (LEVEL_CORRECTIONS, SIGNAL_PATH, SWITCH, Device, break_loops, extracted_devices,
-                        largest_offset, named_device, settle_levels, signal_path, switched_off)
-from golf.testbench import ROOT, BenchError
+from golf.bench import (LEVEL_CORRECTIONS, SEGMENT_BITS, SIGNAL_PATH, SWITCH, Bias, Device, bias_errors, break_loops,
+                        extracted_devices, furthest, largest_offset, least, named_device, ota_tails, settle_levels,
+                        signal_path, static_offset, switched_off)
+from golf.testbench import ROOT, BenchError, subcircuits
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 TARGET = 0.05
@@ -128,9 +130,10 @@ def test_cross_coupled_pairs_and_followers_are_listed():
         assert f"xdut.xbuf.{device}" in SIGNAL_PATH
 
 
-@pytest.mark.parametrize("fcode, first, second", [(0, False, False), (16, True, False), (32, False, True),
-                                                  (63, True, True), (30, True, False), (47, False, True)])
-def test_segments_follow_fcode4_and_fcode5(fcode, first, second):
+@pytest.mark.parametrize("fcode, first, second", [(0, False, False), (31, False, False), (32, True, False),
+                                                  (64, False, True), (127, True, True), (63, True, False),
+                                                  (95, False, True)])
+def test_segments_follow_fcode5_and_fcode6(fcode, first, second):
     for device in ("xa1", "xb1", "xw1"):
         assert switched_off(named_device(f"xdut.xcore.xota2.{device}"), fcode) is not first
     for device in ("xa2", "xb2", "xw2"):
@@ -138,6 +141,19 @@ def test_segments_follow_fcode4_and_fcode5(fcode, first, second):
     for device in ("xa0", "xb0", "xt", "xlp", "xln"):
         assert not switched_off(named_device(f"xdut.xcore.xota1.{device}"), fcode)
     assert not switched_off(named_device("xdut.xcore.xnr1.xna"), fcode)
+
+
+@pytest.mark.parametrize("cell", ["golf_ota", "golf_ota_in"])
+def test_segment_bits_are_the_switch_gates_of_the_schematic(cell):
+    ports, body = subcircuits((CELLS / f"{cell}.spice").read_text())[cell]
+    lines = {words[0]: words for words in body}
+    for segment, bit in SEGMENT_BITS.items():
+        gate = lines[f"xw{segment}"][2]
+        assert gate == f"f{bit}"
+        # the gate is fcode<bit> through two inverters
+        inverted = lines[f"xjb{bit}"][2]
+        assert lines[f"xjb{bit}"][1] == gate and lines[f"xib{bit}"][1:3] == [inverted, f"fcode{bit}"]
+    assert SEGMENT_BITS == {"1": 5, "2": 6}
 
 
 def test_only_source_switches_are_judged_by_their_drop():
@@ -165,25 +181,209 @@ def test_largest_offset_of_garbled_voltages_fails(pairs):
         largest_offset(pairs, 1.32)
 
 
-# The extracted core
+# Worst picks: stability, common-mode error, saturation
 
-EXTRACTED = (ROOT / "tests/cases/extracted_core.spice").read_text()
+@pytest.mark.parametrize("margins, least_margin, loop", [
+    ([(62.0, "gl1, fcode 34"), (48.5, "gl2, fcode 127")], 48.5, "gl2, fcode 127"),
+    ([(48.5, "gl2, fcode 127"), (62.0, "gl1, fcode 34")], 48.5, "gl2, fcode 127"),
+    ([(-12.0, "gl1, fcode 0"), (71.0, "gl2, fcode 0")], -12.0, "gl1, fcode 0"),
+    ([(71.0, "gl2, fcode 0"), (-12.0, "gl1, fcode 0")], -12.0, "gl1, fcode 0"),
+])
+def test_least_phase_margin_in_either_order(margins, least_margin, loop):
+    assert least(margins, "phase margins") == (least_margin, loop)
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ([(0.193, "xdut.xcore.x201"), (0.126, "xdut.xcore.x6")], (0.126, "xdut.xcore.x6")),
+    ([(0.126, "xdut.xcore.x6"), (0.193, "xdut.xcore.x201")], (0.126, "xdut.xcore.x6")),
+    ([(0.05, "xdut.xin.xa0"), (-0.02, "xdut.xbuf.xfp"), (0.3, "xdut.xcore.x6")], (-0.02, "xdut.xbuf.xfp")),
+    ([(0.3, "xdut.xcore.x6"), (-0.02, "xdut.xbuf.xfp"), (0.05, "xdut.xin.xa0")], (-0.02, "xdut.xbuf.xfp")),
+])
+def test_least_saturation_margin_in_either_order(margins, expected):
+    assert least(margins, "saturation margins") == expected
+
+
+@pytest.mark.parametrize("pairs, error", [
+    ([(1.010, 1.014), (0.990, 0.996)], 0.010),
+    ([(0.990, 0.996), (1.010, 1.014)], 0.010),
+    ([(1.002, 1.000), (0.960, 0.970)], -0.037),
+    ([(0.960, 0.970), (1.002, 1.000)], -0.037),
+])
+def test_common_mode_error_is_the_worst_node_in_either_order(pairs, error):
+    # the start-up bench prints its magnitude, node 1 or node 2 whichever is further from vcm
+    assert largest_offset(pairs, 1.002) == pytest.approx(error, abs=1e-12)
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([(0.004, "vcm"), (-0.011, "output common mode")], (-0.011, "output common mode")),
+    ([(-0.011, "output common mode"), (0.004, "vcm")], (-0.011, "output common mode")),
+    ([(0.02, "vcm"), (-0.003, "output common mode")], (0.02, "vcm")),
+])
+def test_furthest_keeps_its_sign_in_either_order(pairs, expected):
+    assert furthest(pairs, "bias errors") == expected
+
+
+@pytest.mark.parametrize("pick", [least, furthest])
+@pytest.mark.parametrize("pairs", [[], [(math.nan, "a")], [(1.0, "a"), (math.inf, "b")], [(None, "a")]])
+def test_worst_of_garbled_values_fails(pick, pairs):
+    with pytest.raises(BenchError, match="not all numbers"):
+        pick(pairs, "margins")
+
+
+# Start-up against the steady supply
+
+def test_bias_errors_of_a_live_start_up():
+    steady = Bias(vcm=1.000, output_cm=0.700, idd=230e-6)
+    started = Bias(vcm=1.003, output_cm=0.692, idd=232.3e-6)
+    voltages, idd_error = bias_errors(started, steady)
+    assert voltages == [(pytest.approx(0.003), "vcm"), (pytest.approx(-0.008), "output common mode")]
+    assert furthest(voltages, "bias errors") == (pytest.approx(-0.008), "output common mode")
+    assert idd_error == pytest.approx(1.0)
+
+
+def test_a_dead_bias_reads_as_large_errors():
+    # nodes near vcm, but vcm and the current far from the steady point
+    voltages, idd_error = bias_errors(Bias(0.35, 0.05, 12e-6), Bias(1.0, 0.7, 230e-6))
+    assert furthest(voltages, "bias errors") == (pytest.approx(-0.65), "vcm")
+    assert idd_error == pytest.approx(-94.78, abs=0.01)
+
+
+@pytest.mark.parametrize("started, steady, message", [
+    (Bias(1.0, 0.7, 230e-6), Bias(1.0, 0.7, 0.0), "supply current 0 uA"),
+    (Bias(1.0, 0.7, 230e-6), Bias(1.0, 0.7, -5e-6), "supply current -5 uA"),
+    (Bias(math.nan, 0.7, 230e-6), Bias(1.0, 0.7, 230e-6), "not all numbers"),
+    (Bias(1.0, 0.7, 230e-6), Bias(1.0, math.inf, 230e-6), "not all numbers"),
+])
+def test_garbled_bias_fails(started, steady, message):
+    with pytest.raises(BenchError, match=message):
+        bias_errors(started, steady)
+
+
+# Static output offset of the yield bench
+
+def test_static_offset_is_the_mean_after_start():
+    time = np.linspace(0, 25e-6, 2501)
+    # 3 mV of offset under a ringing that is over before start, and whole periods after it
+    differential = -0.003 + np.where(time < 10e-6, 0.02 * np.exp(-time / 1.6e-6), 0.0) \
+        + 1e-4 * np.sin(2 * np.pi * 2e6 * time)
+    assert static_offset(time, differential, 10e-6) == pytest.approx(-0.003, abs=1e-6)
+    assert static_offset(time, -differential, 10e-6) == pytest.approx(0.003, abs=1e-6)
+
+
+def test_static_offset_is_time_weighted():
+    # 10 mV from 1.1 us on, a ramp before: 8.95 mV over 10 us, where the mean of the points reads 5 mV
+    time = np.array([0.0, 1e-6, 1.1e-6, 10e-6])
+    assert static_offset(time, np.array([0.0, 0.0, 0.01, 0.01]), 0.0) == pytest.approx(0.00895, rel=1e-12)
+
+
+@pytest.mark.parametrize("time, differential, message", [
+    (np.linspace(0, 5e-6, 11), np.zeros(11), "no output record after 10 us"),
+    (np.linspace(0, 25e-6, 11), np.zeros(10), "no output record"),
+    (np.linspace(0, 25e-6, 11), np.r_[np.zeros(10), np.nan], "NaN"),
+])
+def test_garbled_output_record_fails(time, differential, message):
+    with pytest.raises(BenchError, match=message):
+        static_offset(time, differential, 10e-6)
+
+
+# The extracted core: an excerpt of Magic's extraction at 804b111, whose switches take fcode4 and fcode5
+
+EXTRACTED = (ROOT / "tests/cases/extracted_core_804b111.spice").read_text()
+SIX_BITS = {"1": 4, "2": 5}
+TAIL = re.compile(r"^(X\d+) (?:vss ntail([12]) xota\2_st|xota([12])_st ntail\3 vss) vss sky130_fd_pr__nfet_01v8 ",
+                  re.MULTILINE)
+
+
+def _seven_bits(text):
+    """The excerpt with the switch gates as the seven-bit core names them."""
+    return re.sub(r"_f5(?=\s)", "_f6", re.sub(r"_f4(?=\s)", "_f5x", text)).replace("_f5x", "_f5")
+
+
+def test_tails_come_from_the_schematic():
+    tails = ota_tails(subcircuits((CELLS / "golf_core.spice").read_text() + (CELLS / "golf_ota.spice").read_text()))
+    assert [tail.ota for tail in tails] == ["xota1", "xota2"]
+    assert tails[0].gates == {"ntail1", "xota1_ntail"} and tails[0].ends == {"xota1_st", "vss"}
+    assert tails[1].gates == {"ntail2", "xota2_ntail"} and tails[1].ends == {"xota2_st", "vss"}
+    assert [tail.fingers for tail in tails] == [56, 56]
+
+
+def test_every_tail_finger_of_the_extraction_is_found():
+    tails = {name.lower() for name, *_ in TAIL.findall(EXTRACTED)}
+    assert len(tails) == 112
+    instances = {device.instance.rsplit(".", 1)[1] for device in extracted_devices(EXTRACTED, segment_bits=SIX_BITS)}
+    assert tails <= instances
+    # tail copies and diode fingers on the same gate are no tails
+    assert not {"x49", "x33", "x58"} & instances
 
 
 def test_extracted_devices_are_classed_by_their_nets():
-    devices = {device.instance.rsplit(".", 1)[1]: device for device in extracted_devices(EXTRACTED)}
-    assert set(devices) == {"x0", "x1", "x2", "x3", "x4", "x5", "x9"}
-    assert devices["x1"].segment == "1" and not devices["x1"].switch
-    assert devices["x2"] == Device("xdut.xcore.x2", "nfet", "1", True)
-    assert devices["x0"].segment == "" and devices["x5"].segment == ""
-    assert devices["x4"].kind == "pfet" and devices["x9"].kind == "pfet"
-    assert devices["x3"].model == "@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8"
+    devices = extracted_devices(EXTRACTED, segment_bits=SIX_BITS)
+    classes = {}
+    for device in devices:
+        key = (device.kind, device.segment, device.switch)
+        classes[key] = classes.get(key, 0) + 1
+    # 112 tails, 24 always-on pair fingers, 4 cross-coupled; 32 loads; 3 and 7 units a side of two OTAs
+    assert classes == {("nfet", "", False): 140, ("pfet", "", False): 32, ("nfet", "1", False): 12,
+                       ("nfet", "2", False): 28, ("nfet", "1", True): 4, ("nfet", "2", True): 8}
+    named = {device.instance.rsplit(".", 1)[1]: device for device in devices}
+    assert named["x168"] == Device("xdut.xcore.x168", "nfet", "2", True)
+    assert named["x133"] == Device("xdut.xcore.x133", "nfet", "1")
+    assert named["x67"].kind == "pfet" and named["x6"].model == "@m.xdut.xcore.x6.msky130_fd_pr__nfet_01v8"
+    assert "x3" not in named
+
+
+def test_seven_bit_switch_gates_are_taken():
+    devices = extracted_devices(_seven_bits(EXTRACTED))
+    assert sum(device.switch for device in devices) == 12
+
+
+def test_switches_on_other_code_bits_fail():
+    with pytest.raises(BenchError, match=r"X\d+ of segment \d has its gate on xota\d_f\d, not on fcode\d's buffer"):
+        extracted_devices(EXTRACTED)
+
+
+def _without(text, lines):
+    return "\n".join(line for line in text.split("\n") if line.split(" ", 1)[0] not in lines)
+
+
+@pytest.mark.parametrize("text, counts", [
+    (_without(EXTRACTED, {"X6"}), r"111 tail fingers in the extracted golf_core \(55 on xota1, 56 on xota2\)"),
+    (_without(EXTRACTED, {"X7", "X23"}), r"110 tail fingers .*\(56 on xota1, 54 on xota2\)"),
+    (EXTRACTED.replace(" ntail1 ", " ntail_1 "), r"56 tail fingers .*\(0 on xota1, 56 on xota2\)"),
+    (EXTRACTED.replace("xota2_st", "xota2_tail"), r"56 tail fingers .*\(56 on xota1, 0 on xota2\)"),
+])
+def test_a_missing_or_renamed_tail_finger_fails(text, counts):
+    with pytest.raises(BenchError, match=counts + ", not 112: 56 a golf_ota as its XT"):
+        extracted_devices(text, segment_bits=SIX_BITS)
+
+
+def test_the_expected_count_follows_the_schematic():
+    schematic = (CELLS / "golf_core.spice").read_text() + (CELLS / "golf_ota.spice").read_text()
+    assert " nf=56 " in schematic
+    with pytest.raises(BenchError, match="112 tail fingers .*, not 120: 60 a golf_ota"):
+        extracted_devices(EXTRACTED, schematic=schematic.replace(" nf=56 ", " nf=60 "), segment_bits=SIX_BITS)
+
+
+@pytest.mark.parametrize("schematic, message", [
+    ((CELLS / "golf_ota.spice").read_text(), "no golf_core"),
+    ((CELLS / "golf_core.spice").read_text(), "no golf_ota"),
+    ((CELLS / "golf_core.spice").read_text() + (CELLS / "golf_ota.spice").read_text().replace("\nXT ", "\nXTT "),
+     "no tail XT"),
+])
+def test_a_schematic_without_the_tail_fails(schematic, message):
+    with pytest.raises(BenchError, match=message):
+        extracted_devices(EXTRACTED, schematic=schematic, segment_bits=SIX_BITS)
 
 
 def test_signal_path_of_an_extracted_core_keeps_the_blocks_outside_it():
-    instances = [device.instance for device in signal_path(EXTRACTED)]
+    instances = [device.instance for device in signal_path(_seven_bits(EXTRACTED))]
     assert "xdut.xin.xa0" in instances and "xdut.xbuf.xfp" in instances
     assert not any(instance.startswith("xdut.xcore.xota") for instance in instances)
+
+
+def test_signal_path_of_a_schematic_core_is_named():
+    netlist = "\n".join((CELLS / f"{cell}.spice").read_text() for cell in ("golf_core", "golf_ota", "golf_negr"))
+    assert [device.instance for device in signal_path(netlist)] == SIGNAL_PATH
 
 
 def test_extracted_core_without_signal_path_fails():
@@ -197,13 +397,17 @@ def _line(text, name):
 
 def test_break_loops_moves_only_the_cmfb_side_of_a_flat_core():
     text = break_loops(EXTRACTED)
-    assert _line(text, "X6").split()[2] == "gl1_cmfb"
-    assert _line(text, "X7").split()[1] == "gl1_cmfb"
-    assert _line(text, "X8").split()[3] == "gl1_cmfb"
-    assert _line(text, "X11").split()[1] == "gl2_cmfb"
-    assert _line(text, "X12").split()[2] == "gl2_cmfb"
-    for name, position, net in (("X9", 2, "gl1"), ("X10", 3, "gl1"), ("X4", 2, "gl2"), ("Cw0", 1, "gl1")):
+    # the CMFB's output mirror, cascode and gate-line diode
+    assert _line(text, "X20").split()[1] == "gl1_cmfb"
+    assert _line(text, "X43").split()[3] == "gl1_cmfb"
+    assert _line(text, "X171").split()[2] == "gl1_cmfb"
+    assert _line(text, "X102").split()[2] == "gl2_cmfb"
+    assert _line(text, "X328").split()[3] == "gl2_cmfb"
+    # loads, negative-conductance legs and wiring stay on the gate line
+    for name, position, net in (("X67", 2, "gl1"), ("X160", 3, "gl1"), ("X234", 2, "gl2"), ("X238", 1, "gl2"),
+                                ("Cw36", 2, "gl1")):
         assert _line(text, name).split()[position] == net
+    assert text.count("gl1_cmfb") == 11 and text.count("gl2_cmfb") == 11
     assert "Vprobe_gl1 gl1 gl1_cmfb dc 0 ac 0" in text and "Iprobe_gl2 0 gl2 dc 0 ac 0" in text
     assert text.index("Vprobe_gl2") < text.index(".ends")
 

@@ -8,7 +8,7 @@ from golf.im3_split import (BLOCKS, PORTS, PRODUCT, TONES, WINDOW, Fet, Injectio
                             bench_devices, flatten, header, injections, make_corner, nonlinear, phasors, port_currents,
                             report, shares, subcircuits, table, with_sources)
 from golf.measure import MeasureError
-from golf.testbench import ROOT, BenchError
+from golf.testbench import FBITS, QBITS, ROOT, BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 START = 21e-6
@@ -228,8 +228,8 @@ def _cells(replace=None, extra=""):
     return subcircuits("\n".join(texts) + extra)
 
 
-TOP = ("Xdut vdd 0 inp inn outp outn vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 "
-       "qcode0 qcode1 qcode2 qcode3 qcode4 golf")
+TOP = ("Xdut vdd 0 inp inn outp outn vcm iref " + " ".join(f"fcode{index}" for index in range(FBITS)) + " "
+       + " ".join(f"qcode{index}" for index in range(QBITS)) + " golf")
 
 
 def test_flat_names_follow_ngspice():
@@ -244,7 +244,7 @@ def test_flat_names_follow_ngspice():
 
 def test_unknown_cell_fails():
     with pytest.raises(BenchError, match="no subcircuit golf_negr_old"):
-        flatten(_cells({"golf_core": "im3_split_unknown_cell.spice"}), TOP)
+        flatten(_cells({"golf_core": "im3_split_missing_cell.spice"}), TOP)
 
 
 def test_instance_with_missing_nets_fails():

@@ -6,7 +6,7 @@ import pytest
 from golf import model
 from golf.model import Block, ModelError, OddPolynomial, Resonator
 from golf.model_bench import NODE_2, NODES, least, opened, triangle_curves
-from golf.testbench import ROOT, BenchError
+from golf.testbench import FBITS, QBITS, ROOT, BenchError
 
 SPAN = 0.5
 GRID = np.linspace(-SPAN, SPAN, 201)
@@ -226,7 +226,7 @@ def test_least_of_nothing_fails():
 
 
 def test_core_gets_node_two_as_ports(cases):
-    text = (cases / "extracted_core.spice").read_text()
+    text = (cases / "extracted_core_804b111.spice").read_text()
     lines = opened(text, "golf_core", NODE_2).splitlines()
     assert lines[0].startswith(".subckt golf_core_nodes vdd vss")
     assert lines[0].endswith(" n2p n2n")
@@ -239,8 +239,9 @@ def test_filter_gets_both_nodes_as_ports_and_the_open_core():
     assert lines[1].endswith(" n1p n1n n2p n2n")
     assert lines[0].startswith(".subckt golf_nodes vdd vss inp inn")
     core = [line for line in lines if line.endswith("golf_core_nodes")]
-    assert core == ["+ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 qcode3 qcode4 n2p n2n "
-                    "golf_core_nodes"]
+    codes = [f"fcode{index}" for index in range(FBITS)] + [f"qcode{index}" for index in range(QBITS)]
+    assert core == ["+ " + " ".join(codes) + " n2p n2n golf_core_nodes"]
+    assert "fcode6" in codes
 
 
 def test_core_with_continued_header_gets_node_two_last():
