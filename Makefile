@@ -63,12 +63,13 @@ bench: venv schematic layout
 	signoff sim signoff/golf.toml $(BENCH) --corner $(CORNER)
 
 # each block's share of the IM3 product at node 1, schematics, one corner after another (doc/im3_shares.rst);
-# 3 to 4 minutes a corner, not part of check
+# 3 to 4 minutes a corner, not part of check; a corner that fails is listed at the end
 .PHONY: im3-shares
 im3-shares: venv
-	@for corner in tt ss_cold ff_cold ss_hot ff_hot; do \
-	  $(VENV)/bin/python -m golf.im3_split $$corner || exit 1; \
-	done
+	@failed=""; for corner in tt ss_cold ff_cold ss_hot ff_hot; do \
+	  $(VENV)/bin/python -m golf.im3_split $$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "im3_split failed at:$$failed"; exit 1; fi
 
 # the core's layout, drawn by Magic from the kit's generators; GDS and .mag under build/layout
 .PHONY: layout

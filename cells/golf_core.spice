@@ -7,8 +7,8 @@ XOTA1 vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 inr1 vcm fcode0 fcode1 fco
 XOTA2 vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 inr2 vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 golf_ota
 
 * negative conductances, each fed from a copy of the tail of the OTA driving its node
-XNR1 vdd vss n2p n2n gl2 inr1 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
-XNR2 vdd vss n1p n1n gl1 inr2 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
+XNR1 vdd vss n2p n2n inr1 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
+XNR2 vdd vss n1p n1n inr2 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr
 
 * common-mode feedback, one a node, biased from the tail of the OTA driving it
 XCM1 vdd vss n1p n1n vcm gl1 icm1 golf_cmfb

@@ -1,5 +1,7 @@
 * golf_negr: cross-coupled NMOS negative conductance with a qcode tail DAC
-.subckt golf_negr vdd vss np nn gl ib qcode0 qcode1 qcode2 qcode3 qcode4
+* The node's loads supply the DAC current through the CMFB: PMOS legs on the gate line added
+* output conductance that cost Q at 1.62 V.
+.subckt golf_negr vdd vss np nn ib qcode0 qcode1 qcode2 qcode3 qcode4
 
 * code buffers
 XKb0 q0b qcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,25 +52,4 @@ XDQ4 qg4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a small gm at a high overdrive
 XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XNa
 
-* supply legs, half a DAC leg a side, on the node's gate line
-XRp0 np rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.07 uA, 0.5 um fingers, long instead of narrow
-XRn0 nn rg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.07 uA, 0.5 um fingers, long instead of narrow
-XRp1 np rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.05 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.14 uA
-XRn1 nn rg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4.05 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.14 uA
-XRp2 np rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.29 uA
-XRn2 nn rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.29 uA
-XRp3 np rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.58 uA
-XRn3 nn rg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.02 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.58 uA
-XRp4 np rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.02 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 1.15 uA
-XRn4 nn rg4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.02 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 1.15 uA
-XSR0 gl q0 rg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR0 rg0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR1 gl q1 rg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR1 rg1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR2 gl q2 rg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR2 rg2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR3 gl q3 rg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR3 rg3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR4 gl q4 rg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUR4 rg4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends golf_negr

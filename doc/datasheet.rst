@@ -15,7 +15,7 @@ Block diagram
 
     iref 10 uA ──► golf_bias ──► reference sinks for the three OTAs and the followers, and vcm
 
-    inp ─┐            node 1 (11 pF MIM a side)                         node 2 (11 pF MIM a side)
+    inp ─┐            node 1 (10.7 pF MIM a side)                       node 2 (10.7 pF MIM a side)
     inn ─┴─► golf_ota_in ──►──────●─────────► golf_ota OTA1 ──────────►──────●
              (gm/10)              │                                           │
                                   ◄──── golf_ota OTA2, output crossed ◄───────┘
@@ -38,17 +38,16 @@ vdd                         supply          1.62 to 1.98 V
 vss                         supply          ground
 inp, inn                    input           differential input, common mode at vcm
 outp, outn                  output          band-pass output from node 1 through source
-                                            followers, common mode 0.41 to 0.47 V
+                                            followers, common mode 0.46 to 0.53 V
 vcm                         output          common-mode reference for the driving stage,
-                                            1.07 to 1.24 V, drives gates only
+                                            1.15 to 1.24 V, drives gates only
 iref                        input           reference current, 10 uA sourced into the pin
-fcode0 to fcode5            static input    frequency code, CMOS levels
+fcode0 to fcode6            static input    frequency code, CMOS levels
 qcode0 to qcode4            static input    Q code, CMOS levels
 ==========================  ==============  ===================================================
 
-The common modes of outp, outn and vcm are from one operating point a corner of the benches'
-whole-filter deck (golf/testbench.py) at each corner's trimmed codes, on the netlists of a CI run
-with the core extracted, run outside CI.
+The common modes of outp, outn and vcm are the start-up bench's steady-supply operating points at
+each corner's trimmed codes, in the signoff run of Results at every corner.
 
 Operating conditions
 --------------------
@@ -79,16 +78,18 @@ follow the supply during its ramp), and none switches a code while the filter ru
 =================  ======================================================================
 bits               what they do
 =================  ======================================================================
-fcode5, fcode4     Coarse level, the pair width. fcode4 adds 3 units and fcode5 adds 7 units
+fcode6, fcode5     Coarse level, the pair width. fcode5 adds 3 units and fcode6 adds 7 units
                    to the 6 that are always on, so the four levels have 6, 9, 13 and 16 units.
                    The units are switched at their common sources onto one shared tail, so gm
                    moves while the tail current stays put. The input OTA and the vcm replica
                    switch with the same bits.
-fcode3 to fcode0   Fine code, the tail current. The tail runs at 1 + fine/22 of its base
-                   current, from 1 to 1 + 15/22, in the gyrator OTAs and the input OTA.
-qcode4 to qcode0   Negative conductance. The tail of each cross-coupled pair is qcode/8
-                   times a small copy of its OTA's tail current, so it follows the fine code
-                   and the corner. qcode 0 turns the pairs off.
+fcode4 to fcode0   Fine code, the tail current. The tail runs at 1 + fine/44 of its base
+                   current, from 1 to 1 + 31/44 (55 to 94 uA), in the gyrator OTAs and the
+                   input OTA. A step moves f0 by 0.6 to 1.0%.
+qcode4 to qcode0   Negative conductance. The tail of each cross-coupled pair is qcode/6
+                   times a copy of one finger of its OTA's tail, so it follows the fine code
+                   and the corner; full scale is 5.2 times the copy. qcode 0 turns the pairs
+                   off.
 =================  ======================================================================
 
 f0 rises with the fine code within a coarse level. The levels overlap, so fcode as a whole is not
@@ -100,8 +101,8 @@ raise Q, so the native Q of a part must lie below the target for the trim to wor
 native Q is already above 11 can't be trimmed down, and one whose native Q is very low needs more
 qcode than there is.
 
-The default codes are fcode 34 (fcode5 and fcode1 set, the 13-unit level at fine 2) and qcode 1,
-the trim at tt with the core extracted. They serve only at the typical corner, because f0 at a
+The default codes are fcode 58 (fcode5, fcode4, fcode3 and fcode1 set, the 9-unit level at fine 26)
+and qcode 2, the trim at tt with the core extracted. They serve only at the typical corner, because f0 at a
 fixed code spreads by about 2.4 times from ss_hot to ff_cold (Design failures, "fcode range at the
 hot slow corner"). Every part must be trimmed.
 
@@ -114,10 +115,11 @@ confirm that the output decays at the chosen codes.
 
 The trim that every command bench runs goes as follows:
 
-1. Set qcode to 0. For each coarse level, measure f0 at fine 0 and at fine 15. Leave out a level
+1. Set qcode to 0. For each coarse level, measure f0 at fine 0 and at fine 31. Leave out a level
    where no resonance can be read (the narrow levels at slow and hot corners).
-2. Of the levels whose two ends bracket 2 MHz, take the one with the widest margin on the
-   logarithmic frequency scale.
+2. Take the first level, in the fixed order 6, 9, 13 and 16 units, whose two ends bracket 2 MHz.
+   The narrowest pair that reaches 2 MHz runs the most tail current per gm, which gives the best
+   IM3, and the tuning loop can only try levels in a fixed order and keep the first that brackets.
 3. Bisect the fine code within that level and keep the fine code whose f0 lies nearest 2 MHz.
 4. At that fcode, find by bisection the lowest qcode whose Q reaches 10 or that is unstable. Keep
    that code or the one below it, whichever is stable with Q nearer 10.
@@ -125,8 +127,9 @@ The trim that every command bench runs goes as follows:
    and bisect once more. If the level no longer holds 2 MHz, repeat steps 1 to 3 at this qcode.
 
 The trim fails when 2 MHz lies more than one fine step beyond the range of the working levels,
-when Q at qcode 0 is already above 11, when no stable qcode reaches 9, or when the trimmed codes
-are unstable. The benches allow 40 measurements a trim.
+when Q at qcode 0 is already above 11, when no stable qcode reaches 9, when the trimmed codes
+are unstable, or when the native Q at the trimmed fcode is below 4, the plan's floor. The benches
+allow 40 measurements a trim.
 
 From the published design
 -------------------------
@@ -168,7 +171,7 @@ and a single 2 MHz channel, and changed the parts below.
        on or off, for 50 to 350 uS in steps of 50 uS. Small tail-current changes (under 10 to 15%)
        can add a finer trim (4.3.2).
      - Pair segments of 6, 3 and 7 units on one shared tail, the last two switched at their
-       common sources (fcode4, fcode5), and a 4-bit trim of that tail over 1 + 15/22.
+       common sources (fcode5, fcode6), and a 5-bit trim of that tail over 1 + 31/44.
      - The published cells are switched to keep about the same linear range at every frequency
        (4.5). GOLF switches width on one tail for the same reason, since the pairs' current per gm
        sets IM3. Segments with their own tails and a trim of the tail current left ff_cold at
@@ -179,8 +182,8 @@ and a single 2 MHz channel, and changed the parts below.
        Q is 5.3 to 6.9 without it and about 40 with it (4.3.2, 4.4, table 4.2). I_negR flows
        through the loads, whose output conductance then rises when I_negR nears the tail current
        (4.3.2).
-     - A cross-coupled pair in its own cell at each node, fed by its own PMOS legs, with its tail
-       at qcode/8 times a small copy of the tail current of the OTA that drives the node.
+     - A cross-coupled pair in its own cell at each node, its current supplied by the node's loads,
+       with its tail at qcode/6 times a copy of one tail finger of the OTA that drives the node.
      - At a fixed current the cancelled share of the loss grows about 2.4 times from ss_hot to
        ff_cold, so a code that gives Q = 10 at ss_hot oscillates at ff_cold (Design review,
        case 2). With the copy, the cancelled conductance follows the OTA's.
@@ -208,8 +211,8 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 441a9a3,
-``signoff run signoff/golf.toml``) on the extracted core: golf_core as drawn, extracted with capacitance, and the
+Every figure below comes from one run, ``signoff run signoff/golf.toml`` on the commit that carries
+this datasheet, with the core extracted: golf_core as drawn, extracted with capacitance, and the
 other blocks as schematics with estimated wire loads. signoff's own table (build/signoff/golf/spec)
 labels these rows "schematic", the kind "models" configuration's word for the run; the netlist it
 gave the benches holds the flat extracted golf_core. Each corner's codes are trimmed by the bench.
@@ -230,58 +233,58 @@ The margin is the worst figure's distance from the limit.
      - margin
    * - rejection at 1 and 3 MHz, default codes, dB (function)
      - >= 15
-     - 18.5
-     -
-     -
-     -
-     -
-     - 18.5
-     - 3.5 dB
+     - 18.1
+     - 
+     - 
+     - 
+     - 
+     - 18.1
+     - 3.1 dB
    * - rejection at 1 and 3 MHz, trimmed, dB (function_trimmed)
      - >= 15
-     - 18.6
-     - 18.5
-     - 18.5
-     - 18.5
-     - 18.8
-     - 18.5
-     - 3.5 dB
+     - 18.3
+     - 18.7
+     - 18.4
+     - 18.4
+     - 18.7
+     - 18.3
+     - 3.3 dB
    * - f0 after trim, MHz (trim)
      - 1.96 to 2.04
-     - 2.012
-     - 1.989
-     - 2.000
+     - 1.999
      - 2.004
-     - 2.015
-     - 2.015
-     - 0.025 MHz
+     - 1.996
+     - 2.000
+     - 1.999
+     - 2.004
+     - 0.036 MHz
    * - Q after trim (trim)
      - 8 to 12
-     - 10.33
-     - 9.88
-     - 9.93
-     - 10.01
-     - 10.63
-     - 10.63
-     - 1.37
+     - 9.63
+     - 10.25
+     - 9.77
+     - 9.84
+     - 10.02
+     - 9.63
+     - 1.63
    * - IM3, 50 mV a tone at the output, dBc (im3)
      - <= -40
-     - -28.4
+     - -35.6
      - -30.1
-     - -32.9
-     - -32.8
-     - -29.7
-     - -28.4
-     - missed by 11.6 dB
+     - -32.0
+     - -32.1
+     - -38.8
+     - -30.1
+     - missed by 9.9 dB
    * - output noise, 1 to 3 MHz, uV rms (noise)
      - <= 250
-     - 191.6
-     - 167.4
-     - 193.9
-     - 198.1
-     - 226.4
-     - 226.4
-     - 23.6 uV
+     - 199.4
+     - 171.1
+     - 192.6
+     - 197.1
+     - 236.8
+     - 236.8
+     - 13.2 uV
    * - zero-input output 20 us after the ramp, mV (startup)
      - <= 1
      - 0.003
@@ -293,108 +296,136 @@ The margin is the worst figure's distance from the limit.
      - 0.997 mV
    * - common modes against vcm, mV (startup)
      - <= 25
-     - 3.0
-     - 6.8
-     - 9.0
-     - 10.8
-     - 11.2
-     - 11.2
-     - 13.8 mV
+     - 2.7
+     - 11.0
+     - 10.0
+     - 6.5
+     - 11.4
+     - 11.4
+     - 13.6 mV
+   * - vcm and output common mode against steady supplies, mV (startup)
+     - -10 to 10
+     - 0.012
+     - 0.011
+     - 0.000
+     - 0.017
+     - 0.010
+     - 0.017
+     - 9.98 mV
+   * - supply current against steady supplies, % (startup)
+     - -5 to 5
+     - 0.0006
+     - 0.0004
+     - 0.0000
+     - 0.0005
+     - 0.0006
+     - 0.0006
+     - 5.0 %
    * - supply current, iref included, uA (startup)
      - <= 240 at tt
-     - 183.3
-     - (226.6)
-     - (239.9)
-     - (204.5)
-     - (181.1)
-     - 183.3
-     - 56.7 uA
+     - 228.7
+     - (204.1)
+     - (211.5)
+     - (179.8)
+     - (234.0)
+     - 228.7
+     - 11.3 uA
    * - CMFB phase margin, trimmed and extreme codes, deg (stability)
      - >= 45
-     - 52.6
+     - 61.9
+     - 66.7
+     - 67.1
      - 58.2
-     - 59.0
-     - 48.5
-     - 47.8
-     - 47.8
-     - 2.8 deg
+     - 57.7
+     - 57.7
+     - 12.7 deg
    * - f0 shift when the ADC opens its switch, % (adc_switch)
      - <= 2
-     - 0.009
-     - 0.007
-     - 0.012
-     - 0.007
-     - 0.011
-     - 0.012
-     - 1.99 %
+     - 0.020
+     - 0.014
+     - 0.024
+     - 0.015
+     - 0.024
+     - 0.024
+     - 1.98 %
    * - model IM3 against transistors, dB (model)
      - <= 3
-     - 0.87
-     - 0.43
-     - 0.09
+     - 0.44
+     - 0.38
+     - 0.20
      - 1.02
-     - 0.67
+     - 0.18
      - 1.02
      - 1.98 dB
    * - cancelled conductance a side, full qcode, uS (negr)
      - >= 2
-     - 9.0
-     - 9.9
-     - 6.3
-     - 12.1
-     - 8.4
-     - 6.3
-     - 4.3 uS
+     - 10.4
+     - 11.6
+     - 8.1
+     - 13.7
+     - 9.5
+     - 8.1
+     - 6.1 uS
 
 The supply row is judged at tt alone; the other corners' currents are shown in brackets. The
-last two rows are the project's own: model_im3 is the specification's agreement of the model, and
-negr_conductance guards the cross-coupled pairs (its limit is the plan's least gm a device). The IM3
-transient runs with a 5 ns step; against 2 ns it moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot
-at the same levels.
+cancelled-conductance row is the project's own: it guards the cross-coupled pairs, and its limit is
+the plan's least gm a device. The IM3 transient runs with a 5 ns step.
 
 Beside the rows, the same run gives:
 
-=========================================  ==========  ==========  ==========  ==========  ==========
-figure (bench)                             tt          ss_cold     ss_hot      ff_cold     ff_hot
-=========================================  ==========  ==========  ==========  ==========  ==========
-trimmed fcode, qcode (trim)                34, 1       26, 4       60, 2       6, 3        33, 3
-native Q at qcode 0 (trim)                 8.51        6.49        7.59        6.09        7.17
-f0 at fcode 0 and 63, qcode 0, MHz (trim)  1.30, 2.68  1.38, 2.82  1.24, 2.06  1.81, 3.68  1.30, 2.69
-gain at f0, dB (trim)                      -0.05       -0.87       -0.32       -0.10       +0.53
-least saturation margin, mV (startup)      193         108         115         181         177
-=========================================  ==========  ==========  ==========  ==========  ==========
+==============================================  ==========  ==========  ==========  ==========  ==========
+figure (bench)                                  tt          ss_cold     ss_hot      ff_cold     ff_hot
+==============================================  ==========  ==========  ==========  ==========  ==========
+trimmed fcode, qcode (trim)                     58, 2       50, 4       115, 2      8, 4        59, 4
+native Q at qcode 0 (trim)                      7.02        6.71        7.69        5.96        6.22
+f0 at the working levels' ends, qcode 0, MHz    1.34, 2.78  1.41, 2.91  1.28, 2.13  1.86, 3.82  1.34, 2.80
+gain at f0, dB (trim)                           -0.48       -0.30       -0.50       -0.22       +0.14
+least saturation margin, mV (startup)           62.9        108.8       86.5        117.4       35.2
+vcm, V (startup, steady supplies)               1.212       1.236       1.153       1.216       1.177
+output common mode, V (startup, same)           0.507       0.458       0.462       0.490       0.534
+==============================================  ==========  ==========  ==========  ==========  ==========
 
-The gyrator core alone (signoff/golf_core.toml, the same CI run) passes DRC with no error and LVS
-against its schematic, and its extracted netlist trims to a Q inside 8 to 12 at tt, ss_cold and
-ff_hot: that configuration signs off (SIGNOFF PASS).
+At ss_hot the 6-unit level shows no resonance at qcode 0 and is left out, so the f0 range starts at
+the 9-unit level. The least saturation margin is a gyrator tail finger's at every corner. The loads
+keep 255 mV above their vdsat at tt, 117 at ss_cold, 120 at ss_hot, 510 at ff_cold and 434 mV at
+ff_hot (operating points of the extracted core at the trimmed codes, scratch bench), against the
+59 mV peak of the two tones on each side of node 1.
+
+The gyrator core alone (signoff/golf_core.toml) passes DRC with no error and LVS against its
+schematic (276 devices and 20 ports), and its extracted netlist trims to a Q from 9.67 to 10.06 at
+tt, ss_cold and ff_hot: that configuration signs off (SIGNOFF PASS).
 
 Yield
 -----
 
-The yield row takes 50 mismatch samples with fixed seeds at 1.62 V, ss, -40 C (yield bench, same CI
-run, extracted core). Each sample runs at the codes trimmed on the nominal circuit (fcode 26, qcode
-4, Q 9.88), as a part trimmed once at test would.
+The yield row takes 50 mismatch samples with fixed seeds at 1.62 V, ss, -40 C (yield bench, same
+run, extracted core). Each sample runs at the codes trimmed on the nominal circuit (fcode 50, qcode
+4, Q 10.25), as a part trimmed once at test would.
 
 ===========================================  =====================================
 figure                                        value
 ===========================================  =====================================
 samples with Q from 7 to 14 and no ringing    50 of 50 (row limit 0.92, so 46)
-Q over the samples                            7.57 to 12.37
-f0 over the samples                           1.928 to 2.061 MHz
-worst decay of a kick, 15 us on               growth 0.012, peak 0.012 mV
-at 1.55 V (stretch row)                       no sample judged: the nominal circuit's
-                                              Q trim runs out (Q 6.84 at qcode 31)
+Q over the samples                            7.57 to 13.09
+f0 over the samples                           1.939 to 2.080 MHz
+static output offset, 20 us after the ramp    -5.8 to +6.6 mV
+worst decay of a kick, 15 us on               growth 0.011, peak 0.015 mV
+at 1.55 V (stretch row)                       36 of 50 (0.72); nominal trimmed to
+                                              fcode 50, qcode 19, Q 9.76, native Q 4.73;
+                                              Q over the samples 4.62 to 23.73
 ===========================================  =====================================
 
 At the nominal circuit's codes, f0 spreads beyond the f0 row's 2% over mismatch; each part is
-trimmed on its own response.
+trimmed on its own response. The start-up row judges the nominal circuit, as the specification
+sets it (0.003 mV); a real part adds its static offset, up to 6.6 mV over these samples, which the
+ADC's offset calibration must take.
 
 Curves
 ------
 
-The first three are made by doc/plots.py (``make plots``) from the trim runs of the CI run of
-commit 441a9a3, core extracted; the fourth by doc/im3_level.py (``make im3-plot``) from the model
-bench's records of the same run.
+The first three are made by doc/plots.py (``make plots``) from trim runs of the same commit, core
+extracted; the fourth by doc/im3_level.py (``make im3-plot``) from the model bench's records of the
+signoff run above.
 
 .. image:: response.png
 
@@ -403,8 +434,8 @@ The response from the source to outp-outn at the trimmed codes, five corners.
 .. image:: f0_range.png
 
 f0 against fcode at each corner's trimmed qcode, the trimmed code ringed, 1.96 to 2.04 MHz shaded.
-f0 falls at each coarse step because the levels overlap. At ss_hot fcode 0 to 15 give no readable
-peak, and the top code reaches 2.06 MHz, 3% above 2 MHz.
+f0 falls at each coarse step because the levels overlap. At ss_hot fcode 0 to 31 give no readable
+peak.
 
 .. image:: noise.png
 
@@ -414,22 +445,22 @@ Output noise density of outp-outn at the trimmed codes, 1 and 3 MHz marked.
 
 IM3 against the output tone from the model of each corner (lines; a long record, model only), with
 the transistor two-tone runs as dots (model bench) and squares (20 and 100 mV input scale at tt, run
-by the plot script). By the model, IM3 meets -40 dBc up to a tone of 23.8 mV at tt, 26.8 at
-ss_cold, 33.2 at ss_hot, 30.5 at ff_cold and 26.3 mV at ff_hot.
+by the plot script). By the model, IM3 meets -40 dBc up to a tone of 37.6 mV at tt, 27.0 at
+ss_cold, 32.0 at ss_hot, 29.7 at ff_cold and 46.3 mV at ff_hot.
 
-=========================  ==============  ==============
-tt, codes 34/1, a tone     model           transistors
-=========================  ==============  ==============
-19.9 mV                    -43.0 dBc       -43.9 dBc
-48.4 mV                    -28.2 dBc       -29.1 dBc
-86.7 mV                    -18.2 dBc       -19.1 dBc
-=========================  ==============  ==============
+=========================  =========================  ==============
+tt, codes 58/2, a tone     model                      transistors
+=========================  =========================  ==============
+20.6 mV                    -50.3 dBc                  -50.8 dBc
+49.9 mV                    -35.1 dBc                  -35.6 dBc
+91.7 mV                    -24.9 dBc (at 93.0 mV)     -25.6 dBc
+=========================  =========================  ==============
 
-Both take the same input levels; the model's tones come out within 1% of the transistors'.
+The model takes the transistor runs' input levels; its tones come out within 1.5% of theirs.
 
 .. image:: layout.png
 
-The drawn core, 337 by 276 um.
+The drawn core, 333 by 276 um.
 
 The model
 ---------
@@ -445,37 +476,36 @@ part of both nodes is their admittance matrix from AC at 2 MHz; each block adds 
 beyond its slope. Cross terms between the two nodes inside one block, and the correlation of the
 two nodes' noise, are left out.
 
-Fit orders (model bench, CI run): the 1% rule gives the first order of each block, and all orders
+Fit orders (model bench, same run): the 1% rule gives the first order of each block, and all orders
 then rose together by two until the model's IM3 moved by less than 0.5 dB.
 
 =======  ======  ==========  ==========  ======  ========
 corner   OTAs    input OTA   losses      cells   buffer
 =======  ======  ==========  ==========  ======  ========
-tt       11      15          13          19      11
-ss_cold  7       7           7           11      7
+tt       7       7           9           13      7
+ss_cold  7       7           9           11      7
 ss_hot   7       7           9           11      7
 ff_cold  7       7           7           13      7
-ff_hot   11      13          11          15      11
+ff_hot   7       7           7           9       7
 =======  ======  ==========  ==========  ======  ========
 
-Model against transistors (model bench, CI run). Both take the same input levels, set from the AC
-gain for 50 mV a tone, in one transistor two-tone run; the im3 bench corrects the levels once more,
-so its figures differ a little.
+Model against transistors (model bench, same run). Both take the im3 bench's corrected input
+levels in one transistor two-tone run.
 
 =======  =========  ================  =========  ========  ==========  ===========
 corner   f0, Q      transistor IM3    model IM3  distance  model       filter
          (model)    (output tones)                         noise       .noise
 =======  =========  ================  =========  ========  ==========  ===========
-tt       2.012,     -29.11 dBc        -28.24     0.87 dB   191.6 uV    191.6 uV
-         10.32      (49.6, 47.3 mV)
-ss_cold  1.989,     -30.99 dBc        -30.56     0.43 dB   167.4 uV    167.4 uV
-         9.88       (47.2, 46.3 mV)
-ss_hot   2.000,     -33.46 dBc        -33.55     0.09 dB   193.9 uV    193.9 uV
-         9.93       (48.5, 47.3 mV)
-ff_cold  2.004,     -33.43 dBc        -32.41     1.02 dB   198.2 uV    198.1 uV
-         10.01      (48.1, 47.3 mV)
-ff_hot   2.015,     -30.24 dBc        -29.56     0.67 dB   226.6 uV    226.4 uV
-         10.62      (49.9, 47.8 mV)
+tt       2.000,     -35.56 dBc        -35.12     0.44 dB   199.4 uV    199.4 uV
+         9.62       (49.9, 49.9 mV)
+ss_cold  2.004,     -30.10 dBc        -29.72     0.38 dB   171.1 uV    171.1 uV
+         10.24      (49.7, 49.6 mV)
+ss_hot   1.997,     -31.99 dBc        -32.20     0.20 dB   192.6 uV    192.6 uV
+         9.76       (49.8, 49.8 mV)
+ff_cold  2.001,     -32.15 dBc        -31.12     1.02 dB   197.2 uV    197.1 uV
+         9.84       (49.8, 49.8 mV)
+ff_hot   1.999,     -38.78 dBc        -38.60     0.18 dB   236.8 uV    236.8 uV
+         10.02      (50.0, 50.0 mV)
 =======  =========  ================  =========  ========  ==========  ===========
 
 The model's noise runs the nodes' short-circuit noise currents (.noise with both nodes held)
@@ -490,14 +520,19 @@ room for it.
 What is not met
 ---------------
 
-- **IM3**, -40 dBc at 50 mV a tone: -28.4 to -32.9 dBc over the corners (im3 bench, CI run), missed
-  by 7.1 to 11.6 dB; the stretch row (-46 dBc) too. Three recorded attempts and the dynamic-range
-  budget are in Design failures ("IM3 and noise, the three recorded attempts", "Dynamic-range
-  budget"). The best figures per corner were -41.6 dBc at tt (at 319 uA, over the supply row),
-  -32.0 at ss_cold, -37.4 at ss_hot, -36.2 at ff_cold and -44.5 at ff_hot. Within 240 uA at tt and
-  at 1.62 V, the pairs' overdrive and the loads' noise bound the range; the plain pairs carry 80 to
-  88% of the product (IM3 product by block). The row stands in signoff/pending.
-- **Yield at 1.55 V** (stretch): the nominal circuit's Q trim runs out of qcode (Q 6.84 at qcode 31),
-  so no sample is judged.
-- **Crossings** of slow devices with low R and C at 1.62 V fail the Q trim (Q 7.61 at qcode 31 at -40
-  C, 2.75 at 85 C, schematic runs, Crossings); start-up and stability were not run at the crossings.
+- **IM3**, -40 dBc at 50 mV a tone: -30.1 to -38.8 dBc over the corners (im3 bench, same run),
+  missed by 1.2 to 9.9 dB; the stretch row (-46 dBc) too. Four recorded attempts and the
+  dynamic-range budget are in Design failures ("IM3 and noise, the four recorded attempts",
+  "Dynamic-range budget"). The best figures per corner were -41.6 dBc at tt (attempt 2, at 319 uA,
+  over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot (attempt 1), -36.2 at ff_cold
+  and -44.5 at ff_hot (attempt 2). Against the landing before this one, ss_hot is 0.9 dB and ff_cold
+  0.65 dB worse. Within 240 uA at tt and at 1.62 V, the pairs' overdrive and the loads' noise bound
+  the range; the plain pairs carry 84 to 91% of the product on the schematics (IM3 product by
+  block). The lock records the row as out of reach, but signoff reads those records as files and
+  stops the row with an error, so it stands in signoff/pending with a reason that starts with
+  "tool:".
+- **Yield at 1.55 V** (stretch): 0.72 against 0.92.
+- **Crossing** of slow devices with low R and C at 1.62 V and -40 C: native Q 3.55 at the only
+  level that reaches 2 MHz, below the trim's floor of 4 (Crossings).
+- **The tuning loop** (golf_cal, golf_comp, golf_tune, its loop bench, its logic bench and flow) is
+  not built yet; its rows stand in signoff/pending.

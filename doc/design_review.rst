@@ -158,5 +158,165 @@ functions run one corner a process outside signoff.
      - The loads no longer switch, the fold and tail currents are equal copies of one OTA tail
        finger, seven gate-line units give the 3.5 tail fingers one load finger needs, a cascode
        gives the diode about the loads' Vsd, and another holds the bias copy's drain at the tail's
-       voltage. The node common modes sit 3.0 to 11.2 mV from vcm on the extracted core.
+       voltage. The node common modes sit 2.7 to 11.4 mV from vcm on the extracted core (startup
+       bench, signoff run of this landing).
      - startup_bias and cmfb_stability rows
+
+Review of the later landings
+----------------------------
+
+The corners, the drawn core, the model and the datasheet were reviewed after they landed, with a
+clean clone's CI run. Its findings carry the review's numbers, 17 to 31, which are apart from case
+17 of the table above. Figures come from ``signoff run signoff/golf.toml`` on this landing with the
+core extracted, at the bench and corner named, unless an entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 17
+     - The trim takes the level with the least current per gm: at tt the 13-unit level at fine 2
+       (55 uA a tail, 0.356 V, -28.4 dBc), with 57 uA of the 240 uA unspent.
+     - serious
+     - The trim takes the first level, narrowest pair first, whose ends bracket 2 MHz, and fails a
+       native Q below 4; the overhead outside the tails is cut and the tail runs 55 to 94 uA over
+       five fine bits. tt trims to the 9-unit level at fine 26 (87.3 uA a tail, 0.583 V): -35.6 dBc
+       at 228.7 uA. ff_hot -38.8, ss_cold -30.1, ss_hot -32.0, ff_cold -32.1 dBc; ss_hot and
+       ff_cold are 0.9 and 0.65 dB worse than landed (Design failures, the four recorded attempts).
+       The loads keep 117 to 510 mV above their vdsat at the trimmed codes, more than the 59 mV
+       two-tone peak.
+     - im3, supply and noise rows at every corner; trim bench
+   * - 18
+     - The out-of-reach budget misstates its figures, and one row's figures differ between files.
+     - serious
+     - The budget is rewritten from the effective overdrive at each corner, each figure from the
+       signoff run of this landing, with what -40 dBc needs and what the rows allow; the attempts
+       table takes the landed figures of its CI run.
+     - doc/failures.rst against the signoff run
+   * - 19
+     - The qcode DAC enters triode at qcode 31, slow and cold (source node 0.095 V against a vdsat
+       of 0.129 V).
+     - serious
+     - DAC fingers and diode four times wider (1.68 um) at L = 4, the diode of 6 fingers. At
+       ss_cold, fcode 50, qcode 31 the DAC's source node sits at 0.092 V against a vdsat of 0.061
+       V, and 0.089 V at 1.55 V (operating point of the extracted core, scratch bench).
+     - crossings run; yield_1v55 (0.72)
+   * - 20
+     - Tail and its copies at different vds and L.
+     - moderate
+     - Tail, diode and the copies of one tail finger share L = 1; a cascode at the pair's current
+       density, its gate on vcm, holds each copy's drain near the tail's voltage. The cancelled
+       conductance now spans 8.1 to 13.7 uS (negr bench). At the failing crossing (ss, low R and C,
+       -40 C) the cascodes sit in triode and the copies run 9% low (doc/crossings.rst).
+     - negr row, supply, trim
+   * - 21
+     - Ratioed fingers straddle a model bin (0.4206 um against 0.42 um).
+     - minor
+     - Every ratioed device uses one finger width of at least 0.5 um: the cross-coupled pair 0.5,
+       the DAC 1.68, the fine DAC 0.84, the tail and its copies 3 um.
+     - trim steps at every corner (f0 against fcode curve)
+   * - 22
+     - The saturation check skips every gyrator tail on the extracted core.
+     - serious
+     - The tail is found by the OTA's tail pin and its fingers are counted against the schematic's
+       XT; the test case is an excerpt of real extraction output. Least margin at the trimmed
+       codes: 62.9 mV at tt and 35.2 mV at ff_hot, both on a tail finger.
+     - startup bench (sat_margin_mv); its tests
+   * - 23
+     - Output offset of real parts is not stated.
+     - moderate
+     - The yield bench prints each sample's static differential output offset: -5.8 to +6.6 mV over
+       the 50 samples at ss_cold, stated beside the start-up row in the datasheet.
+     - yield bench (offset_mv)
+   * - 24
+     - The model is compared at levels off the IM3 rule.
+     - moderate
+     - The model bench takes the im3 bench's corrected levels: tones of 49.6 to 49.95 mV, distance
+       0.18 to 1.02 dB.
+     - model bench
+   * - 25
+     - "The bias starts" has no absolute bound.
+     - moderate
+     - Rows startup_vcm (10 mV) and startup_idd (5%) bound vcm, the output common mode and the
+       supply current against the steady-supply operating point at the same codes: at most 0.017 mV
+       and 0.0006%.
+     - startup_vcm and startup_idd rows
+   * - 26
+     - The stretch yield gives no value.
+     - minor
+     - A nominal sample that can't be trimmed prints pass 0 for every sample. At 1.55 V the nominal
+       trims (fcode 50, qcode 19, Q 9.76) and 36 of 50 samples pass: 0.72.
+     - yield_1v55
+   * - 27
+     - The always-on segment's dummies all sit on one side.
+     - serious
+     - Not built yet: the core's redraw about its p/n axes comes next.
+     - not built yet
+   * - 28
+     - The switched segments are not common centroid.
+     - serious
+     - Not built yet: the core's redraw about its p/n axes comes next.
+     - not built yet
+   * - 29
+     - The p and n halves of each node differ in wiring (n1p 683.0 against n1n 673.0 fF of wiring
+       in this landing's extraction).
+     - serious
+     - Not built yet: the core's redraw about its p/n axes comes next.
+     - not built yet
+   * - 30
+     - Every code input breaks the antenna rule.
+     - serious
+     - Not built yet: the core's redraw about its p/n axes comes next.
+     - not built yet
+   * - 31
+     - The layout script is a general placer and router.
+     - moderate
+     - Not built yet: the core's redraw about its p/n axes comes next.
+     - not built yet
+
+Review of the tuning loop's plan
+--------------------------------
+
+The tuning loop's plan was reviewed before design work, and the plan was changed for each finding.
+The loop is not built yet, so none of these has a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 32
+     - A search of its own picks a code that breaks the supply and Q rows.
+     - serious
+     - Not built yet: the tuning loop comes in a later landing. The static trim already tries the
+       levels in one fixed order, as the loop will.
+     - not built yet
+   * - 33
+     - After reset the filter sits at fcode 0.
+     - serious
+     - Not built yet: the tuning loop comes in a later landing.
+     - not built yet
+   * - 34
+     - The loop bench is missing from the simulation budget.
+     - serious
+     - Not built yet: the tuning loop comes in a later landing.
+     - not built yet
+   * - 35
+     - Kickback builds up in the tank.
+     - moderate
+     - Not built yet: the tuning loop comes in a later landing.
+     - not built yet
+   * - 36
+     - A search can end without a bracket.
+     - moderate
+     - Not built yet: the tuning loop comes in a later landing.
+     - not built yet

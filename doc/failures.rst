@@ -125,7 +125,8 @@ Coarse levels that did not overlap
 ----------------------------------
 Levels of 6, 9, 14 and 17 units left a gap between the second and third level at tt (2.001 and
 2.100 MHz at its ends), so the trim ended at 1.919 MHz. f0 moves as about W^0.5 and I^0.44 here.
-The levels are now 6, 9, 13 and 16 units and the fine code spans 1 + 15/22 of the current.
+The levels became 6, 9, 13 and 16 units and the fine code 1 + 15/22 of the current (now 1 + 31/44
+over five bits).
 
 PMOS loads in triode at ss_hot
 ------------------------------
@@ -165,12 +166,14 @@ Loads of W/L = 24 held the slow corners' headroom and gave 264 uV at ff_hot. At 
 it was 254 uV, and at W/L = 9 (L = 1.33) 240 uV, with vdsat 0.27 V at ss_cold where the loads have
 0.39 V. The crossing of slow devices with low capacitance loses those loads (doc/crossings.rst).
 
-IM3 and noise, the three recorded attempts
-------------------------------------------
+IM3 and noise, the four recorded attempts
+-----------------------------------------
 Attempt 1 is the first landing (signoff run on the schematics). Attempts 2 and 3 were run from a
-scratch driver around the same bench functions on the schematics, one corner a process; the last
-row is attempt 3 in a signoff run on the extracted core, where the core's wiring capacitance moves
-the trim at tt to a wider level with less tail current (fcode 34 against 27).
+scratch driver around the same bench functions on the schematics, one corner a process. Attempt 3
+landed, and its row with the core extracted comes from the CI run of that landing (commit 441a9a3),
+where the core's wiring capacitance moved the trim at tt to the 13-unit level with less tail
+current. Attempt 4 is this landing, from ``signoff run signoff/golf.toml`` with the core extracted
+(im3 and noise benches).
 
 .. list-table::
    :header-rows: 1
@@ -194,28 +197,57 @@ the trim at tt to a wider level with less tail current (fcode 34 against 27).
      - -34.3 / -29.4 / -31.9 / -30.8 / -38.3
      - 213.7 / 173.4 / 192.5 / 208.0 / 240.4
    * - 3, extracted
-     - this landing, core extracted
-     - -28.4 / -30.1 / -33.3 / -32.9 / -29.7
-     - 191.6 / 169.1 / 191.2 / 198.1 / 226.5
+     - the landing of attempt 3, core extracted; tt trimmed to the 13-unit level, 55 uA a tail
+     - -28.4 / -30.1 / -32.9 / -32.8 / -29.7
+     - 191.6 / 167.4 / 193.9 / 198.1 / 226.4
+   * - 4, extracted
+     - the trim takes the narrowest level that brackets 2 MHz; overhead outside the tails cut, five
+       fine bits, tail 55 to 94 uA; tank 10.7 pF; 228.7 uA at tt
+     - -35.6 / -30.1 / -32.0 / -32.1 / -38.8
+     - 199.4 / 171.1 / 192.6 / 197.1 / 236.8
 
 Attempt 2 showed that width switching on a fixed tail does what it should: at the same codes'
 current per gm, tt moved from -37.0 to -41.6 dBc and ff_cold from -29.6 to -36.2 dBc. It drew 319 uA.
-Within 240 uA the tails fall to about 82 uA, which costs about 3 dB at tt, and the noise row asks
-for loads at the highest overdrive that the slow corners allow. A run of attempt 3 with the replica
-drop at 0.10 V instead of 0.15 V gave -36.1 dBc at tt (scratch), and loads of W/L = 24 gave -34.6, so
-the loads' noise and the tail's headroom each cost about 1 to 2 dB.
+A run of attempt 3 with the replica drop at 0.10 V instead of 0.15 V gave -36.1 dBc at tt (scratch),
+and loads of W/L = 24 gave -34.6, so the loads' noise and the tail's headroom each cost about 1 to
+2 dB. Attempt 4 gains 7.2 dB at tt and 9.1 dB at ff_hot over the landing of attempt 3, where the
+narrowest level now brackets 2 MHz, and keeps 5.3% of the noise row at ff_hot. At ss_cold it holds
+the landed figure; at ss_hot (the 16-unit level) and ff_cold (the 6-unit level) the trim has no
+narrower or wider level to choose, and the tank cut for the drawn core (11 to 10.7 pF) lowers the gm
+and with it the tail current that those levels need: ss_hot is 0.9 dB and ff_cold 0.65 dB worse
+than landed.
 
 Dynamic-range budget
 --------------------
-IM3 and noise share the resonator's dynamic range, which goes as the square root of I Vov/n. At
-1.62 V the stack is tail (0.15 V), pair gate-source voltage, and load vsd (vdsat plus 60 mV of
-two-tone peak and margin); at ss_cold the load keeps 0.39 V for a vdsat of 0.27 V. The pairs' current
-per gm is bounded by the 240 uA at tt (about 82 uA a tail after 70 uA of bias, followers, CMFB and
-negative-conductance currents), and the noise count n by the loads' gm, which the slow corners'
-headroom keeps at about 1.7 times the pairs'. With these bounds the figures above are the range this
-topology reaches: the noise row holds at every corner only with the loads at W/L = 9, and IM3 then
-misses by 1.7 (ff_hot) to 10.6 dB (ss_cold). Closing it would need more supply current, a higher
-supply, or a linearised OTA, which the specification rules out (plain pairs).
+IM3 follows 40 log of the pairs' effective overdrive, the tail current over one side's gm, within
+about 1.5 dB over the corners below. The tail current is the design ratio at the trimmed fine code
+(0.98 uA a finger times 1 + fine/44, 56 fingers), one side's gm is twice the OTA's transconductance
+that the model bench reads at 2 MHz, and IM3 is the im3 bench's, all from the signoff run of attempt
+4. The tail that -40 dBc needs scales the overdrive by the IM3 shortfall over 40 dB a decade.
+
+=======  =========  ==========  ===========  ==========  ===========  =====================
+corner   fcode      tail (uA)   gm a side    overdrive   IM3 (dBc)    -40 dBc needs
+                                (uS)         (V)                      (V, uA a tail)
+=======  =========  ==========  ===========  ==========  ===========  =====================
+tt       58         87.3        149.7        0.583       -35.6        0.753, 113
+ss_cold  50         77.3        166.7        0.464       -30.1        0.820, 137
+ss_hot   115        78.6        167.6        0.469       -32.0        0.744, 125
+ff_cold  8          64.9        133.5        0.486       -32.1        0.764, 102
+ff_hot   59         88.6        134.0        0.661       -38.8        0.709, 95
+=======  =========  ==========  ===========  ==========  ===========  =====================
+
+What the rows allow: at tt the supply row leaves 240 uA, of which 54 uA go to iref, the bias, the
+input OTA, the followers and the CMFBs (228.7 uA with 87.3 uA a tail, startup bench), so with 2% of
+margin a tail can have about 90 uA, 0.60 V of overdrive and -36 dBc; -40 dBc there needs 113 uA a
+tail and about 280 uA from the supply. At ss_cold the tail would need 137 uA, beyond the fine
+code's top (94 uA) on any level that reaches 2 MHz, and a higher overdrive lifts vcm and the pairs'
+sources at 1.62 V, where the loads already keep only 117 mV above their vdsat (operating point at
+the trimmed codes). The noise row, 236.8 uV at ff_hot, holds the loads at W/L = 9: wider loads give
+the slow corners headroom and miss it, as attempt 2 did (285.1 uV). Closing IM3 would need more
+supply current, a higher supply or a linearised OTA, which the specification rules out (plain
+pairs). The best figure at each corner over the four attempts: tt -41.6 dBc (attempt 2, 319 uA),
+ss_cold -32.0 (attempt 1), ss_hot -37.4 (attempt 1), ff_cold -36.2 (attempt 2), ff_hot -44.5
+(attempt 2); within the supply row, tt -35.6 and ff_hot -38.8 (attempt 4).
 
 Benches on the extracted core ran 25 times slower
 -------------------------------------------------
@@ -237,3 +269,40 @@ from one operating point fixed the first points only. The holds now follow a slo
 transient (0, +0.5, 0, -0.5, 0 V in legs of 100 us) and the rising and falling legs are averaged at
 each voltage, which cancels the capacitive current. The same sweep takes 3 s and gives the same
 curve: the negative conductance read 9.005 and 9.023 uS a side both ways.
+
+The drawn core's wiring in the tank
+-----------------------------------
+With the core drawn, extraction added about 0.7 pF of wiring and junction capacitance to each
+gyrator node. At one level f0 falls with the node capacitance, so tt on the 9-unit level would have
+needed more tail current than the 240 uA supply row leaves. The MIM units are now 29.6 um instead of 30 um (10.7 pF a side instead of 11 pF), so the
+extracted core carries about the schematic's tank and tt trims on the 9-unit level.
+
+CMFB phase margin lost to the drawn gate lines
+----------------------------------------------
+The stability bench read 56.8 deg at ff_hot on the schematics and 45.1 deg with the core extracted
+(worst at gl1, fcode 127, qcode 31): each gate line carried about 77 fF of wiring and the gates of
+the negative-conductance cells' supply legs, which lowers the CMFB loop's second pole. A narrower
+CMFB error pair (W = 0.84 um) gave 64 deg but left the node common modes 23.1 mV from vcm at ff_hot
+and the trim failed at ss_hot; larger sense capacitors gained 0.5 deg. With the legs gone (below)
+each gate line carries 54 fF and the least margin is 57.7 deg at ff_hot (stability bench, extracted
+core).
+
+Supply legs of the negative-conductance cells
+---------------------------------------------
+Each golf_negr had PMOS legs on its node's gate line, switched with the qcode bits, to supply the
+DAC's current so the loads would not. The legs follow the loads' gate voltage, not the DAC: at ff,
+85 C and 1.62 V with low R and C (a crossing, extracted core, fcode 60, qcode 31) the legs of bits
+3 and 4 carried 2.8 uA a device against 0.21 uA a DAC finger, and their output conductance, about
+1 uS each, held Q at qcode 31 to 7.81 with a native Q of 4.19, so the trim failed. Legs shortened to
+follow the 6-finger DAC gave 6.92. On the schematics, legs twice as long gave 8.93 and no legs 9.17.
+The legs are gone: the loads supply the DAC current through the CMFB, and that crossing trims
+(fcode 62, qcode 31, Q 9.14, extracted core).
+
+The cross-coupled pair's length
+-------------------------------
+At the 85 C, 1.62 V crossings the cross-coupled pair (W/L = 0.5/4.76) runs at an overdrive that
+pulls the DAC's source node down: 0.082 V against a vdsat of 0.094 V at qcode 31 (ff, low R and C,
+extracted core, before the supply legs were removed). At L = 3 on the schematics that crossing
+trimmed, but the crossing of slow devices with low R and C at -40 C fell to a native Q of 3.67,
+below the trim's floor of 4. The pair is back at L = 4.76 and the DAC's full scale is 5.2 times the
+tail copy instead of 3.9 times.

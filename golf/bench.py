@@ -508,8 +508,7 @@ def break_loops(text):
     A hierarchical golf_core has the CMFB instances, whose gate-line pin is
     moved. A flat, extracted one has devices whose nets carry the CMFB's
     prefix (its gate-line diode, cascode and output mirror): their
-    gate-line terminals move, and the loads and negative-conductance legs
-    stay on the gate line.
+    gate-line terminals move, and the loads stay on the gate line.
     """
     match = _core_block(text)
     core = match.group(0)

@@ -77,8 +77,6 @@ BLOCKS = (Block("OTA1 pairs", "xdut.xcore.xota1", "nfet"),
           Block("OTA2 loads", "xdut.xcore.xota2", "pfet"),
           Block("NR1 cross-coupled pair", "xdut.xcore.xnr1", "nfet"),
           Block("NR2 cross-coupled pair", "xdut.xcore.xnr2", "nfet"),
-          Block("NR1 supply legs", "xdut.xcore.xnr1", "pfet"),
-          Block("NR2 supply legs", "xdut.xcore.xnr2", "pfet"),
           Block("input OTA", "xdut.xin"),
           Block("followers", "xdut.xbuf"))
 

@@ -19,11 +19,11 @@ layout::setup [file join $root build layout]
 # Blocks of the core as in cells/golf_core.spice: instance, cell, column, row from the tank up, nets
 # in the cell's port order. The right column is the left one mirrored.
 set golf_core_blocks {
-    {XNR2  golf_negr left  0 {vdd vss n1p n1n gl1 inr2 qcode0 qcode1 qcode2 qcode3 qcode4}}
+    {XNR2  golf_negr left  0 {vdd vss n1p n1n inr2 qcode0 qcode1 qcode2 qcode3 qcode4}}
     {XOTA2 golf_ota  left  1 {vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 inr2 vcm
                               fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6}}
     {XCM1  golf_cmfb left  2 {vdd vss n1p n1n vcm gl1 icm1}}
-    {XNR1  golf_negr right 0 {vdd vss n2p n2n gl2 inr1 qcode0 qcode1 qcode2 qcode3 qcode4}}
+    {XNR1  golf_negr right 0 {vdd vss n2p n2n inr1 qcode0 qcode1 qcode2 qcode3 qcode4}}
     {XOTA1 golf_ota  right 1 {vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 inr1 vcm
                               fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6}}
     {XCM2  golf_cmfb right 2 {vdd vss n2p n2n vcm gl2 icm2}}

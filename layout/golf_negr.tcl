@@ -47,23 +47,6 @@ set golf_negr_devices {
 
     # cross-coupled pair sharing its source, a dummy finger at each end with all its terminals on one net
     {XNa+XNb    nfet_01v8 0.5   4.76 4   {{np np sn nn nn} {np nn np nn}}}
-
-    # supply legs, the two of a code sharing their source; code 4 is two fingers a side
-    {XRp0+XRn0  pfet_01v8 0.5   8.2  2   {{np vdd nn} {rg0 rg0}}}
-    {XRp1+XRn1  pfet_01v8 0.5   4.05 2   {{np vdd nn} {rg1 rg1}}}
-    {XRp2+XRn2  pfet_01v8 0.5   2.02 2   {{np vdd nn} {rg2 rg2}}}
-    {XRp3+XRn3  pfet_01v8 0.5   1.02 2   {{np vdd nn} {rg3 rg3}}}
-    {XRp4+XRn4  pfet_01v8 0.5   1.02 4   {{vdd np vdd nn vdd} {rg4 rg4 rg4 rg4}}}
-    {XSR0       nfet_01v8 0.42  0.15 1   {gl q0 rg0}}
-    {XUR0       pfet_01v8 0.42  0.15 1   {rg0 q0 vdd}}
-    {XSR1       nfet_01v8 0.42  0.15 1   {gl q1 rg1}}
-    {XUR1       pfet_01v8 0.42  0.15 1   {rg1 q1 vdd}}
-    {XSR2       nfet_01v8 0.42  0.15 1   {gl q2 rg2}}
-    {XUR2       pfet_01v8 0.42  0.15 1   {rg2 q2 vdd}}
-    {XSR3       nfet_01v8 0.42  0.15 1   {gl q3 rg3}}
-    {XUR3       pfet_01v8 0.42  0.15 1   {rg3 q3 vdd}}
-    {XSR4       nfet_01v8 0.42  0.15 1   {gl q4 rg4}}
-    {XUR4       pfet_01v8 0.42  0.15 1   {rg4 q4 vdd}}
 }
 
 # Rails, rows and channels from the bottom
@@ -74,20 +57,19 @@ set golf_negr_stack {
     {row mirror {XDn XQ2 XQ1 XQ0 XNa+XNb}}
     {rail vss}
     {row switches {
-        XKb0 XLb0 XSQ0 XDQ0 XSR0 XKb1 XLb1 XSQ1 XDQ1 XSR1 XKb2 XLb2 XSQ2 XDQ2 XSR2
-        XKb3 XLb3 XSQ3 XDQ3 XSR3 XKb4 XLb4 XSQ4 XDQ4 XSR4}}
+        XKb0 XLb0 XSQ0 XDQ0 XKb1 XLb1 XSQ1 XDQ1 XKb2 XLb2 XSQ2 XDQ2
+        XKb3 XLb3 XSQ3 XDQ3 XKb4 XLb4 XSQ4 XDQ4}}
     {channel codes}
     {row loads {
-        XKt0 XLt0 XUR0 XRp0+XRn0 XKt1 XLt1 XUR1 XRp1+XRn1 XKt2 XLt2 XUR2 XRp2+XRn2
-        XKt3 XLt3 XUR3 XRp3+XRn3 XKt4 XLt4 XUR4 XRp4+XRn4 XPc+XPm}}
+        XKt0 XLt0 XKt1 XLt1 XKt2 XLt2 XKt3 XLt3 XKt4 XLt4 XPc+XPm}}
     {rail vdd}
 }
 
 set golf_negr_exits {
     {np right} {nn right}
-    {gl left} {ib left} {qcode0 left} {qcode1 left} {qcode2 left} {qcode3 left} {qcode4 left}
+    {ib left} {qcode0 left} {qcode1 left} {qcode2 left} {qcode3 left} {qcode4 left}
 }
-set golf_negr_ports {vdd vss np nn gl ib qcode0 qcode1 qcode2 qcode3 qcode4}
+set golf_negr_ports {vdd vss np nn ib qcode0 qcode1 qcode2 qcode3 qcode4}
 
 proc draw_golf_negr {} {
     global golf_negr_devices golf_negr_stack golf_negr_exits golf_negr_ports

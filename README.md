@@ -10,7 +10,7 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 ```
  iref 10 uA ──► golf_bias ──► reference sinks for the three OTAs and the followers, and vcm
 
- inp ─┐            node 1 (11 pF MIM a side)                         node 2 (11 pF MIM a side)
+ inp ─┐            node 1 (10.7 pF MIM a side)                       node 2 (10.7 pF MIM a side)
  inn ─┴─► golf_ota_in ──►──────●─────────► golf_ota OTA1 ──────────►──────●
           (gm/10)              │                                           │
                                ◄──── golf_ota OTA2, output crossed ◄───────┘
@@ -39,74 +39,86 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 | outp, outn | output | band-pass output through the followers, common mode about 0.5 V, for the ADC's 2 pF a side |
 | vcm | output | common-mode reference for the driving stage, gates only |
 | iref | input | 10 uA sourced into the pin |
-| fcode0 to fcode5 | static input | frequency code, CMOS levels; fcode5 and fcode4 switch pair width, fcode3 to fcode0 trim the tail current |
+| fcode0 to fcode6 | static input | frequency code, CMOS levels; fcode6 and fcode5 switch pair width, fcode4 to fcode0 trim the tail current in steps of 1/44 |
 | qcode0 to qcode4 | static input | Q code, CMOS levels, binary fraction of the tail copy |
 
 ## Results
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
-yield, the main curves, the model against the transistors, and what is not met. The figures below come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 441a9a3)
-with the core drawn and extracted (capacitance only) and the other blocks as schematics with
-estimated wire loads, at the corner named, codes trimmed by the bench. The corners are tt (1.8 V,
-27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40
-and 85 C, low R and C).
+yield, the main curves, the model against the transistors, and what is not met. The figures below
+come from `signoff run signoff/golf.toml` on the commit that carries this README, with the core
+drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads,
+at the corner named, codes trimmed by the bench. The corners are tt (1.8 V, 27 C), ss_cold and
+ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R
+and C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.5 | | | | | function |
-| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.6 | 18.5 | 18.5 | 18.5 | 18.8 | function_trimmed |
-| f0 after trim (MHz) | 1.96 to 2.04 | 2.012 | 1.989 | 2.000 | 2.004 | 2.015 | trim |
-| Q after trim | 8 to 12 | 10.33 | 9.88 | 9.93 | 10.01 | 10.63 | trim |
-| native Q (qcode 0) | 4 to 8 (plan) | 8.51 | 6.49 | 7.59 | 6.09 | 7.17 | trim |
-| trimmed fcode, qcode | | 34, 1 | 26, 4 | 60, 2 | 6, 3 | 33, 3 | trim |
-| f0 at fcode 0 and 63, qcode 0 (MHz) | | 1.30, 2.68 | 1.38, 2.82 | 1.24, 2.06 | 1.81, 3.68 | 1.30, 2.69 | trim |
-| gain at f0 (dB) | | -0.05 | -0.87 | -0.32 | -0.10 | +0.53 | trim |
-| IM3, 50 mV a tone at the output (dBc) | <= -40 | -28.4 | -30.1 | -32.9 | -32.8 | -29.7 | im3 |
-| output noise, 1 to 3 MHz (uV rms) | <= 250 | 191.6 | 167.4 | 193.9 | 198.1 | 226.4 | noise |
+| rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.1 | | | | | function |
+| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.3 | 18.7 | 18.4 | 18.4 | 18.7 | function_trimmed |
+| f0 after trim (MHz) | 1.96 to 2.04 | 1.999 | 2.004 | 1.996 | 2.000 | 1.999 | trim |
+| Q after trim | 8 to 12 | 9.63 | 10.25 | 9.77 | 9.84 | 10.02 | trim |
+| native Q (qcode 0) | 4 to 8 (plan) | 7.02 | 6.71 | 7.69 | 5.96 | 6.22 | trim |
+| trimmed fcode, qcode | | 58, 2 | 50, 4 | 115, 2 | 8, 4 | 59, 4 | trim |
+| f0 at the ends of the working levels, qcode 0 (MHz) | | 1.34, 2.78 | 1.41, 2.91 | 1.28, 2.13 | 1.86, 3.82 | 1.34, 2.80 | trim |
+| gain at f0 (dB) | | -0.48 | -0.30 | -0.50 | -0.22 | +0.14 | trim |
+| IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.6 | -30.1 | -32.0 | -32.1 | -38.8 | im3 |
+| output noise, 1 to 3 MHz (uV rms) | <= 250 | 199.4 | 171.1 | 192.6 | 197.1 | 236.8 | noise |
 | zero-input output 20 us after the ramp (mV) | <= 1 | 0.003 | 0.003 | 0.002 | 0.003 | 0.003 | startup |
-| common modes against vcm (mV) | <= 25 | 3.0 | 6.8 | 9.0 | 10.8 | 11.2 | startup |
-| supply current, iref included (uA) | <= 240 at tt | 183.3 | 226.6 | 239.9 | 204.5 | 181.1 | startup |
-| least saturation margin, conducting signal path (mV) | | 193 | 108 | 115 | 181 | 177 | startup |
-| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 52.6 | 58.2 | 59.0 | 48.5 | 47.8 | stability |
-| f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.009 | 0.007 | 0.012 | 0.007 | 0.011 | adc_switch |
+| common modes against vcm (mV) | <= 25 | 2.7 | 11.0 | 10.0 | 6.5 | 11.4 | startup |
+| vcm and output common mode against steady supplies (mV) | <= 10 | 0.012 | 0.011 | 0.000 | 0.017 | 0.010 | startup |
+| supply current against steady supplies (%) | <= 5 | 0.0006 | 0.0004 | 0.0000 | 0.0005 | 0.0006 | startup |
+| supply current, iref included (uA) | <= 240 at tt | 228.7 | 204.1 | 211.5 | 179.8 | 234.0 | startup |
+| least saturation margin, conducting signal path (mV) | | 62.9 | 108.8 | 86.5 | 117.4 | 35.2 | startup |
+| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 61.9 | 66.7 | 67.1 | 58.2 | 57.7 | stability |
+| f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.020 | 0.014 | 0.024 | 0.015 | 0.024 | adc_switch |
 | yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
-| model IM3 against transistors, same levels (dB) | <= 3 | 0.87 | 0.43 | 0.09 | 1.02 | 0.67 | model |
-| transistor IM3 of the model bench, about 48 mV a tone (dBc) | | -29.1 | -31.0 | -33.5 | -33.4 | -30.2 | model |
-| model IM3 at the same levels (dBc) | | -28.2 | -30.6 | -33.6 | -32.4 | -29.6 | model |
-| model noise against .noise, 1 to 3 MHz (uV rms) | | 191.6, 191.6 | 167.4, 167.4 | 193.9, 193.9 | 198.2, 198.1 | 226.6, 226.4 | model |
-| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 9.0 | 9.9 | 6.3 | 12.1 | 8.4 | negr |
+| yield at 1.55 V (stretch) | >= 0.92 | | 0.72 | | | | yield |
+| static output offset over the 50 samples (mV) | | | -5.8 to +6.6 | | | | yield |
+| model IM3 against transistors, same levels (dB) | <= 3 | 0.44 | 0.38 | 0.20 | 1.02 | 0.18 | model |
+| transistor IM3 of the model bench, im3's levels (dBc) | | -35.6 | -30.1 | -32.0 | -32.1 | -38.8 | model |
+| model IM3 at the same levels (dBc) | | -35.1 | -29.7 | -32.2 | -31.1 | -38.6 | model |
+| model noise against .noise, 1 to 3 MHz (uV rms) | | 199.4, 199.4 | 171.1, 171.1 | 192.6, 192.6 | 197.2, 197.1 | 236.8, 236.8 | model |
+| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 10.4 | 11.6 | 8.1 | 13.7 | 9.5 | negr |
 
-The supply row is judged at tt alone. At ss_cold the 50 samples hold Q from 7.57 to 12.37 and f0
-from 1.928 to 2.061 MHz at the nominal sample's codes; at 1.55 V (the stretch row) the Q trim of the
-nominal sample runs out of qcode (Q 6.84 at qcode 31), so no sample is judged. At ss_hot the top of
-the fcode range lies 3% above 2 MHz. The gyrator core alone (signoff/golf_core.toml, bench core,
+The supply row is judged at tt alone, and the supply current at tt leaves 4.7% of its limit. At
+ss_cold the 50 samples hold Q from 7.57 to 13.09 and f0 from 1.939 to 2.080 MHz at the nominal
+sample's codes; at 1.55 V (the stretch row) the nominal sample trims to fcode 50, qcode 19 (native
+Q 4.73) and 36 of the 50 samples pass. The gyrator core alone (signoff/golf_core.toml, bench core,
 extracted) trims to a Q inside 8 to 12 at tt, ss_cold and ff_hot, and its layout passes DRC and LVS:
 that configuration signs off.
 
-The model's orders and its IM3 against tone level are in the datasheet; by the model, IM3 meets
--40 dBc up to 23.8 mV a tone at tt and 26 to 33 mV at the other corners. The IM3 transient runs
-with a 5 ns step, which moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot against 2 ns.
+The model's orders and its IM3 against tone level are in the datasheet. The IM3 transient runs with
+a 5 ns step.
 
-IM3 is the design's principal risk and stands out of reach on three recorded attempts, with the
+IM3 is the design's principal risk and stands out of reach on four recorded attempts, with the
 dynamic-range budget, in doc/failures.rst; each block's share of the product is in
-doc/im3_shares.rst. The pairs are switched in width on one fixed tail, so the current per gm holds
-across corners, but within 240 uA at tt and at 1.62 V the pairs' overdrive and the loads' noise
-bound the range. Two of the six crossings (slow devices with low R and C at 1.62 V) fail the Q trim,
-as doc/crossings.rst records. Everything open stands in `signoff/pending`.
+doc/im3_shares.rst. The trim takes the narrowest pair level that brackets 2 MHz, so the pairs run
+the most current per gm that the codes allow, but within 240 uA at tt and at 1.62 V the pairs'
+overdrive and the loads' noise bound the range: IM3 meets -35 dBc at tt and ff_hot and misses
+-40 dBc by 1.2 to 9.9 dB. One of the six crossings (slow devices with low R and C at 1.62 V and
+-40 C) fails the trim, as doc/crossings.rst records. Everything open stands in `signoff/pending`.
 
 ## Design notes
 
 The gyrator OTAs are plain NMOS pairs (L = 6, units of 1.05 um) on one tail of 56 fingers, with
-PMOS loads (W/L = 9) on the node's gate line. fcode4 and fcode5 switch three and seven more pair
+PMOS loads (W/L = 9) on the node's gate line. fcode5 and fcode6 switch three and seven more pair
 units onto the tail through switches at the segments' common sources, so gm moves with width while
-the current stays put, and the fine bits (fcode0 to fcode3) trim the tail over 1 + 15/22. The
-coarse levels (6, 9, 13 and 16 units) overlap, so the trim picks the coarse level first and bisects
-the fine code within it; a level whose ends cannot be measured at qcode 0 (the narrow levels at slow
-and hot corners) is left out and printed. Every ratioed device is drawn in fingers of one width.
+the current stays put, and the five fine bits (fcode0 to fcode4) trim the tail from 55 to 94 uA
+(0.98 uA a finger times 1 + fine/44). The coarse levels (6, 9, 13 and 16 units)
+overlap. The trim takes the first level, narrowest pair first, whose ends bracket 2 MHz at qcode 0,
+because the narrowest level runs the most current per gm and so the best IM3; the tuning loop will
+try the levels in the same fixed order. A level whose ends cannot be measured at qcode 0 (the narrow
+levels at slow and hot corners) is left out and printed, and a trim whose native Q at its code lies
+below 4 fails. The tank is 10.7 pF of MIM a side, and the drawn core adds about 0.7 pF of wiring to
+each node. The tail, its diode and the copies of one tail finger share L = 1, and each copy works
+under a cascode that holds its drain near the tail's voltage. Every ratioed device is drawn in
+fingers of one width, at least 0.5 um.
 
 vcm comes from a scaled copy of one pair side in golf_bias, switched in width by the same bits, on a
-0.10 V resistor drop, so the tails keep their drop at every corner. Each negative-conductance cell
-copies the tail of the OTA that drives its node, and qcode sets a binary fraction of that copy.
+0.15 V resistor drop, so the tails keep their drop at every corner. Each negative-conductance cell
+copies one tail finger of the OTA that drives its node, and qcode sets a binary fraction of that copy,
+up to 5.2 times it.
 Each CMFB is biased from one tail finger of the same OTA; its fold and tail currents equal that
 finger, seven gate-line units give the 3.5 fingers one load finger needs, and a cascode gives the
 gate-line diode about the loads' Vsd. Node 1 reaches outp and outn through NMOS source followers,
@@ -122,7 +134,7 @@ the way is in `doc/failures.rst`, the crossing runs are in `doc/crossings.rst`, 
 The core is drawn by `layout/golf_core.tcl` (`make layout`, about 7 s) from the kit's generators:
 the tank array with each node's halves mirrored and dummy units at its ends, both gyrator OTAs with
 their pair segments interleaved about one centre, both negative-conductance cells and both CMFB
-amplifiers, wired by the script on fixed tracks. It measures 337 by 276 um. `signoff/golf_core.toml`
+amplifiers, wired by the script on fixed tracks. It measures 333 by 276 um. `signoff/golf_core.toml`
 checks it (DRC, LVS against `build/schematic/golf_core.spice`, which `make schematic` types out from
 the four cells, and extraction with capacitance) and trims the extracted core alone; the whole
 filter's rows in `signoff/golf.toml` run with that extracted core and the other blocks as
