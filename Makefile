@@ -31,10 +31,14 @@ build/schematic/golf_core.spice: $(CORE_CELLS:%=cells/%.spice)
 	mkdir -p $(@D)
 	cat $^ > $@
 
-# every configuration, whole; the pending list is printed first
+# every configuration, whole and side by side, each log printed when all have ended; the pending
+# list is printed first
 signoff: venv schematic layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 check: test signoff
 
@@ -82,7 +86,7 @@ layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/golf_core.gds doc/layout.png
 
 # the datasheet's curves in doc/: the trim bench at each corner, then doc/plots.py on its run folders;
-# about 14 minutes, most of it ff_cold, where most operating points above fcode 20 need ngspice's transient fallback.
+# about 23 minutes, most of it ff_cold, where most operating points above fcode 20 need ngspice's transient fallback.
 # For a quick look: make plots PLOT_CORNERS=tt PLOT_FLAGS="--output /tmp/look"
 PLOT_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 PLOT_FLAGS ?=
@@ -92,7 +96,7 @@ plots: venv schematic layout
 	$(VENV)/bin/python doc/plots.py build/signoff/golf.sim.trim/spec/trim --corners $(PLOT_CORNERS) $(PLOT_FLAGS)
 
 # IM3 against tone level (doc/im3_level.png): the model of each corner from the model bench's runs of
-# the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, about 5 minutes
+# the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, about 6 minutes
 .PHONY: im3-plot
 im3-plot: venv
 	$(VENV)/bin/python doc/im3_level.py build/signoff/golf/spec/model --transistor tt

@@ -306,3 +306,14 @@ extracted core, before the supply legs were removed). At L = 3 on the schematics
 trimmed, but the crossing of slow devices with low R and C at -40 C fell to a native Q of 3.67,
 below the trim's floor of 4. The pair is back at L = 4.76 and the DAC's full scale is 5.2 times the
 tail copy instead of 3.9 times.
+
+Sign-off over its time
+----------------------
+The first CI run of this landing took 34 min 37 s and 215.6 CPU minutes, against 30 minutes and
+150. At each corner eight command benches ran the same trim search on the same deck, the im3 and
+model benches ran the same two two-tone transients, and each of the 100 yield samples trimmed the
+same nominal circuit. golf/shared.py now keys such a result by the deck's content and the
+measurement code, and the first bench to need it computes it while the others wait; after the
+trim each bench resets its session, so its figures do not depend on which bench searched. The
+figures of make characterise at tt and of two yield samples at ss_cold came out as before, digit
+for digit. The two configurations also run side by side.

@@ -6,11 +6,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from golf import measure
+from golf import measure, shared
 from golf.model import SETTLE, TONES, WINDOW
 from golf.trim import TrimError, Unstable
 from golf.testbench import (DEFAULT_FCODE, DEFAULT_QCODE, FBITS, FINE_BITS, NODES, QBITS, ROOT, Bench, BenchError,
-                            Stimulus, bits, figure, has_core, instance_nets, main, note, print_trim, subcircuits)
+                            Stimulus, bits, deck, figure, has_core, instance_nets, main, note, print_trim, subcircuits)
 
 # Against a 2 ns step, 5 ns moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot at the same levels
 # and halves the run.
@@ -111,14 +111,26 @@ def first_levels(bench, tones, target):
 
 
 def two_tone(corner, codes, levels, tones=TONES):
-    """Two tones of peak differential levels through the filter at codes, measured over the window."""
+    """Two tones of peak differential levels through the filter at codes, measured over the window.
+
+    The im3 and model benches run the same transients; one of them runs each (golf.shared).
+    """
     stimulus = Stimulus(tones=list(zip(tones, levels)))
-    bench = Bench(corner, stimulus)
-    bench.set_codes(*codes)
     settled = stimulus.start + SETTLE
-    time, nodes = bench.transient(TWO_TONE_STEP, settled + WINDOW, start=settled - 1e-6)
-    bench.close()
-    return measure.im3(time, _differential(nodes), *tones, settled, settled + WINDOW)
+
+    def run():
+        bench = Bench(corner, stimulus)
+        bench.set_codes(*codes)
+        time, nodes = bench.transient(TWO_TONE_STEP, settled + WINDOW, start=settled - 1e-6)
+        bench.close()
+        return measure.im3(time, _differential(nodes), *tones, settled, settled + WINDOW)
+
+    name = shared.key(deck(corner, stimulus), corner.folder,
+                      ("two-tone", tuple(codes), TWO_TONE_STEP, SETTLE, WINDOW))
+    try:
+        return shared.once(name, run)
+    except shared.SharedError as error:
+        raise BenchError(str(error)) from None
 
 
 def settled_two_tone(corner, codes, levels, target=TWO_TONE_TARGET):
@@ -583,7 +595,7 @@ def yield_(corner):
     session.command("alterparam mc_mm_switch=0")
     session.command("reset")
     try:
-        result = bench.trim()
+        result = bench.trim(mismatch_off=True)
         print_trim(result)
         nominal = bench.resonance(result.fcode, result.qcode)
     except (TrimError, Unstable, measure.MeasureError) as error:

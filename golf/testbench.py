@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from golf import measure, trim
+from golf import measure, shared, trim
 from golf.ngspice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -211,7 +211,8 @@ class Bench:
         self.corner = corner
         self.session = Session().start(("set ngbehavior=hsa", "set ng_nomodcheck"))
         stimulus = stimulus or Stimulus()
-        self.session.source(deck(corner, stimulus, netlist, klu=klu))
+        self.deck = deck(corner, stimulus, netlist, klu=klu)
+        self.session.source(self.deck)
 
         # From scratch, Newton's method rarely converges here and gmin stepping takes seconds.
         # One such operating point at codes 0 starts every later one through nodesets, which
@@ -253,9 +254,23 @@ class Bench:
             raise trim.Unstable(f"DC point latched at fcode {fcode}, qcode {qcode}")
         return measure.ac_peak(*self.response())
 
-    def trim(self):
-        result = trim.search(self.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
-                             qbits=QBITS)
+    def trim(self, mismatch_off=False):
+        """The trim search on this deck, shared with every bench whose deck is the same (golf.shared).
+
+        Computed or read, the result leaves the session reset at the trimmed codes, so what a bench
+        measures next does not depend on which bench searched. mismatch_off says that the header's
+        mismatch is switched off (alterparam), so the nominal of every sample is one search.
+        """
+        def search():
+            return trim.search(self.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
+                               qbits=QBITS)
+
+        name = shared.key(self.deck, self.corner.folder, "trim", mismatch_off)
+        try:
+            result = shared.once(name, search)
+        except shared.SharedError as error:
+            raise BenchError(str(error)) from None
+        self.session.command("reset")
         self.set_codes(result.fcode, result.qcode)
         return result
 

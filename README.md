@@ -125,7 +125,8 @@ gate-line diode about the loads' Vsd. Node 1 reaches outp and outn through NMOS 
 so the ADC's sampling capacitor is not part of the tank.
 
 The measurement code is the package `golf` (trim search, AC peak with the sign of Q, two-tone
-IM3, noise integral, ringing, Tian's loop gain), with its tests in `tests/`. The benches are
+IM3, noise integral, ringing, Tian's loop gain, and `golf/shared.py`, which lets the benches of one
+sign-off compute a trim or a two-tone run that they share only once), with its tests in `tests/`. The benches are
 `benches/function.sp` and the commands in `golf/bench.py` (the whole filter), `golf/core.py`
 (the core alone) and `golf/model_bench.py` (the model and the negative-conductance gate); the design review's table is `doc/design_review.rst`, each design failure met on
 the way is in `doc/failures.rst`, the crossing runs are in `doc/crossings.rst`, and each block's share of the IM3 product is in
@@ -171,7 +172,7 @@ Two commands set everything up on a fresh machine and run the work:
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
 what the project uses and calls `make check`; its last two runs, on the same work, took 21 and 28 minutes on 8 cores (135
 and 183 CPU minutes). The datasheet's curves come from `make plots` (trim runs at every corner, then
-doc/plots.py, about 14 minutes) and `make im3-plot` (after `make check`, about 5 minutes); neither
+doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
 is part of CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides Magic (the layout) and ngspice 45 with
