@@ -211,8 +211,8 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one run, ``signoff run signoff/golf.toml`` on the commit that carries
-this datasheet, with the core extracted: golf_core as drawn, extracted with capacitance, and the
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 1583494,
+``signoff run signoff/golf.toml``) with the core extracted: golf_core as drawn, extracted with capacitance, and the
 other blocks as schematics with estimated wire loads. signoff's own table (build/signoff/golf/spec)
 labels these rows "schematic", the kind "models" configuration's word for the run; the netlist it
 gave the benches holds the flat extracted golf_core. Each corner's codes are trimmed by the bench.
@@ -423,9 +423,10 @@ ADC's offset calibration must take.
 Curves
 ------
 
-The first three are made by doc/plots.py (``make plots``) from trim runs of the same commit, core
-extracted; the fourth by doc/im3_level.py (``make im3-plot``) from the model bench's records of the
-signoff run above.
+The first three are made by doc/plots.py (``make plots``) from trim runs of the same circuit, core
+extracted, whose trimmed codes and figures equal the CI run's; the fourth by doc/im3_level.py
+(``make im3-plot``) from the model bench's records of a signoff run of the same circuit, whose model
+figures equal the CI run's.
 
 .. image:: response.png
 

@@ -316,4 +316,5 @@ same nominal circuit. golf/shared.py now keys such a result by the deck's conten
 measurement code, and the first bench to need it computes it while the others wait; after the
 trim each bench resets its session, so its figures do not depend on which bench searched. The
 figures of make characterise at tt and of two yield samples at ss_cold came out as before, digit
-for digit. The two configurations also run side by side.
+for digit. The two configurations also run side by side. The next CI run (a fresh clone of
+commit 1583494) took 20 min 59 s and 143.9 CPU minutes, with every figure as before.

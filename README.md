@@ -46,8 +46,8 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
-come from `signoff run signoff/golf.toml` on the commit that carries this README, with the core
-drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads,
+come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 1583494),
+with the core drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads,
 at the corner named, codes trimmed by the bench. The corners are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R
 and C).
@@ -170,9 +170,9 @@ Two commands set everything up on a fresh machine and run the work:
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ (golf.toml for the whole filter, golf_core.toml for the drawn core) |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
-what the project uses and calls `make check`; its last two runs, on the same work, took 21 and 28 minutes on 8 cores (135
-and 183 CPU minutes). The datasheet's curves come from `make plots` (trim runs at every corner, then
-doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
+what the project uses and calls `make check`; its last run, in a fresh clone of commit 1583494 with an
+empty HOME, took 20 min 59 s on 8 cores and 143.9 CPU minutes. The datasheet's curves come from
+`make plots` (trim runs at every corner, then doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
 is part of CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides Magic (the layout) and ngspice 45 with
