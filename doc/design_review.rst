@@ -71,7 +71,8 @@ named, unless an entry says otherwise.
    * - 8
      - The noise count missed the pair devices' share and the low MIM corner, so C was too small.
      - serious
-     - C is 11 pF of MIM at each node (the ADC's 2 pF now sits behind the output followers). The
+     - C is 10.7 pF of MIM at each node, and the drawn core adds about 0.7 pF of wiring (the ADC's
+       2 pF now sits behind the output followers). The
        noise bench counts every device, flicker included, and the pair devices are 18 um2 each
        against flicker noise.
      - noise bench at every corner
@@ -120,7 +121,7 @@ functions run one corner a process outside signoff.
      - The gyrator pairs make 90 to 93% of the IM3 product at tt, ss_cold and ff_cold; the design
        is about 1.3 dB of dynamic range short of both the IM3 and the noise rows at tt.
      - serious
-     - Three recorded attempts and the dynamic-range budget (doc/failures.rst). Noise now meets at
+     - Four recorded attempts and the dynamic-range budget (doc/failures.rst). Noise now meets at
        every corner; IM3 stands out of reach at every corner and is listed in signoff/pending with
        its best figures. The block shares of the product are in doc/im3_shares.rst.
      - im3 and noise rows, every corner
