@@ -312,9 +312,11 @@ Sign-off over its time
 The first CI run of this landing took 34 min 37 s and 215.6 CPU minutes, against 30 minutes and
 150. At each corner eight command benches ran the same trim search on the same deck, the im3 and
 model benches ran the same two two-tone transients, and each of the 100 yield samples trimmed the
-same nominal circuit. golf/shared.py now keys such a result by the deck's content and the
-measurement code, and the first bench to need it computes it while the others wait; after the
-trim each bench resets its session, so its figures do not depend on which bench searched. The
+same nominal circuit. golf/shared.py now keys such a result by the deck's content and keeps it
+for the benches of one signoff run; the first bench to need it computes it while the others wait.
+After the trim each bench resets its session, so its figures do not depend on which bench
+searched. The yield samples start their nominal search from their own operating points, so its
+printed figures can differ in their last digit from run to run, while its codes serve every sample. The
 figures of make characterise at tt and of two yield samples at ss_cold came out as before, digit
 for digit. The two configurations also run side by side. The next CI run (a fresh clone of
 commit 1583494) took 20 min 59 s and 143.9 CPU minutes, with every figure as before.

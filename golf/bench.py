@@ -128,7 +128,7 @@ def two_tone(corner, codes, levels, tones=TONES):
     name = shared.key(deck(corner, stimulus), corner.folder,
                       ("two-tone", tuple(codes), TWO_TONE_STEP, SETTLE, WINDOW))
     try:
-        return shared.once(name, run)
+        return shared.once(name, run, shared.folder_of(corner.folder))
     except shared.SharedError as error:
         raise BenchError(str(error)) from None
 
@@ -149,13 +149,19 @@ def settled_two_tone(corner, codes, levels, target=TWO_TONE_TARGET):
     return levels, records[-1]
 
 
-def im3(corner):
+def trimmed_levels(corner):
+    """The trim at the corner, printed, and the first two-tone input levels at its codes."""
     probe = Bench(corner)
-    result = probe.trim()
-    print_trim(result)
-    levels = first_levels(probe, TONES, TWO_TONE_TARGET)
-    probe.close()
+    try:
+        result = probe.trim()
+        print_trim(result)
+        return result, first_levels(probe, TONES, TWO_TONE_TARGET)
+    finally:
+        probe.close()
 
+
+def im3(corner):
+    result, levels = trimmed_levels(corner)
     levels, products = settled_two_tone(corner, (result.fcode, result.qcode), levels)
     figure("tone1_mv", products.a1 * 1e3, 4)
     figure("tone2_mv", products.a2 * 1e3, 4)

@@ -15,11 +15,11 @@ import sys
 import numpy as np
 
 from golf import measure, model
-from golf.bench import NOISE_SWEEP, TWO_TONE_TARGET, first_levels, output_noise, settle_levels, settled_two_tone
+from golf.bench import NOISE_SWEEP, TWO_TONE_TARGET, output_noise, settle_levels, settled_two_tone, trimmed_levels
 from golf.model import TONES, Block, ModelError, OddPolynomial, Resonator
 from golf.ngspice import Session
 from golf.testbench import (DEFAULT_FCODE, FBITS, QBITS, ROOT, Bench, BenchError, bits, figure, finish_deck,
-                            main, note, operating_nodes, print_trim)
+                            main, note, operating_nodes)
 
 # fit range, differential, its grid step, and the triangle's leg
 SPAN = 0.5
@@ -263,12 +263,8 @@ def noise_estimate(corner, codes, resonator):
 
 
 def run(corner):
-    probe = Bench(corner)
-    result = probe.trim()
-    print_trim(result)
+    result, levels = trimmed_levels(corner)
     codes = (result.fcode, result.qcode)
-    levels = first_levels(probe, TONES, TWO_TONE_TARGET)
-    probe.close()
 
     # the blocks and the fit orders; the transistors at the im3 bench's corrected levels
     curves, linear = measure_blocks(corner, codes)

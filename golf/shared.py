@@ -1,11 +1,10 @@
 """Results that several benches of one sign-off compute alike, computed once.
 
 At each corner eight command benches trim the same deck, the im3 and model benches run the same
-two-tone transients, and every yield sample trims the same nominal circuit. A result is stored
-under a key made from what decides it: the deck with every file it includes from the run folder
-or the project, comments left out, the measurement code and a tag. The first bench to need it
-computes it under a file lock; the others wait and read it. Reading a stored result gives the same
-value as computing it, so a run's figures do not depend on which bench came first.
+two-tone transients, and every yield sample trims the same nominal circuit. A result is stored,
+for the benches of one signoff run, under a key made from what decides it: the deck with every
+file it includes from the bench's run folder, comments left out, and a tag. The first bench to
+need it computes it under a file lock; the others wait and read it.
 """
 
 import fcntl
@@ -14,9 +13,6 @@ import os
 import pickle
 import re
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
-FOLDER = ROOT / "build" / "shared"
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 SEED = re.compile(r"^\.option\s+seed\s*=", re.IGNORECASE)
@@ -28,11 +24,12 @@ class SharedError(RuntimeError):
     """A stored result that can't be read, or a key that can't be made."""
 
 
-def _source_hash():
-    digest = hashlib.sha256()
-    for path in sorted((ROOT / "golf").glob("*.py")):
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()
+def folder_of(run):
+    """Where the benches of one signoff run keep what they share: beside the spec folder that holds
+    every bench's run folder, which signoff empties at each run; the run folder itself elsewhere."""
+    run = Path(run)
+    spec = next((folder for folder in (run, *run.parents) if folder.name == "spec"), None)
+    return (spec.parent if spec is not None else run) / "shared"
 
 
 def deck_text(path, roots, mismatch_off=False):
@@ -56,18 +53,16 @@ def deck_text(path, roots, mismatch_off=False):
     return "\n".join(lines)
 
 
-def key(deck, folder, tag, mismatch_off=False):
-    """Key of a result computed on deck (a path) in the run folder, under tag (any repr-able value)."""
-    text = deck_text(deck, (Path(folder).resolve(), ROOT), mismatch_off)
-    digest = hashlib.sha256()
-    for part in (text, _source_hash(), repr(tag)):
-        digest.update(part.encode() + b"\0")
-    return digest.hexdigest()
+def key(deck, run, tag, mismatch_off=False):
+    """Key of a result computed on deck (a path) in the bench's run folder, under tag (any repr-able
+    value)."""
+    text = deck_text(deck, (Path(run).resolve(),), mismatch_off)
+    return hashlib.sha256((text + "\0" + repr(tag)).encode()).hexdigest()
 
 
-def once(name, compute, folder=None):
-    """The result stored under name, or compute() stored there; one process computes at a time."""
-    folder = Path(folder or FOLDER)
+def once(name, compute, folder):
+    """The result stored under name in folder, or compute() stored there; one process computes at a time."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     entry = folder / f"{name}.pickle"
     with open(folder / f"{name}.lock", "w") as lock:

@@ -255,11 +255,14 @@ class Bench:
         return measure.ac_peak(*self.response())
 
     def trim(self, mismatch_off=False):
-        """The trim search on this deck, shared with every bench whose deck is the same (golf.shared).
+        """The trim search on this deck, shared with every bench of the run whose deck is the same
+        (golf.shared).
 
         Computed or read, the result leaves the session reset at the trimmed codes, so what a bench
         measures next does not depend on which bench searched. mismatch_off says that the header's
-        mismatch is switched off (alterparam), so the nominal of every sample is one search.
+        mismatch is switched off (alterparam), so the nominal of every sample is one search; each
+        sample starts its operating points from its own, so the nominal's figures can differ in
+        their last digit from one run to the next, while its codes are one for every sample.
         """
         def search():
             return trim.search(self.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
@@ -267,7 +270,7 @@ class Bench:
 
         name = shared.key(self.deck, self.corner.folder, "trim", mismatch_off)
         try:
-            result = shared.once(name, search)
+            result = shared.once(name, search, shared.folder_of(self.corner.folder))
         except shared.SharedError as error:
             raise BenchError(str(error)) from None
         self.session.command("reset")

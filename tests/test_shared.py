@@ -6,7 +6,7 @@ import time
 import pytest
 
 from golf import shared
-from golf.shared import SharedError, deck_text, key, once
+from golf.shared import SharedError, deck_text, folder_of, key, once
 
 
 def _deck(folder, header="* tt\n.temp 27\n", cells="* The cells of bench trim\nR1 a 0 1k\n"):
@@ -77,7 +77,7 @@ def test_key_reads_included_files_and_skips_comments(tmp_path):
     assert key(_deck(two, cells="R1 a 0 2k\n"), two, "trim") != first
     assert key(_deck(one), one, "two-tone") != first
     assert key(_deck(two, header=".temp -40\n"), two, "trim") != first
-    # a file outside the run folder and the project stays a path
+    # a file outside the run folder stays a path
     assert ".include /opt/pdk/models.spice" in deck_text(one / "bench.spice", (one,))
 
 
@@ -95,3 +95,12 @@ def test_seed_is_left_out_only_with_mismatch_off(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(SharedError, match="no deck"):
         key(tmp_path / "bench.spice", tmp_path, "trim")
+
+
+def test_benches_of_one_run_share_one_folder(tmp_path):
+    run = tmp_path / "build/signoff/golf"
+    assert folder_of(run / "spec/trim/tt") == run / "shared"
+    assert folder_of(run / "spec/yield/ss_cold_sample_2") == run / "shared"
+    assert folder_of(tmp_path / "golf.sim.im3/spec/im3/ff_hot") == tmp_path / "golf.sim.im3/shared"
+    # a folder outside a signoff run shares with itself only
+    assert folder_of(tmp_path / "im3_split/tt") == tmp_path / "im3_split/tt/shared"

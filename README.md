@@ -126,7 +126,7 @@ so the ADC's sampling capacitor is not part of the tank.
 
 The measurement code is the package `golf` (trim search, AC peak with the sign of Q, two-tone
 IM3, noise integral, ringing, Tian's loop gain, and `golf/shared.py`, which lets the benches of one
-sign-off compute a trim or a two-tone run that they share only once), with its tests in `tests/`. The benches are
+signoff run compute a trim or a two-tone run that they share only once), with its tests in `tests/`. The benches are
 `benches/function.sp` and the commands in `golf/bench.py` (the whole filter), `golf/core.py`
 (the core alone) and `golf/model_bench.py` (the model and the negative-conductance gate); the design review's table is `doc/design_review.rst`, each design failure met on
 the way is in `doc/failures.rst`, the crossing runs are in `doc/crossings.rst`, and each block's share of the IM3 product is in
