@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function function_trimmed trim im3 noise startup stability yield adc_switch model negr
+BENCHES := function function_trimmed trim im3 noise startup stability yield adc_switch negr
 BENCH ?= trim
 CORNER ?= tt
 
@@ -44,7 +44,8 @@ check: test signoff
 
 # every bench of the whole filter at the typical corner, as many at once as there are cores, each
 # reported as it finishes with its log in build/characterise/BENCH.log; a missed row or a failed bench
-# is listed at the end and makes the job fail, after every bench has run
+# is listed at the end and makes the job fail, after every bench has run. Rows at 1.55 V run at 1.8 V
+# there, since the table of trimmed codes holds no 1.55 V line at tt.
 CHARACTERISE ?= build/characterise
 CHARACTERISE_CONFIG ?= signoff/golf.toml
 characterise: venv schematic layout
@@ -58,9 +59,18 @@ characterise: venv schematic layout
 # one bench of characterise; a failure leaves BENCH.failed beside its log
 $(CHARACTERISE)/%.log:
 	@start=$$(date +%s); \
-	if signoff sim $(CHARACTERISE_CONFIG) $* --corner tt $(if $(filter yield,$*),--samples 2) > $@ 2>&1; \
+	if signoff sim $(CHARACTERISE_CONFIG) $* --corner tt --at vdd=1.8 $(if $(filter yield,$*),--samples 2) > $@ 2>&1; \
 	then verdict=done; else verdict=FAILED; touch $(CHARACTERISE)/$*.failed; fi; \
 	echo "$*: $$verdict in $$(( $$(date +%s) - start )) s, $@"
+
+# The table of trimmed codes (benches/trimmed_codes.toml): the trim bench's own search at every point
+# where a CI row reads the table. Its rows on the table's distance fail while the table is stale, so the
+# run's verdict is not this target's; the table is written only when every point gave its line.
+TRIM_TABLE_RUN ?= build/trim-table
+.PHONY: trim-table
+trim-table: venv schematic layout
+	-signoff sim signoff/golf.toml trim -j $$(nproc) --out $(TRIM_TABLE_RUN)
+	$(VENV)/bin/python -m golf.codes $(TRIM_TABLE_RUN)/spec/trim/*/
 
 # one bench at one corner, for example: make bench BENCH=im3 CORNER=ss_hot
 bench: venv schematic layout
@@ -95,11 +105,11 @@ plots: venv schematic layout
 	signoff sim signoff/golf.toml trim --corner $(PLOT_CORNERS) -j 2
 	$(VENV)/bin/python doc/plots.py build/signoff/golf.sim.trim/spec/trim --corners $(PLOT_CORNERS) $(PLOT_FLAGS)
 
-# IM3 against tone level (doc/im3_level.png): the model of each corner from the model bench's runs of
+# IM3 against tone level (doc/im3_level.png): the model of each corner from the im3 bench's runs of
 # the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, about 6 minutes
 .PHONY: im3-plot
 im3-plot: venv
-	$(VENV)/bin/python doc/im3_level.py build/signoff/golf/spec/model --transistor tt
+	$(VENV)/bin/python doc/im3_level.py build/signoff/golf/spec/im3 --transistor tt
 
 clean:
 	rm -rf build

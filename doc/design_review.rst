@@ -321,3 +321,132 @@ The loop is not built yet, so none of these has a run.
      - moderate
      - Not built yet: the tuning loop comes in a later landing.
      - not built yet
+
+Review of the landing at the rows' edges
+----------------------------------------
+
+The landing that moved current into the pair tails and brought the fifth fine bit was reviewed
+after it landed, from its cells with operating points at the corners and at four crossings, its
+benches and their code, the two-tone waveform at tt, the start-up waveform at ss_cold, and its
+documents against a clean clone's CI run. The figures in the failing cases come from that review's
+runs, on the schematics unless an entry says otherwise. Cases 37 to 39, 46 and 48 are mended in
+this work, and cases 40 to 45 and 47 stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 37
+     - Benches shared results through a cache. golf/shared.py kept trims and two-tone runs for the
+       other benches of one signoff run, and the 50 yield samples of a corner read one nominal
+       search, made by whichever sample came first and keyed without its seed. The review counted
+       about 292 CPU minutes for the same benches without the cache.
+     - serious
+     - golf/shared.py is removed. A committed table of trimmed codes, benches/trimmed_codes.toml,
+       made by ``make trim-table`` from the trim bench's search at the five corners and at ss_cold
+       with 1.55 V, gives every CI bench its codes. The trim bench still searches at every corner
+       and prints its distance from the table as project rows (levels, fine steps and qcode steps
+       apart, and the level ends within 0.5%). The model runs inside the im3 bench on that bench's
+       own two-tone run. A yield sample takes its operating point from a supply ramp and reads
+       stability from the AC phase, with a kicked transient only where that reading is unclear.
+     - the trim bench's distance rows; CI time and CPU minutes
+   * - 38
+     - ``make im3-shares`` could split IM3 at stale codes. Its trims went through the same store, in
+       a build folder that nothing emptied, under a key that held neither the measurement package
+       nor the top netlist.
+     - serious
+     - The store is gone. The split searches for its own codes and prints them.
+     - reading
+   * - 39
+     - A simulator failure was read as a design verdict. The trim search took any runtime error,
+       ngspice's own among them, as an unstable code, and the yield bench printed a pass of 0 when
+       the nominal sample's simulation failed.
+     - serious
+     - The trim search catches only the design's own outcomes, a code that is unstable or can't be
+       measured. An ngspice error ends the trim and yield benches with its message.
+     - unit tests with a failing ngspice deck
+   * - 40
+     - On the 6-unit level at 1.62 V the loads lose their headroom. With slow devices, low R and C
+       and -40 C, at fcode 18, vcm is 1.284 V, the loads keep 69 mV above their vdsat with 7.6 uS of
+       gds each, and native Q is 3.49 (3.55 with the core extracted), so the trim fails. At ss_cold on the same level the margin is 20 mV. The stretch yield at 1.55 V
+       (0.72) has the same cause.
+     - serious
+     - Open. Longer, wider loads come with the next circuit work.
+     - crossings run, yield_1v55 and cmfb_stability, once mended
+   * - 41
+     - The tail runs below its diode, and the copies' cascodes sit in triode, so case 20 is still
+       open. The L = 1 tail works at 0.13 to 0.17 V of vds while its diode sits at 0.67 V, and it
+       carries 7 to 14% less than its ratio (79.0 against 88.3 uA at tt, fcode 58). The copies'
+       cascodes are 131 mV into triode at ss_cold and 186 mV at 1.55 V, so a copy ranges from 4.1%
+       below to 9.4% above a tail finger.
+     - serious
+     - Open. The tail's diode and the copies' cascodes are rebiased in the next circuit work.
+     - operating points at the corners, printed by a make target, once mended
+   * - 42
+     - The qcode DAC leaves saturation at full scale at typical and hot corners. At qcode 31 its
+       largest bit's vds is 0.075 V at tt, 5 mV short of its vdsat, and 0.050 V at ss_hot, 40 mV
+       short, so full scale is 15% low at tt and 32% low at ss_hot. The cross-coupled devices
+       (0.5/4.76) take 1.1 V of vgs off the DAC's node.
+     - serious
+     - Open. The cross-coupled pair and the DAC's full scale are resized in the next circuit work.
+     - negr_conductance and the crossings run, once mended
+   * - 43
+     - The first qcode step is too coarse where native Q is high. With fast devices, high R and C,
+       1.98 V and -40 C, Q is 8.23 at qcode 0 and 11.02 at qcode 1 (8.65 and 11.77 with the loads
+       of case 40). The trim then fails and calls qcode 1 unstable, though it is stable and inside
+       8 to 12.
+     - serious
+     - Open. A finer first qcode step and a trim that takes a stable code inside 8 to 12 come with
+       the next circuit work.
+     - crossings run and trim tests, once mended
+   * - 44
+     - Fine steps exceed 1% of f0 at ff_cold. There the step from fine 0 to fine 1 moves f0 by 1.09
+       to 1.15% on the three narrowest levels, and at tt by 0.97 to 0.99%, which leaves no room for
+       mismatch. The tuning loop's error budget allows at most 1%.
+     - serious
+     - Open. A sixth fine bit, in steps of 1/88, comes with the next circuit work.
+     - a fine-step sweep at every corner, printed, once mended
+   * - 45
+     - The fast corners do not run at the edge of current per gm. At ff_cold and ff_hot -40 dBc
+       needs 102 and 95 uA a tail, the loads keep 510 and 434 mV of margin and no row binds the
+       supply, so by the 40-log rule the level set leaves about 6.4 dB unspent at ff_cold. With the
+       pair unit narrowed to 0.8 of its width, ff_cold went from -30.7 to -34.4 dBc and ss_cold
+       from -29.0 to -29.5 dBc. The dynamic-range budget in Design failures said that the fast
+       corners need more supply current, which is wrong.
+     - moderate
+     - Open. The coarse levels are spread again in the next circuit work, with a narrower bottom
+       level and tt kept within the supply row.
+     - im3 at every corner, once mended
+   * - 46
+     - Documents disagreed and named the wrong run. The pairs' share of IM3 was given three ways in
+       three places, and case 9 above gives saturation margins of 108 to 193 mV where CI printed
+       35.2 to 117.4 mV. The README and the datasheet named the run of an earlier commit, and the
+       loads' headroom and the crossings rested on scratch benches that were not committed.
+     - moderate
+     - Every figure in the README and in doc/ is taken again from one named CI run of this work.
+       The crossings and loads' headroom figures that rested on scratch benches are dropped, or come
+       from committed make targets.
+     - reading
+   * - 47
+     - The datasheet lacks what an integrator needs. f0 at a fixed code moves about -0.22% a degree,
+       so a static trim leaves the 2% window within about 9 C, yet the datasheet says that a part
+       trimmed once at test holds. It gives no trim procedure that the microcontroller can run, no
+       input range, PSRR, input impedance or area, and no noise by device, and it does not state
+       that the supply moved from 3.3 V to 1.62 V against the published design.
+     - moderate
+     - Open, and not part of this work.
+     - reading, once the datasheet carries them
+   * - 48
+     - The IM3 row's out-of-reach entry named no record files. The locked limits listed three
+       descriptions where the sign-off reads files, so the row stopped with an error instead of
+       standing out of reach, and the pending row put the fault on the tool.
+     - serious
+     - Each recorded attempt has its own record file, doc/attempts/im3_1.rst to im3_4.rst, which
+       the locked limits name. The row stands out of reach in the sign-off's own output, and the
+       pending row's 'tool:' reason is gone.
+     - the im3 row in CI

@@ -1,7 +1,7 @@
 """IM3 against tone level: the model of each corner, and transistor two-tone points.
 
-Reads the model bench's run folders (model.json, header.spice, cells.spice), draws the model's IM3
-from 10 to 100 mV a tone at the output, and marks the model bench's own transistor run. With
+Reads the im3 bench's run folders (model.json, header.spice, cells.spice), draws the model's IM3
+from 10 to 100 mV a tone at the output, and marks the im3 bench's own transistor run. With
 --transistor CORNER it runs the whole filter's two-tone transient at more levels at that corner.
 """
 
@@ -34,7 +34,7 @@ def corner_of(folder, record):
 
 
 def model_curve(resonator, levels):
-    """Mean output tone and IM3 at inputs scaled from the model bench's levels, which give 50 mV a tone."""
+    """Mean output tone and IM3 at inputs scaled from the im3 bench's levels, which give 50 mV a tone."""
     tones, im3 = [], []
     for target in LEVELS:
         products = resonator.im3(np.asarray(levels) * target / TWO_TONE_TARGET)
@@ -45,7 +45,7 @@ def model_curve(resonator, levels):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", type=Path, help="the model bench's run folder, one folder a corner")
+    parser.add_argument("run", type=Path, help="the im3 bench's run folder, one folder a corner")
     parser.add_argument("--transistor", default="", help="corner for transistor points at more levels")
     parser.add_argument("--output", type=Path, default=ROOT / "doc/im3_level.png")
     arguments = parser.parse_args()
@@ -65,7 +65,7 @@ def main():
         transistor = np.mean(record["transistor_tones"])
         axes.plot(transistor * 1e3, record["transistor_im3_dbc"], "o", color=COLOURS[name])
         print(f"{name}: transistors, {transistor * 1e3:.1f} mV a tone: {record['transistor_im3_dbc']:.1f} dBc "
-              f"(model bench, codes {record['fcode']}/{record['qcode']})")
+              f"(im3 bench, codes {record['fcode']}/{record['qcode']})")
 
         if name == arguments.transistor:
             try:
@@ -74,7 +74,7 @@ def main():
                 sys.exit(f"im3 plot failed: {error}")
             for target in TRANSISTOR_LEVELS:
                 scaled = np.asarray(record["levels"]) * target / TWO_TONE_TARGET
-                products = two_tone(corner, (record["fcode"], record["qcode"]), scaled)
+                products, _ = two_tone(corner, (record["fcode"], record["qcode"]), scaled)
                 tone = 0.5 * (products.a1 + products.a2)
                 axes.plot(tone * 1e3, products.im3_dbc, "s", color=COLOURS[name], markerfacecolor="none")
                 print(f"{name}: transistors, {tone * 1e3:.1f} mV a tone: {products.im3_dbc:.1f} dBc "
@@ -87,7 +87,7 @@ def main():
     axes.set_ylabel("IM3 (dBc)")
     axes.legend(fontsize="small", title="dots: transistors", title_fontsize="small")
     figure.savefig(arguments.output, dpi=DPI)
-    print(f"{arguments.output.name}: model lines from {arguments.run}; dots, the model bench's transistor "
+    print(f"{arguments.output.name}: model lines from {arguments.run}; dots, the im3 bench's transistor "
           f"runs; squares, transistor runs of this script at {arguments.transistor or 'no corner'}")
 
 

@@ -6,25 +6,31 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from golf import measure, shared
-from golf.model import SETTLE, TONES, WINDOW
+from golf import codes, measure, model, model_bench
+from golf.model import SETTLE, TONES
 from golf.trim import TrimError, Unstable
-from golf.testbench import (DEFAULT_FCODE, DEFAULT_QCODE, FBITS, FINE_BITS, NODES, QBITS, ROOT, Bench, BenchError,
-                            Stimulus, bits, deck, figure, has_core, instance_nets, main, note, print_trim, subcircuits)
+from golf.testbench import (FBITS, FINE_BITS, NODES, NOISE_SWEEP, QBITS, ROOT, Bench, BenchError, Stimulus, bits,
+                            figure, has_core, instance_nets, main, note, print_trim, subcircuits)
 
 # Against a 2 ns step, 5 ns moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot at the same levels
 # and halves the run.
 TWO_TONE_STEP = 5e-9
 
-NOISE_SWEEP = "lin 401 0.9meg 3.1meg"
-
-# A resonator common mode this far from vcm in the operating point is held at a rail.
-CM_LATCHED = 0.2
-
 # two-tone output level a tone, its share, and corrections allowed after the first run
 TWO_TONE_TARGET = 0.05
 LEVEL_TOLERANCE = 0.02
 LEVEL_CORRECTIONS = 3
+
+# IM3 record: tones fitted over one period of their spacing in three windows, each later by 5 us;
+# the last gives the figures. Over 12 windows from 6 to 70 us after the tones start, every corner
+# agreed within 0.05 dB from 12.5 us on.
+IM3_SETTLE = 12.5e-6
+IM3_WINDOW = 25e-6
+IM3_OFFSETS = (0.0, 5e-6, 10e-6)
+WINDOWS_AGREE_DB = 0.1
+
+# levelling run: the same settling on a coarser step, one window
+LEVEL_STEP = 10e-9
 
 
 def _differential(nodes):
@@ -35,32 +41,57 @@ def _sample(time, values, at):
     return float(np.interp(at, time, values))
 
 
+def _level_ends(bench, qcode):
+    """f0 of each coarse level's bottom and top fine code at qcode; None where a level can't be measured."""
+    ends = []
+    for level in range(2 ** (FBITS - FINE_BITS)):
+        try:
+            ends.append(tuple(bench.resonance(level << FINE_BITS | fine, qcode).f0
+                              for fine in (0, 2 ** FINE_BITS - 1)))
+        except (Unstable, measure.MeasureError) as error:
+            note(f"level {level} has no ends at qcode {qcode}: {error}")
+            ends.append(None)
+    return tuple(ends)
+
+
 def trim(corner):
     bench = Bench(corner)
-    result = bench.trim()
-    print_trim(result)
+    table = codes.line_for(corner)
 
-    # final figures from one more sweep at the chosen codes
-    final = bench.resonance(result.fcode, result.qcode)
-    figure("f0_mhz", final.f0 / 1e6, 5)
-    figure("q", final.q, 4)
-    figure("gain_db", 20 * np.log10(final.gain), 4)
+    # the locked rows, at the table's codes
+    if table.trimmable:
+        codes.print_codes(table)
+        final = bench.resonance(table.fcode, table.qcode)
+        figure("f0_mhz", final.f0 / 1e6, 5)
+        figure("q", final.q, 4)
+        figure("gain_db", 20 * np.log10(final.gain), 4)
+        figure("native_q", bench.resonance(table.fcode, 0).q, 4)
+    else:
+        note(f"the table says untrimmable at {corner.name}, {corner.vdd:g} V: {table.untrimmable}")
 
-
-def _trimmed(corner):
-    """Trim codes from a bench of steady supplies, then free the simulator for the next deck."""
-    probe = Bench(corner)
-    result = probe.trim()
-    print_trim(result)
-    probe.close()
-    return result
+    # our own search, and its distance from the table
+    try:
+        result = bench.search()
+    except TrimError as error:
+        note(f"search: untrimmable, {error}")
+        searched = codes.Line(corner.name, corner.vdd, untrimmable=str(error), ends=_level_ends(bench, 0))
+    else:
+        print_trim(result, "search_")
+        searched = codes.Line(corner.name, corner.vdd, result.fcode, result.qcode,
+                              ends=_level_ends(bench, result.qcode))
+    codes.print_line(searched)
+    distance = codes.distance(searched, table)
+    figure("table_levels_apart", distance.levels)
+    figure("table_fine_apart", distance.fine)
+    figure("table_qcode_apart", distance.qcode)
+    figure("table_ends_error_pct", distance.ends_pct, 3)
 
 
 def function_trimmed(corner):
-    result = _trimmed(corner)
+    fcode, qcode = codes.codes_for(corner)
     stimulus = Stimulus(tones=[(1e6, 0.02), (2e6, 0.02), (3e6, 0.02)], ramp=True)
     bench = Bench(corner, stimulus)
-    bench.set_codes(result.fcode, result.qcode)
+    bench.set_codes(fcode, qcode)
 
     # 10 us window holds whole periods of all three tones
     settled = stimulus.start + SETTLE
@@ -110,63 +141,106 @@ def first_levels(bench, tones, target):
     return [target / abs(np.interp(tone, frequency, response)) for tone in tones]
 
 
-def two_tone(corner, codes, levels, tones=TONES):
-    """Two tones of peak differential levels through the filter at codes, measured over the window.
-
-    The im3 and model benches run the same transients; one of them runs each (golf.shared).
-    """
+def _two_tone_record(corner, codes, levels, step, stop, start, tones=TONES):
     stimulus = Stimulus(tones=list(zip(tones, levels)))
-    settled = stimulus.start + SETTLE
+    bench = Bench(corner, stimulus)
+    bench.set_codes(*codes)
+    time, nodes = bench.transient(step, stimulus.start + stop, start=stimulus.start + start)
+    bench.close()
+    return time - stimulus.start, _differential(nodes)
 
-    def run():
-        bench = Bench(corner, stimulus)
-        bench.set_codes(*codes)
-        time, nodes = bench.transient(TWO_TONE_STEP, settled + WINDOW, start=settled - 1e-6)
-        bench.close()
-        return measure.im3(time, _differential(nodes), *tones, settled, settled + WINDOW)
 
-    name = shared.key(deck(corner, stimulus), corner.folder,
-                      ("two-tone", tuple(codes), TWO_TONE_STEP, SETTLE, WINDOW))
-    try:
-        return shared.once(name, run, shared.folder_of(corner.folder))
-    except shared.SharedError as error:
-        raise BenchError(str(error)) from None
+def levelled(corner, codes, levels, target=TWO_TONE_TARGET, tones=TONES):
+    """Input levels scaled from one short, coarse two-tone run so that each output tone nears target.
+
+    The tones' amplitudes come from a fit over the first window of the IM3 record.
+    """
+    stop = IM3_SETTLE + IM3_WINDOW
+    time, differential = _two_tone_record(corner, codes, levels, LEVEL_STEP, stop, IM3_SETTLE - 1e-6, tones)
+    products = measure.im3_fit(time, differential, *tones, IM3_SETTLE, stop)
+    amplitudes = (products.a1, products.a2)
+    note("levelling run: inputs {:.4g} and {:.4g} mV, outputs {:.4g} and {:.4g} mV".format(
+        levels[0] * 1e3, levels[1] * 1e3, amplitudes[0] * 1e3, amplitudes[1] * 1e3))
+    if not all(np.isfinite(amplitude) and amplitude > 0 for amplitude in amplitudes):
+        raise BenchError(f"levelling run gave output tones {amplitudes}")
+    return [level * target / amplitude for level, amplitude in zip(levels, amplitudes)]
+
+
+def two_tone(corner, codes, levels, tones=TONES):
+    """Two tones of peak differential levels through the filter at codes: the products of each window
+    of the record (IM3_OFFSETS), the last first. Windows that disagree by more than WINDOWS_AGREE_DB
+    show a record that has not settled, and fail."""
+    stop = IM3_SETTLE + IM3_OFFSETS[-1] + IM3_WINDOW
+    time, differential = _two_tone_record(corner, codes, levels, TWO_TONE_STEP, stop, IM3_SETTLE - 1e-6, tones)
+    windows = [measure.im3_fit(time, differential, *tones, IM3_SETTLE + offset, IM3_SETTLE + offset + IM3_WINDOW)
+               for offset in IM3_OFFSETS]
+    spread = windows_spread(windows)
+    if spread > WINDOWS_AGREE_DB:
+        found = ", ".join(f"{window.im3_dbc:.2f}" for window in windows)
+        raise BenchError(f"IM3 of {found} dBc in windows {IM3_OFFSETS[1] * 1e6:g} us apart: the record has "
+                         f"not settled")
+    return windows[-1], windows
+
+
+def windows_spread(windows):
+    """Largest difference of IM3 between windows, in dB."""
+    values = [window.im3_dbc for window in windows]
+    if len(values) < 2 or not all(np.isfinite(value) for value in values):
+        raise BenchError(f"IM3 of the windows {values} are not two or more numbers")
+    return max(values) - min(values)
 
 
 def settled_two_tone(corner, codes, levels, target=TWO_TONE_TARGET):
-    """Two tones at codes from the first input levels, corrected until each output tone lies within
-    LEVEL_TOLERANCE of target (settle_levels); returns the levels and the last run's products."""
+    """Two tones at codes from the given input levels, corrected until each output tone lies within
+    LEVEL_TOLERANCE of target (settle_levels); returns the levels and the last run's products and
+    windows."""
     records = []
 
     def run(levels):
-        products = two_tone(corner, codes, levels)
-        records.append(products)
+        products, windows = two_tone(corner, codes, levels)
+        records.append((products, windows))
         note("two-tone run {}: inputs {:.4g} and {:.4g} mV, outputs {:.4g} and {:.4g} mV".format(
             len(records), levels[0] * 1e3, levels[1] * 1e3, products.a1 * 1e3, products.a2 * 1e3))
         return products.a1, products.a2
 
     levels = settle_levels(run, levels, target)
-    return levels, records[-1]
-
-
-def trimmed_levels(corner):
-    """The trim at the corner, printed, and the first two-tone input levels at its codes."""
-    probe = Bench(corner)
-    try:
-        result = probe.trim()
-        print_trim(result)
-        return result, first_levels(probe, TONES, TWO_TONE_TARGET)
-    finally:
-        probe.close()
+    return levels, *records[-1]
 
 
 def im3(corner):
-    result, levels = trimmed_levels(corner)
-    levels, products = settled_two_tone(corner, (result.fcode, result.qcode), levels)
+    fcode, qcode = codes.codes_for(corner)
+    probe = Bench(corner)
+    probe.set_codes(fcode, qcode)
+    first = first_levels(probe, TONES, TWO_TONE_TARGET)
+    probe.close()
+
+    # transistors: a levelling run, then the two-tone record at levels within the rule's 2%
+    levels, products, windows = settled_two_tone(corner, (fcode, qcode), levelled(corner, (fcode, qcode), first))
     figure("tone1_mv", products.a1 * 1e3, 4)
     figure("tone2_mv", products.a2 * 1e3, 4)
     figure("two_tone_runs", levels.runs)
+    for index, window in enumerate(windows, start=1):
+        figure(f"im3_window{index}_dbc", window.im3_dbc, 4)
+    figure("window_spread_db", windows_spread(windows), 3)
     figure("im3_dbc", products.im3_dbc, 4)
+
+    # the model on the same tones
+    predicted, resonator, orders = model_bench.model_im3(corner, (fcode, qcode), levels.inputs)
+    figure("model_im3_dbc", predicted, 4)
+    figure("model_error_db", abs(predicted - products.im3_dbc), 3)
+
+    # the model alone at 50 mV a tone, for the datasheet's curve
+    runs = []
+
+    def model_run(trial):
+        runs.append(resonator.im3(trial))
+        return runs[-1].a1, runs[-1].a2
+
+    settle_levels(model_run, levels.inputs, TWO_TONE_TARGET, tolerance=0.002, corrections=8)
+    figure("model_im3_50mv_dbc", runs[-1].im3_dbc, 4)
+    model.save(corner.folder / "model.json", resonator, corner=corner.name, fcode=fcode, qcode=qcode,
+               levels=list(levels.inputs), orders=orders, transistor_tones=[products.a1, products.a2],
+               transistor_im3_dbc=products.im3_dbc, im3_dbc=predicted)
 
 
 def output_noise(bench):
@@ -176,9 +250,14 @@ def output_noise(bench):
 
 
 def noise(corner):
+    fcode, qcode = codes.codes_for(corner)
     bench = Bench(corner, klu=False)
-    print_trim(bench.trim())
+    bench.set_codes(fcode, qcode)
     figure("vn_uv", output_noise(bench) * 1e6, 4)
+    bench.close()
+
+    # the model's estimate from the blocks' densities, beside the transistors' figure
+    figure("model_vn_uv", model_bench.noise_estimate(corner, (fcode, qcode)) * 1e6, 4)
 
 
 # Signal-path devices: both gyrator OTAs and the input OTA, the cross-coupled pairs, the followers
@@ -370,17 +449,6 @@ def furthest(pairs, what):
     return max(_checked(pairs, what), key=lambda pair: abs(pair[0]))
 
 
-def _operating_offset(bench):
-    """Resonator common mode furthest from vcm in the operating point at codes 0."""
-    bench.set_codes(0, 0)
-    bench.session.run("op")
-
-    def voltage(node):
-        return np.real(bench.session.vector(f"v({node})"))[0]
-
-    return largest_offset([(voltage(p), voltage(n)) for p, n in NODES], voltage("vcm"))
-
-
 @dataclass(frozen=True)
 class Bias:
     """vcm, the output common mode and the supply current, 10 uA reference included."""
@@ -412,24 +480,10 @@ def bias_errors(started, steady):
 
 
 def startup(corner):
-    # A common mode held at a rail leaves no resonance to trim; the ramp then runs at codes 0 to show it.
+    fcode, qcode = codes.codes_for(corner)
     probe = Bench(corner)
-    try:
-        try:
-            result = probe.trim()
-            fcode, qcode = result.fcode, result.qcode
-        except TrimError as error:
-            offset = _operating_offset(probe)
-            if abs(offset) < CM_LATCHED:
-                raise
-            fcode, qcode = 0, 0
-            note(f"trim failed with a common mode {offset * 1e3:+.0f} mV from vcm at the operating point; "
-                 f"start-up judged at fcode 0, qcode 0 ({error})")
-        else:
-            print_trim(result)
-        steady = _steady_bias(probe, fcode, qcode)
-    finally:
-        probe.close()
+    steady = _steady_bias(probe, fcode, qcode)
+    probe.close()
 
     stimulus = Stimulus(kick=0.02, ramp=True)
     bench = Bench(corner, stimulus)
@@ -556,16 +610,14 @@ def stability(corner):
     netlist = corner.netlist.read_text()
     if not has_core(netlist):
         netlist += "\n" + (ROOT / "cells/golf_core.spice").read_text()
+    trimmed = codes.codes_for(corner)
     bench = Bench(corner, netlist=break_loops(netlist))
-    result = bench.trim()
-    print_trim(result)
 
     top_f = 2 ** FBITS - 1
     top_q = 2 ** QBITS - 1
-    codes = [(result.fcode, result.qcode), (0, 0), (0, top_q), (top_f, 0), (top_f, top_q)]
     session = bench.session
     margins = []
-    for fcode, qcode in codes:
+    for fcode, qcode in (trimmed, (0, 0), (0, top_q), (top_f, 0), (top_f, top_q)):
         bench.set_codes(fcode, qcode)
         # gl1 is a port of golf_core, so its net takes the top-level name
         for gate_line, node in (("gl1", "xdut.gl1"), ("gl2", "xdut.xcore.gl2")):
@@ -590,99 +642,22 @@ def stability(corner):
     figure("pm_deg", worst, 4)
 
 
-def yield_(corner):
-    if not corner.seed:
-        raise BenchError("the yield bench runs on mismatch samples only")
-    stimulus = Stimulus(kick=0.02)
-    bench = Bench(corner, stimulus)
-    session = bench.session
-
-    # trim on the nominal sample; a part that can't be trimmed fails the row, it is no bench error
-    session.command("alterparam mc_mm_switch=0")
-    session.command("reset")
-    try:
-        result = bench.trim(mismatch_off=True)
-        print_trim(result)
-        nominal = bench.resonance(result.fcode, result.qcode)
-    except (TrimError, Unstable, measure.MeasureError) as error:
-        # The sample's offset at the default codes shows that mismatch acts on the run.
-        note(f"the nominal sample can't be trimmed: {error}; the sample's offset is taken at the default "
-             f"codes, fcode {DEFAULT_FCODE}, qcode {DEFAULT_QCODE}")
-        session.command("alterparam mc_mm_switch=1")
-        session.command("reset")
-        bench.set_codes(DEFAULT_FCODE, DEFAULT_QCODE)
-        _kicked(bench, stimulus)
-        figure("pass", 0.0)
-        return
-
-    # the sample at those codes; a latched or peakless sample fails the row, it is no bench error
-    session.command("alterparam mc_mm_switch=1")
-    session.command("reset")
-    figure("q_nominal", nominal.q, 4)
-    try:
-        sample = bench.resonance(result.fcode, result.qcode)
-    except (Unstable, measure.MeasureError) as error:
-        note(f"sample fails: {error}")
-        sample = None
-    else:
-        figure("q_sample", sample.q, 4)
-        figure("f0_sample_mhz", sample.f0 / 1e6, 5)
-        if sample.q == nominal.q and sample.f0 == nominal.f0:
-            raise BenchError("the sample equals the nominal circuit; mismatch is not applied")
-
-    ringing = _kicked(bench, stimulus)
-    if sample is None:
-        figure("pass", 0.0)
-        return
-    figure("ringing_mv", ringing.peak * 1e3, 4)
-    figure("growth", ringing.growth, 4)
-    stable = ringing.growth < 1 and ringing.peak < 1e-3
-    passed = 7 <= sample.q <= 14 and stable
-    figure("pass", 1.0 if passed else 0.0)
-
-
-def _kicked(bench, stimulus):
-    """The kicked decay at the bench's codes: prints the static output offset, returns the ringing.
-
-    Both are taken from 10 us after the kick, over four time constants of the ringing at Q 14; the
-    ringing is judged about the mean, which is the offset.
-    """
-    start = stimulus.start + 10e-6
-    time, values = bench.transient(10e-9, start + 15e-6)
-    differential = values["outp"] - values["outn"]
-    figure("offset_mv", static_offset(time, differential, start) * 1e3, 4)
-    return measure.ringing(time, differential, start)
-
-
-def static_offset(time, differential, start):
-    """Mean differential output from start to the end of the record."""
-    time = np.asarray(time, dtype=float)
-    differential = np.asarray(differential, dtype=float)
-    after = time >= start
-    if time.shape != differential.shape or np.count_nonzero(after) < 2:
-        raise BenchError(f"no output record after {start * 1e6:.4g} us to take the offset from")
-    if not np.all(np.isfinite(differential[after])):
-        raise BenchError("the output record holds NaN")
-    return float(np.trapezoid(differential[after], time[after]) / (time[after][-1] - time[after][0]))
-
-
 def adc_switch(corner):
+    fcode, qcode = codes.codes_for(corner)
     bench = Bench(corner)
-    result = bench.trim()
-    print_trim(result)
 
     # f0 with the ADC's sampling capacitors on node 1, then with its sampling switches open
-    closed = bench.resonance(result.fcode, result.qcode)
+    closed = bench.resonance(fcode, qcode)
     for capacitor in ("clp", "cln"):
         bench.session.alter(capacitor, 1e-18, "capacitance")
-    opened = bench.resonance(result.fcode, result.qcode)
+    opened = bench.resonance(fcode, qcode)
     figure("f0_closed_mhz", closed.f0 / 1e6, 5)
     figure("f0_open_mhz", opened.f0 / 1e6, 5)
     figure("f0_shift_pct", abs(opened.f0 / closed.f0 - 1) * 100, 4)
 
 
 BENCHES = {"trim": trim, "function_trimmed": function_trimmed, "im3": im3, "noise": noise,
-           "startup": startup, "stability": stability, "yield": yield_, "adc_switch": adc_switch}
+           "startup": startup, "stability": stability, "adc_switch": adc_switch}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

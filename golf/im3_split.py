@@ -454,10 +454,10 @@ def split(name, folder):
     found = bench_devices(corner)
     fets = [injection.fet for injection in found]
 
-    # trim, first levels, transimpedances and slopes at the trimmed codes
+    # our own trim search (outside CI), first levels, transimpedances and slopes at its codes
     probe = Bench(corner)
     try:
-        result = probe.trim()
+        result = probe.search()
         frequency, response = probe.response()
         gains = [abs(np.interp(tone, frequency, response)) for tone in TONES]
         impedances, slopes = small_signal(probe, fets)

@@ -208,7 +208,7 @@ def _tone_fit(t, v, freqs, t_start, t_stop):
     if spacing == 0:
         raise MeasureError(f"freqs: the same frequency twice ({freqs.tolist()})")
     resolution = min(spacing, ordered[0])
-    if duration * resolution < 1.0:
+    if duration * resolution < 1.0 - 1e-9:
         raise MeasureError(f"window of {duration:.6g} s is shorter than one period of "
                            f"{resolution:.6g} Hz, so the tones can't be separated")
 
@@ -286,6 +286,30 @@ def im3(t, v, f1, f2, t_start, t_stop):
 
     a1, a2 = spectrum[k1], spectrum[k2]
     a_low, a_high = spectrum[k_low], spectrum[k_high]
+    carrier = 0.5 * (a1 + a2)
+    if carrier == 0:
+        raise MeasureError("no signal at either tone")
+    worst = max(a_low, a_high)
+    im3_dbc = 20.0 * np.log10(worst / carrier) if worst > 0 else -np.inf
+    return Intermodulation(a1=float(a1), a2=float(a2), a_low=float(a_low), a_high=float(a_high),
+                           im3_dbc=float(im3_dbc))
+
+
+def im3_fit(t, v, f1, f2, t_start, t_stop):
+    """Two-tone IM3 from a least-squares fit of the tones and their third- and fifth-order products.
+
+    Unlike im3, the window need not hold whole periods; it must hold one period of the tones'
+    spacing. The figures are as im3's.
+    """
+    f1 = _scalar("f1", f1)
+    f2 = _scalar("f2", f2)
+    if f1 == f2:
+        raise MeasureError(f"f1 and f2 are the same frequency ({f1:.6g} Hz)")
+    low, high = 2 * f1 - f2, 2 * f2 - f1
+    fifth = (3 * f1 - 2 * f2, 3 * f2 - 2 * f1)
+    if min(low, high, *fifth) <= 0:
+        raise MeasureError(f"a product of {f1:.6g} and {f2:.6g} Hz falls at or below 0 Hz")
+    a1, a2, a_low, a_high, *_ = _tone_fit(t, v, [f1, f2, low, high, *fifth], t_start, t_stop)
     carrier = 0.5 * (a1 + a2)
     if carrier == 0:
         raise MeasureError("no signal at either tone")

@@ -1,4 +1,5 @@
-"""Command benches of the model: python3 -m golf.model_bench model|negr, run by signoff.
+"""The model's blocks measured where they sit, for the im3 and noise benches, and the bench of the
+negative-conductance cells: python3 -m golf.model_bench negr, run by signoff.
 
 The blocks are measured where they sit: the filter's blocks are wired as in golf, with floating
 sources across node 1 and node 2 that hold each node's differential voltage while the CMFB sets
@@ -15,10 +16,9 @@ import sys
 import numpy as np
 
 from golf import measure, model
-from golf.bench import NOISE_SWEEP, TWO_TONE_TARGET, output_noise, settle_levels, settled_two_tone, trimmed_levels
 from golf.model import TONES, Block, ModelError, OddPolynomial, Resonator
 from golf.ngspice import Session
-from golf.testbench import (DEFAULT_FCODE, FBITS, QBITS, ROOT, Bench, BenchError, bits, figure, finish_deck,
+from golf.testbench import (DEFAULT_FCODE, FBITS, NOISE_SWEEP, QBITS, ROOT, BenchError, bits, figure, finish_deck,
                             main, note, operating_nodes)
 
 # fit range, differential, its grid step, and the triangle's leg
@@ -245,73 +245,46 @@ def measure_blocks(corner, codes):
     return _blocks(sweeps), linear
 
 
-def noise_estimate(corner, codes, resonator):
-    """The model's output noise from the nodes' short-circuit current densities, and the filter's .noise."""
+def noise_estimate(corner, codes):
+    """The model's output noise from 1 to 3 MHz: the nodes' short-circuit current densities through the
+    linear part of both nodes, with the output's own density with both nodes held."""
     held = HeldBench(corner, codes, klu=False)
+    linear = linear_part(held, float(np.mean(TONES)))
     node1 = held.noise("v(j1)")
     node2 = held.noise("v(j2)")
     output = held.noise("v(outp,outn)")
     held.close()
+    resonator = Resonator(capacitance=linear["capacitance"], conductance=linear["conductance"],
+                          input_conductance=linear["input_conductance"],
+                          input_capacitance=linear["input_capacitance"],
+                          output=OddPolynomial((linear["buffer_gain"],)))
     density = resonator.noise_density(node1.freq, np.array([node1.output, node2.output]), output.output)
-    estimate = measure.noise_rms(node1.freq, density, 1e6, 3e6)
-
-    bench = Bench(corner, klu=False)
-    bench.set_codes(*codes)
-    total = output_noise(bench)
-    bench.close()
-    return estimate, total
+    return measure.noise_rms(node1.freq, density, 1e6, 3e6)
 
 
-def run(corner):
-    result, levels = trimmed_levels(corner)
-    codes = (result.fcode, result.qcode)
-
-    # the blocks and the fit orders; the transistors at the im3 bench's corrected levels
+def model_im3(corner, codes, levels):
+    """The model's IM3 at codes for the input levels of a transistor two-tone run, its resonator and
+    its fit orders; prints the orders, gm and the model's f0 and Q."""
     curves, linear = measure_blocks(corner, codes)
     first = {name: model.lowest_order(*curve) for name, (_, _, curve) in curves.items()}
-    settled, transistor = settled_two_tone(corner, codes, levels)
-    levels = settled.inputs
 
     def im3_of(orders):
         return build(curves, orders, linear).im3(levels).im3_dbc
 
-    orders, predicted, history = model.settle_orders(first, im3_of)
+    try:
+        orders, predicted, history = model.settle_orders(first, im3_of)
+        resonator = build(curves, orders, linear)
+        resonance = resonator.resonance()
+    except ModelError as error:
+        raise BenchError(f"model: {error}") from None
     note("model IM3 as the orders rise: " + ", ".join(f"{value:.2f}" for value in history) + " dBc")
-    resonator = build(curves, orders, linear)
     for name in curves:
         figure(f"order_{name}", orders[name])
     figure("ota1_gm_us", abs(linear["conductance"][1, 0]) * 1e6, 4)
     figure("ota2_gm_us", abs(linear["conductance"][0, 1]) * 1e6, 4)
-    resonance = resonator.resonance()
-    figure("f0_mhz", resonance.f0 / 1e6, 5)
-    figure("q", resonance.q, 4)
-
-    # IM3, model against transistors at the same input levels
-    figure("tone1_mv", transistor.a1 * 1e3, 4)
-    figure("tone2_mv", transistor.a2 * 1e3, 4)
-    figure("two_tone_runs", settled.runs)
-    figure("transistor_im3_dbc", transistor.im3_dbc, 4)
-    figure("im3_dbc", predicted, 4)
-    figure("im3_error_db", abs(predicted - transistor.im3_dbc), 3)
-
-    # the model alone at 50 mV a tone
-    runs = []
-
-    def model_run(trial):
-        runs.append(resonator.im3(trial))
-        return runs[-1].a1, runs[-1].a2
-
-    settle_levels(model_run, levels, TWO_TONE_TARGET, tolerance=0.002, corrections=8)
-    figure("im3_50mv_dbc", runs[-1].im3_dbc, 4)
-
-    estimate, filter_noise = noise_estimate(corner, codes, resonator)
-    figure("noise_uv", estimate * 1e6, 4)
-    figure("filter_noise_uv", filter_noise * 1e6, 4)
-
-    model.save(corner.folder / "model.json", resonator, corner=corner.name, fcode=codes[0],
-               qcode=codes[1], levels=list(levels), orders=orders,
-               transistor_tones=[transistor.a1, transistor.a2], transistor_im3_dbc=transistor.im3_dbc,
-               im3_dbc=predicted)
+    figure("model_f0_mhz", resonance.f0 / 1e6, 5)
+    figure("model_q", resonance.q, 4)
+    return predicted, resonator, orders
 
 
 def negr(corner):
@@ -340,17 +313,14 @@ def least(values):
     return min(values)
 
 
-BENCHES = {"model": run, "negr": negr}
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        print("usage: python3 -m golf.model_bench " + "|".join(BENCHES), file=sys.stderr)
+    if sys.argv[1:] != ["negr"]:
+        print("usage: python3 -m golf.model_bench negr", file=sys.stderr)
         sys.exit(2)
-    body = BENCHES[sys.argv[1]]
 
     def guarded(corner):
         try:
-            body(corner)
+            negr(corner)
         except ModelError as error:
             raise BenchError(f"model: {error}") from None
 

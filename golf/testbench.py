@@ -8,12 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from golf import measure, shared, trim
+from golf import measure, trim
 from golf.ngspice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 FBITS = 7
 FINE_BITS = 5
+# a fine step, a share of the tail current
+FINE_STEPS = 44
 # default codes, the trim at tt with the core extracted
 DEFAULT_FCODE = 58
 DEFAULT_QCODE = 2
@@ -21,6 +23,7 @@ QBITS = 5
 RAMP = 5e-6
 KICK = 1e-6
 SWEEP = "ac dec 400 500k 6meg"
+NOISE_SWEEP = "lin 401 0.9meg 3.1meg"
 
 # Nets that a code swings from rail to rail (code pins and buffers, switch gates, the sources of
 # switched segments), and the supply: no nodeset may hold them.
@@ -254,26 +257,11 @@ class Bench:
             raise trim.Unstable(f"DC point latched at fcode {fcode}, qcode {qcode}")
         return measure.ac_peak(*self.response())
 
-    def trim(self, mismatch_off=False):
-        """The trim search on this deck, shared with every bench of the run whose deck is the same
-        (golf.shared).
-
-        Computed or read, the result leaves the session reset at the trimmed codes, so what a bench
-        measures next does not depend on which bench searched. mismatch_off says that the header's
-        mismatch is switched off (alterparam), so the nominal of every sample is one search; each
-        sample starts its operating points from its own, so the nominal's figures can differ in
-        their last digit from one run to the next, while its codes are one for every sample.
-        """
-        def search():
-            return trim.search(self.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
-                               qbits=QBITS)
-
-        name = shared.key(self.deck, self.corner.folder, "trim", mismatch_off)
-        try:
-            result = shared.once(name, search, shared.folder_of(self.corner.folder))
-        except shared.SharedError as error:
-            raise BenchError(str(error)) from None
-        self.session.command("reset")
+    def search(self):
+        """The trim search on this deck, for runs outside CI that find their own codes; the session
+        is left at the codes found."""
+        result = trim.search(self.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
+                             qbits=QBITS)
         self.set_codes(result.fcode, result.qcode)
         return result
 
@@ -340,16 +328,17 @@ def note(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def print_trim(result):
-    note(f"trim: fcode {result.fcode}, qcode {result.qcode}, {result.calls} AC sweeps; "
+def print_trim(result, prefix=""):
+    """A trim search's codes and figures, each name behind prefix."""
+    note(f"trim search: fcode {result.fcode}, qcode {result.qcode}, {result.calls} AC sweeps; "
          "native Q and the f0 range are read at qcode 0")
-    figure("fcode", result.fcode)
-    figure("qcode", result.qcode)
-    figure("native_q", result.native_q, 4)
+    figure(prefix + "fcode", result.fcode)
+    figure(prefix + "qcode", result.qcode)
+    figure(prefix + "native_q", result.native_q, 4)
     for level in result.skipped:
         note(f"coarse level {level} left out: its ends could not be measured at qcode 0")
-    figure("f0_low_mhz", result.f0_low / 1e6, 5)
-    figure("f0_high_mhz", result.f0_high / 1e6, 5)
+    figure(prefix + "f0_low_mhz", result.f0_low / 1e6, 5)
+    figure(prefix + "f0_high_mhz", result.f0_high / 1e6, 5)
 
 
 def main(body):

@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+from golf.measure import MeasureError
+
 
 class TrimError(RuntimeError):
     """A trim that can't reach its target within the code ranges."""
@@ -76,9 +78,9 @@ class _Resonator:
                 raise TrimError(f"resonator is unstable at qcode 0 (bottom end) at fcode {key[0]}: "
                                 f"{exc}") from exc
             reading = _Reading(trouble=str(exc) or "Unstable raised")
-        except TrimError:
-            raise
-        except (ValueError, RuntimeError) as exc:
+        except MeasureError as exc:
+            # A response that can't be measured is the design's outcome; any other error, the
+            # simulator's above all, ends the search.
             if key[1] == 0:
                 raise TrimError(f"measurement at fcode {key[0]}, qcode 0 failed: {exc}") from exc
             reading = _Reading(trouble=f"measurement failed: {exc}")

@@ -7,7 +7,8 @@ import pytest
 
 from golf.bench import (LEVEL_CORRECTIONS, SEGMENT_BITS, SIGNAL_PATH, SWITCH, Bias, Device, bias_errors, break_loops,
                         extracted_devices, furthest, largest_offset, least, named_device, ota_tails, settle_levels,
-                        signal_path, static_offset, switched_off)
+                        signal_path, switched_off, windows_spread)
+from golf.measure import Intermodulation
 from golf.testbench import ROOT, BenchError, subcircuits
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -259,31 +260,21 @@ def test_garbled_bias_fails(started, steady, message):
         bias_errors(started, steady)
 
 
-# Static output offset of the yield bench
+# IM3 over the record's windows
 
-def test_static_offset_is_the_mean_after_start():
-    time = np.linspace(0, 25e-6, 2501)
-    # 3 mV of offset under a ringing that is over before start, and whole periods after it
-    differential = -0.003 + np.where(time < 10e-6, 0.02 * np.exp(-time / 1.6e-6), 0.0) \
-        + 1e-4 * np.sin(2 * np.pi * 2e6 * time)
-    assert static_offset(time, differential, 10e-6) == pytest.approx(-0.003, abs=1e-6)
-    assert static_offset(time, -differential, 10e-6) == pytest.approx(0.003, abs=1e-6)
+def _window(im3_dbc):
+    return Intermodulation(a1=0.05, a2=0.05, a_low=1e-3, a_high=1e-3, im3_dbc=im3_dbc)
 
 
-def test_static_offset_is_time_weighted():
-    # 10 mV from 1.1 us on, a ramp before: 8.95 mV over 10 us, where the mean of the points reads 5 mV
-    time = np.array([0.0, 1e-6, 1.1e-6, 10e-6])
-    assert static_offset(time, np.array([0.0, 0.0, 0.01, 0.01]), 0.0) == pytest.approx(0.00895, rel=1e-12)
+@pytest.mark.parametrize("values", [(-35.56, -35.60, -35.59), (-35.59, -35.60, -35.56), (-35.60, -35.56, -35.59)])
+def test_window_spread_in_any_order(values):
+    assert windows_spread([_window(value) for value in values]) == pytest.approx(0.04)
 
 
-@pytest.mark.parametrize("time, differential, message", [
-    (np.linspace(0, 5e-6, 11), np.zeros(11), "no output record after 10 us"),
-    (np.linspace(0, 25e-6, 11), np.zeros(10), "no output record"),
-    (np.linspace(0, 25e-6, 11), np.r_[np.zeros(10), np.nan], "NaN"),
-])
-def test_garbled_output_record_fails(time, differential, message):
-    with pytest.raises(BenchError, match=message):
-        static_offset(time, differential, 10e-6)
+@pytest.mark.parametrize("values", [(), (-35.5,), (-35.5, math.nan), (-35.5, -math.inf)])
+def test_window_spread_of_garbled_windows_fails(values):
+    with pytest.raises(BenchError, match="not two or more numbers"):
+        windows_spread([_window(value) for value in values])
 
 
 # The extracted core: an excerpt of Magic's extraction at 804b111, whose switches take fcode4 and fcode5

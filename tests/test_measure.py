@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from golf.measure import (MeasureError, ac_peak, im3, noise_rms, peak_abs, phase_margin,
+from golf.measure import (MeasureError, ac_peak, im3, im3_fit, noise_rms, peak_abs, phase_margin,
                           rejection_db, ringing, tian_loop_gain, tone_amplitudes)
 
 
@@ -182,6 +182,42 @@ def test_im3_bad_input():
     broken[7] = np.inf
     with pytest.raises(MeasureError, match="NaN or infinity"):
         im3(t, broken, F1, F2, 20e-6, 70e-6)
+
+
+@pytest.mark.parametrize("a_low, a_high", [(5e-4, 2e-4), (2e-4, 5e-4)])
+@pytest.mark.parametrize("start", [20e-6, 27.3e-6])
+def test_im3_fit_takes_the_worse_product_in_any_window(a_low, a_high, start):
+    t = uneven_time(70e-6, 35000, seed=6)
+    result = im3_fit(t, two_tone(t, 0.05, 0.048, a_low, a_high), F1, F2, start, start + 25e-6)
+    assert result.a1 == pytest.approx(0.05, rel=1e-3)
+    assert result.a2 == pytest.approx(0.048, rel=1e-3)
+    assert result.a_low == pytest.approx(a_low, rel=1e-2)
+    assert result.a_high == pytest.approx(a_high, rel=1e-2)
+    assert result.im3_dbc == pytest.approx(20 * np.log10(5e-4 / 0.049), abs=0.05)
+
+
+def test_im3_fit_of_a_cubic_agrees_with_the_coherent_window():
+    t = uneven_time(70e-6, 35000, seed=7)
+    amplitude, cubic = 0.05, -2.0
+    x = amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    coherent = im3(t, x + cubic * x ** 3, F1, F2, 20e-6, 70e-6)
+    fitted = im3_fit(t, x + cubic * x ** 3, F1, F2, 31e-6, 56e-6)
+    assert fitted.im3_dbc == pytest.approx(coherent.im3_dbc, abs=0.01)
+
+
+def test_im3_fit_bad_input():
+    t = uneven_time(70e-6, 35000, seed=8)
+    v = two_tone(t, 0.05, 0.05, 1e-4, 1e-4)
+    with pytest.raises(MeasureError, match="can't be separated"):
+        im3_fit(t, v, F1, F2, 20e-6, 40e-6)
+    with pytest.raises(MeasureError, match="same frequency"):
+        im3_fit(t, v, F1, F1, 20e-6, 70e-6)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        im3_fit(t[: t.size // 2], v[: t.size // 2], F1, F2, 20e-6, 45e-6)
+    broken = v.copy()
+    broken[7] = np.nan
+    with pytest.raises(MeasureError, match="NaN or infinity"):
+        im3_fit(t, broken, F1, F2, 20e-6, 45e-6)
 
 
 # Noise

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from golf.measure import MeasureError, Resonance
+from golf.ngspice import Session, SpiceError
 from golf.trim import TrimError, Unstable, search
 
 F_TARGET = 2.0e6
@@ -378,3 +379,29 @@ def test_every_level_dead_fails():
 
 def test_search_without_dead_levels_skips_none():
     assert search(Resonator()).skipped == ()
+
+
+# Simulator errors
+
+@pytest.mark.parametrize("first_bad", [0, 12])
+def test_a_simulator_error_ends_the_search(first_bad):
+    model = Failing([6.0 + 0.3 * c for c in range(32)], first_bad,
+                    SpiceError("ngspice failed on 'ac dec 400 500k 6meg': timestep too small"))
+    with pytest.raises(SpiceError, match="timestep too small"):
+        search(model)
+
+
+def test_a_failing_ngspice_deck_ends_the_search(cases):
+    # from qcode 12 the measurement runs a deck whose transient can't converge
+    table = Table([6.0 + 0.3 * c for c in range(32)])
+
+    def measure(fcode, qcode):
+        if qcode < 12:
+            return table(fcode, qcode)
+        with Session() as spice:
+            spice.source(cases / "stuck_transient.cir")
+            spice.run("tran 1n 3u")
+        raise AssertionError("the stuck transient ran to its end")
+
+    with pytest.raises(SpiceError):
+        search(measure)
