@@ -72,6 +72,12 @@ trim-table: venv schematic layout
 	-signoff sim signoff/golf.toml trim -j $$(nproc) --out $(TRIM_TABLE_RUN)
 	$(VENV)/bin/python -m golf.codes $(TRIM_TABLE_RUN)/spec/trim/*/
 
+# the crossings (doc/crossings.rst), outside CI: our own trim search at each, then start-up and
+# stability at its codes; a crossing that misses a row makes the target fail
+.PHONY: crossings
+crossings: venv schematic layout
+	signoff sim benches/crossings.toml crossing -j $$(nproc)
+
 # one bench at one corner, for example: make bench BENCH=im3 CORNER=ss_hot
 bench: venv schematic layout
 	signoff sim signoff/golf.toml $(BENCH) --corner $(CORNER)

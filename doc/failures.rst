@@ -309,14 +309,21 @@ tail copy instead of 3.9 times.
 
 Sign-off over its time
 ----------------------
-The first CI run of this landing took 34 min 37 s and 215.6 CPU minutes, against 30 minutes and
-150. At each corner eight command benches ran the same trim search on the same deck, the im3 and
-model benches ran the same two two-tone transients, and each of the 100 yield samples trimmed the
-same nominal circuit. golf/shared.py now keys such a result by the deck's content and keeps it
-for the benches of one signoff run; the first bench to need it computes it while the others wait.
-After the trim each bench resets its session, so its figures do not depend on which bench
-searched. The yield samples start their nominal search from their own operating points, so its
-printed figures can differ in their last digit from run to run, while its codes serve every sample. The
-figures of make characterise at tt and of two yield samples at ss_cold came out as before, digit
-for digit. The two configurations also run side by side. The next CI run (a fresh clone of
-commit 1583494) took 20 min 59 s and 143.9 CPU minutes, with every figure as before.
+The first CI run of the landing at the rows' edges took 34 min 37 s and 215.6 CPU minutes, against
+30 minutes and 150. At each corner eight command benches ran the same trim search on the same deck,
+the im3 and model benches ran the same two two-tone transients, and each of the 100 yield samples
+trimmed the same nominal circuit. We first kept such results in a store that the benches of one
+signoff run shared, which broke the rule that benches share nothing: every yield sample read one
+nominal search, and the im3 and model benches read each other's runs. The store is gone. The codes
+come from the committed table of trimmed codes, which the trim bench holds to its own search; the
+model runs inside the im3 bench on that bench's own two-tone run; the IM3 record is 47.5 us long
+with a levelling run on a 10 ns step before it, where two runs of 70 us were needed before; and a
+yield sample takes its operating point from a supply ramp and reads stability from the AC phase,
+with a kicked transient only where that reading is unclear.
+
+Simulator failures read as unstable codes
+-----------------------------------------
+The trim search took any runtime error of a measurement for the design's own outcome, so an ngspice
+failure at a high qcode read as an unstable code, and the yield bench printed a pass of 0 when the
+nominal circuit's simulation failed. The search now catches only an unstable or unmeasurable
+resonator; an ngspice error ends the bench with its message and a non-zero exit.

@@ -480,7 +480,10 @@ def bias_errors(started, steady):
 
 
 def startup(corner):
-    fcode, qcode = codes.codes_for(corner)
+    startup_at(corner, *codes.codes_for(corner))
+
+
+def startup_at(corner, fcode, qcode):
     probe = Bench(corner)
     steady = _steady_bias(probe, fcode, qcode)
     probe.close()
@@ -549,9 +552,16 @@ def startup(corner):
     if drops:
         drop, device = furthest(drops, "source switch drops")
         note(f"largest source switch drop: {drop * 1e3:.1f} mV, {device}")
+    # the signal path's pfets are the loads
+    loads = [(value, name) for value, name in margins if name in {d.instance for d in devices if d.kind == "pfet"}]
+    if loads:
+        load, device = least(loads, "load margins")
+        note(f"least load margin: {load * 1e3:.1f} mV, {device}")
+        figure("load_margin_mv", load * 1e3, 4)
     margin, device = least(margins, "saturation margins")
     note(f"least saturation margin: {margin * 1e3:.1f} mV, {device}")
     figure("sat_margin_mv", margin * 1e3, 4)
+    bench.close()
 
 
 # each CMFB with the gate line it drives and the prefix of its nets in a flat, extracted golf_core
@@ -607,10 +617,13 @@ def break_loops(text):
 
 
 def stability(corner):
+    stability_at(corner, codes.codes_for(corner))
+
+
+def stability_at(corner, trimmed):
     netlist = corner.netlist.read_text()
     if not has_core(netlist):
         netlist += "\n" + (ROOT / "cells/golf_core.spice").read_text()
-    trimmed = codes.codes_for(corner)
     bench = Bench(corner, netlist=break_loops(netlist))
 
     top_f = 2 ** FBITS - 1
@@ -656,8 +669,28 @@ def adc_switch(corner):
     figure("f0_shift_pct", abs(opened.f0 / closed.f0 - 1) * 100, 4)
 
 
+def crossing(corner):
+    """Our own trim search at a crossing outside CI, then start-up and stability at its codes; a
+    crossing that can't be trimmed prints trimmed = 0."""
+    bench = Bench(corner)
+    try:
+        result = bench.search()
+    except TrimError as error:
+        note(f"trim search fails: {error}")
+        figure("trimmed", 0)
+        return
+    finally:
+        bench.close()
+    print_trim(result)
+    figure("f0_mhz", result.f0 / 1e6, 5)
+    figure("q", result.q, 4)
+    figure("trimmed", 1)
+    startup_at(corner, result.fcode, result.qcode)
+    stability_at(corner, (result.fcode, result.qcode))
+
+
 BENCHES = {"trim": trim, "function_trimmed": function_trimmed, "im3": im3, "noise": noise,
-           "startup": startup, "stability": stability, "adc_switch": adc_switch}
+           "startup": startup, "stability": stability, "adc_switch": adc_switch, "crossing": crossing}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -18,8 +18,9 @@ PAIRS = NODES + (OUTPUTS,)
 RAMP_END = RAMP + 1e-6
 RAMP_STEP = 100e-9
 
-# A mismatch sample still rings by a few mV at the ramp's end; an operating point this far from
-# it, in a pair's difference or common mode, is not the state the part powered up in.
+# Most samples lie within a few mV of their operating point at the ramp's end. One this far from it,
+# in a pair's difference or common mode, may not power up there: at ss_cold a few samples' common
+# modes still settle for up to 15 us after the ramp, and the kick from the ramp shows where they go.
 MOVED = 0.025
 
 # Above this |Q| the -3 dB band spans four points of the sweep (400 a decade) or fewer, so Q rests
@@ -37,7 +38,8 @@ KICK_WINDOW = 15e-6
 KICK_STEP = 10e-9
 RINGING_LIMIT = 1e-3
 
-# Mismatch moves nodes by mV; the same circuit solved twice from the same start moves none this far.
+# Mismatch moves the resonator's and the outputs' nodes by mV; the same circuit solved twice from
+# the same start moves none this far.
 NOMINAL = 1e-4
 
 
@@ -86,12 +88,11 @@ def largest_move(before, after, pairs=PAIRS):
                for pair in pairs)
 
 
-def largest_change(first, second):
-    """Largest change of a node voltage that both sets hold (V)."""
-    shared = sorted(set(first) & set(second))
-    if not shared:
-        raise BenchError("the two sets of node voltages share no node")
-    return max(abs(_voltage(second, name) - _voltage(first, name)) for name in shared)
+def largest_change(first, second, names):
+    """Largest change of the named node voltages from one set to another (V)."""
+    if not names:
+        raise BenchError("no node named to compare")
+    return max(abs(_voltage(second, name) - _voltage(first, name)) for name in names)
 
 
 def settled_offset(time, differential, start):
@@ -306,11 +307,11 @@ def judge(corner, line):
             figure("f0_sample_mhz", resonance.f0 / 1e6, 5)
 
         # mismatch applied
-        change = largest_change(point, sample.nominal())
-        note(f"mismatch moves a node by up to {change * 1e3:.3g} mV in the operating point")
+        change = largest_change(point, sample.nominal(), sum(PAIRS, ()))
+        note(f"mismatch moves a resonator or output node by up to {change * 1e3:.3g} mV")
         if change < NOMINAL:
-            raise BenchError(f"no node moves by {NOMINAL * 1e6:.0f} uV with mismatch switched off "
-                             f"(largest {change * 1e6:.3g} uV); mismatch is not applied")
+            raise BenchError(f"no resonator or output node moves by {NOMINAL * 1e6:.0f} uV with mismatch "
+                             f"switched off (largest {change * 1e6:.3g} uV); mismatch is not applied")
 
         ringing = None
         if doubt:

@@ -7,7 +7,7 @@ import pytest
 from golf import codes, measure, mismatch
 from golf.measure import Resonance, Ringing
 from golf.ngspice import SpiceError
-from golf.testbench import BenchError, Corner
+from golf.testbench import BenchError, Corner, main
 
 # Q of the stand-in tank is this over its differential loss at node 1
 GYRATOR = 125.664e-6
@@ -33,11 +33,12 @@ def printed(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
-def kicked(corner, from_ramp=False):
+def kicked(corner):
+    """Ringing after a kick from the operating point, whatever the AC reading."""
     sample = mismatch.Sample(corner, LINE.fcode, LINE.qcode)
     try:
         sample.operating_point(sample.ramp())
-        time, differential, start = sample.kicked(from_ramp)
+        time, differential, start = sample.kicked(from_ramp=False)
     finally:
         sample.close()
     return measure.ringing(time, differential, start)
@@ -50,6 +51,7 @@ def test_lossy_sample_passes(corner, capsys):
     assert outcome.passed
     assert outcome.resonance.q == pytest.approx(10.0, rel=1e-3)
     assert outcome.resonance.f0 == pytest.approx(2.0e6, rel=1e-3)
+    assert outcome.resonance.gain == pytest.approx(1.0, rel=1e-3)
     assert outcome.offset == pytest.approx(1e-3, rel=1e-3)
     assert outcome.ringing is None
     figures = printed(capsys.readouterr().out)
@@ -148,6 +150,36 @@ def test_simulator_error_ends_the_sample(corner, capsys, cases, tmp_path, failur
     assert "pass" not in printed(capsys.readouterr().out)
 
 
+def run_by_signoff(monkeypatch, corner, table):
+    """The bench as signoff runs it, from the environment, with its own table of trimmed codes."""
+    for name, value in (("CORNER", corner.name), ("VDD", corner.vdd), ("TEMP", corner.temp),
+                        ("HEADER", corner.header), ("NETLIST", corner.netlist), ("DIR", corner.folder),
+                        ("SEED", corner.seed)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    main(lambda corner: mismatch.bench(corner, table))
+
+
+def test_simulator_error_exits_non_zero(corner, capsys, cases, tmp_path, monkeypatch):
+    table = tmp_path / "table.toml"
+    table.write_text('[[point]]\ncorner = "ss_cold"\nvdd = 1.62\nfcode = 50\nqcode = 4\nends = []\n')
+    broken = corner(q=10.0, extra=f".include {cases / 'yield_stuck_transient.spice'}\n")
+    with pytest.raises(SystemExit) as ended:
+        run_by_signoff(monkeypatch, broken, table)
+    assert ended.value.code == 1
+    output = capsys.readouterr()
+    assert "bench failed" in output.err and "imestep too small" in output.err
+    assert "pass" not in printed(output.out)
+
+
+def test_untrimmable_line_exits_zero(corner, capsys, tmp_path, monkeypatch):
+    table = tmp_path / "table.toml"
+    table.write_text('[[point]]\ncorner = "ss_cold"\nvdd = 1.62\nuntrimmable = "native Q below 4"\nends = []\n')
+    run_by_signoff(monkeypatch, corner(q=10.0), table)
+    figures = printed(capsys.readouterr().out)
+    assert figures["pass"] == 0
+    assert figures["offset_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
 def test_bench_needs_a_sample_and_its_table_line(corner, tmp_path):
     table = tmp_path / "table.toml"
     table.write_text('[[point]]\ncorner = "tt"\nvdd = 1.8\nfcode = 58\nqcode = 2\nends = []\n')
@@ -193,13 +225,15 @@ def test_largest_move_of_difference_and_common_mode(pairs):
     assert mismatch.largest_move(before, after, pairs) == pytest.approx(0.05)
 
 
-def test_largest_change_over_shared_nodes():
-    first = {"a": 0.8, "b": 0.6, "only_first": 5.0}
-    second = {"a": 0.7995, "b": 0.6002, "only_second": -5.0}
-    assert mismatch.largest_change(first, second) == pytest.approx(0.5e-3)
-    assert mismatch.largest_change(second, first) == pytest.approx(0.5e-3)
-    with pytest.raises(BenchError, match="share no node"):
-        mismatch.largest_change({"a": 1.0}, {"b": 1.0})
+def test_largest_change_over_the_named_nodes():
+    first = {"a": 0.8, "b": 0.6, "c": 5.0}
+    second = {"a": 0.7995, "b": 0.6002, "c": -5.0}
+    assert mismatch.largest_change(first, second, ("a", "b")) == pytest.approx(0.5e-3)
+    assert mismatch.largest_change(second, first, ("b", "a")) == pytest.approx(0.5e-3)
+    with pytest.raises(BenchError, match="no voltage of node d"):
+        mismatch.largest_change(first, second, ("a", "d"))
+    with pytest.raises(BenchError, match="no node named"):
+        mismatch.largest_change(first, second, ())
 
 
 def test_node_voltages_missing_or_garbled():
@@ -210,7 +244,7 @@ def test_node_voltages_missing_or_garbled():
     with pytest.raises(BenchError, match="nan"):
         mismatch.largest_move({"a": 0.8, "b": 0.8}, {"a": math.nan, "b": 0.8}, PAIRS[:1])
     with pytest.raises(BenchError, match="not a number"):
-        mismatch.largest_change({"a": None}, {"a": 0.8})
+        mismatch.largest_change({"a": None}, {"a": 0.8}, ("a",))
 
 
 def test_settled_offset_is_the_mean_after_start():

@@ -125,12 +125,28 @@ gate-line diode about the loads' Vsd. Node 1 reaches outp and outn through NMOS 
 so the ADC's sampling capacitor is not part of the tank.
 
 The measurement code is the package `golf` (trim search, AC peak with the sign of Q, two-tone
-IM3, noise integral, ringing, Tian's loop gain, and `golf/shared.py`, which lets the benches of one
-signoff run compute a trim or a two-tone run that they share only once), with its tests in `tests/`. The benches are
-`benches/function.sp` and the commands in `golf/bench.py` (the whole filter), `golf/core.py`
-(the core alone) and `golf/model_bench.py` (the model and the negative-conductance gate); the design review's table is `doc/design_review.rst`, each design failure met on
-the way is in `doc/failures.rst`, the crossing runs are in `doc/crossings.rst`, and each block's share of the IM3 product is in
+IM3, noise integral, ringing, Tian's loop gain), with its tests in `tests/`. The benches are
+`benches/function.sp` and the commands in `golf/bench.py` (the whole filter), `golf/mismatch.py`
+(the yield samples), `golf/core.py` (the core alone) and `golf/model_bench.py` (the model's block
+sweeps and the negative-conductance gate). No bench reads what another bench wrote. The design
+review's table is `doc/design_review.rst`, each design failure met on the way is in
+`doc/failures.rst`, each recorded IM3 attempt in `doc/attempts/`, the crossing runs in
+`doc/crossings.rst` (`make crossings`, outside CI), and each block's share of the IM3 product in
 `doc/im3_shares.rst` (`make im3-shares`, outside CI).
+
+## Trimmed codes
+
+A product's test sets the static pins once, and so do our benches: the codes trimmed at each point
+that a CI row judges (the five corners, and ss_cold at 1.55 V for the stretch yield) stand in
+`benches/trimmed_codes.toml`. `make trim-table` writes that file from the trim bench's own search at
+each point (about 3 minutes on 8 cores). A line holds fcode and qcode, or says untrimmable, and
+the f0 of each coarse level's bottom and top fine code at that qcode, within which f0 follows
+(1 + fine/44)^p. Every CI bench at trimmed codes reads its line and fails without one. The trim
+bench reads f0 and Q at the table's codes (rows f0 and q), then searches again and prints how far
+its search lies from the table: levels, fine steps and qcode steps apart, and the level ends' largest
+difference (project rows trim_table_*, at most 0 steps and 0.5%). A circuit change that leaves the
+table stale fails CI there. Runs outside CI (crossings, IM3 shares, plots) search for their own
+codes and print them.
 
 The core is drawn by `layout/golf_core.tcl` (`make layout`, about 7 s) from the kit's generators:
 the tank array with each node's halves mirrored and dummy units at its ends, both gyrator OTAs with
@@ -146,19 +162,20 @@ schematics.
 ## The model
 
 `golf/model.py` is the resonator's two node equations, each block a fitted odd polynomial. The
-model bench measures the blocks where they sit, at the corner and the trimmed codes: floating
+im3 bench measures the blocks where they sit (`golf/model_bench.py`), at the corner and the table's
+codes: floating
 sources hold node 1 and node 2 at a differential voltage while the CMFB sets their common mode, and
 the current through a hold is what the node's blocks draw. Each block's i(v) from -0.5 to 0.5 V is
 traced along a slow triangle in time (a DC sweep needed gmin stepping at most points), its odd part
 is fitted at rising order until the error is under 1% of full scale, and all orders then rise
 together until the model's IM3 moves by less than 0.5 dB. The linear part of both nodes is the
 admittance matrix read by AC at 2 MHz. The model integrates the two nodes in time with the IM3
-row's two tones, at the input levels of the bench's own transistor two-tone run, and prints the
-distance between the two (row model_im3). It also estimates the output noise from the nodes'
-short-circuit noise currents and prints it beside the whole filter's .noise. The bench negr reads
-each negative-conductance cell's conductance at full qcode the same way, for the planted fault of
-the pair wired as diodes. `make im3-plot` draws IM3 against tone level from the model bench's
-records of the last `make signoff`.
+row's two tones, at the input levels of the im3 bench's own transistor two-tone run, and the bench
+prints the distance between the two (row model_im3). The noise bench estimates the output noise
+from the nodes' short-circuit noise currents through the same linear part and prints it beside the
+whole filter's .noise. The bench negr reads each negative-conductance cell's conductance at full
+qcode the same way, for the planted fault of the pair wired as diodes. `make im3-plot` draws IM3
+against tone level from the im3 bench's records of the last `make signoff`.
 
 ## Setting up and running
 
