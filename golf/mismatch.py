@@ -179,8 +179,7 @@ class Sample:
         # No circuit is used again once the next is sourced, and one left loaded doubles the
         # next source's cost (most of it in the kernel, mapping fresh memory).
         if self.session.circuits:
-            self.session.command("remcirc")
-            self.session.circuits -= 1
+            self.session.remove_circuit()
         self.session.source(path)
         self._set_codes()
 

@@ -256,6 +256,13 @@ class Session:
         self.circuits += 1
         return output
 
+    def remove_circuit(self):
+        """Remove the current circuit; the one sourced before it, if any, becomes current."""
+        if self.circuits == 0:
+            raise SpiceError("no circuit to remove")
+        self.command("remcirc")
+        self.circuits -= 1
+
     def plots(self):
         library = self._open()
         return library.strings(library.handle.ngSpice_AllPlots())

@@ -224,7 +224,10 @@ class Bench:
         if not stimulus.ramp:
             self.set_codes(0, 0)
             self.session.run("op")
-            self.session.source(deck(corner, stimulus, netlist, operating_nodes(self.session), klu=klu))
+            nodesets = operating_nodes(self.session)
+            # a circuit left loaded slows the next source
+            self.session.remove_circuit()
+            self.session.source(deck(corner, stimulus, netlist, nodesets, klu=klu))
 
     def close(self):
         self.session.close()

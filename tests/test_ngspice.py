@@ -170,3 +170,14 @@ def test_failed_start_leaves_no_session_open():
     with pytest.raises(SpiceError, match="no such command"):
         Session().start(["frobnicate"])
     Session().start().close()
+
+
+def test_removed_circuit_leaves_the_one_before(spice, cases):
+    spice.source(cases / "rlc_tank.cir")
+    spice.source(cases / "floating_node.cir")
+    spice.remove_circuit()
+    spice.run("ac dec 10 1meg 4meg")
+    assert "v(out)" in spice.vectors() or "out" in spice.vectors()
+    spice.remove_circuit()
+    with pytest.raises(SpiceError, match="no circuit to remove"):
+        spice.remove_circuit()
