@@ -113,7 +113,11 @@ through the peak only for a stable resonator. A code whose DC point shows more t
 differential offset at either node counts as latched. A trim that measures magnitude alone should
 confirm that the output decays at the chosen codes.
 
-The trim that every command bench runs goes as follows:
+A product's test runs the trim once and sets the static pins, and so do our benches: the codes of
+each corner of the rows (and ss_cold at 1.55 V) stand in the table of trimmed codes, which
+``make trim-table`` writes from the trim bench's own search. The trim bench runs the search again at
+every corner in CI and fails when its codes or the table's level ends differ. The search goes as
+follows:
 
 1. Set qcode to 0. For each coarse level, measure f0 at fine 0 and at fine 31. Leave out a level
    where no resonance can be read (the narrow levels at slow and hot corners).
@@ -211,11 +215,13 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 1583494,
-``signoff run signoff/golf.toml``) with the core extracted: golf_core as drawn, extracted with capacitance, and the
-other blocks as schematics with estimated wire loads. signoff's own table (build/signoff/golf/spec)
-labels these rows "schematic", the kind "models" configuration's word for the run; the netlist it
-gave the benches holds the flat extracted golf_core. Each corner's codes are trimmed by the bench.
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 5c6084f,
+``signoff run signoff/golf.toml``; the commits after it change documents only) with the core
+extracted: golf_core as drawn, extracted with capacitance, and the other blocks as schematics with
+estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
+the kind "models" configuration's word for the run; the netlist it gave the benches holds the flat
+extracted golf_core. Each corner's codes come from the table of trimmed codes
+(benches/trimmed_codes.toml), which the trim bench holds to its own search at every corner.
 The margin is the worst figure's distance from the limit.
 
 .. list-table::
@@ -348,15 +354,15 @@ The margin is the worst figure's distance from the limit.
      - 0.024
      - 0.024
      - 1.98 %
-   * - model IM3 against transistors, dB (model)
+   * - model IM3 against transistors, dB (im3)
      - <= 3
-     - 0.44
+     - 0.43
      - 0.38
      - 0.20
-     - 1.02
-     - 0.18
-     - 1.02
-     - 1.98 dB
+     - 1.01
+     - 0.23
+     - 1.01
+     - 1.99 dB
    * - cancelled conductance a side, full qcode, uS (negr)
      - >= 2
      - 10.4
@@ -369,27 +375,32 @@ The margin is the worst figure's distance from the limit.
 
 The supply row is judged at tt alone; the other corners' currents are shown in brackets. The
 cancelled-conductance row is the project's own: it guards the cross-coupled pairs, and its limit is
-the plan's least gm a device. The IM3 transient runs with a 5 ns step.
+the plan's least gm a device. The IM3 transient runs with a 5 ns step for 47.5 us after the tones
+start, and the tones and their products are fitted over three windows of 25 us, 5 us apart from
+12.5 us on; the last gives the figures, and the three agree within 0.033 dB at every corner (0.025,
+0.021, 0.001, 0.023 and 0.033 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot). The table's codes are
+those of the trim bench's own search at every corner: no level, fine step or qcode step apart, and
+level ends within 0.00003%.
 
 Beside the rows, the same run gives:
 
 ==============================================  ==========  ==========  ==========  ==========  ==========
 figure (bench)                                  tt          ss_cold     ss_hot      ff_cold     ff_hot
 ==============================================  ==========  ==========  ==========  ==========  ==========
-trimmed fcode, qcode (trim)                     58, 2       50, 4       115, 2      8, 4        59, 4
+fcode, qcode from the table (trim)              58, 2       50, 4       115, 2      8, 4        59, 4
 native Q at qcode 0 (trim)                      7.02        6.71        7.69        5.96        6.22
 f0 at the working levels' ends, qcode 0, MHz    1.34, 2.78  1.41, 2.91  1.28, 2.13  1.86, 3.82  1.34, 2.80
 gain at f0, dB (trim)                           -0.48       -0.30       -0.50       -0.22       +0.14
 least saturation margin, mV (startup)           62.9        108.8       86.5        117.4       35.2
+least margin of the PMOS loads, mV (startup)    254.9       117.3       119.7       509.6       433.5
 vcm, V (startup, steady supplies)               1.212       1.236       1.153       1.216       1.177
 output common mode, V (startup, same)           0.507       0.458       0.462       0.490       0.534
 ==============================================  ==========  ==========  ==========  ==========  ==========
 
 At ss_hot the 6-unit level shows no resonance at qcode 0 and is left out, so the f0 range starts at
 the 9-unit level. The least saturation margin is a gyrator tail finger's at every corner. The loads
-keep 255 mV above their vdsat at tt, 117 at ss_cold, 120 at ss_hot, 510 at ff_cold and 434 mV at
-ff_hot (operating points of the extracted core at the trimmed codes, scratch bench), against the
-59 mV peak of the two tones on each side of node 1.
+keep 117.3 mV or more above their vdsat, against the 59 mV peak of the two tones on each side of
+node 1.
 
 The gyrator core alone (signoff/golf_core.toml) passes DRC with no error and LVS against its
 schematic (276 devices and 20 ports), and its extracted netlist trims to a Q from 9.67 to 10.06 at
@@ -399,34 +410,40 @@ Yield
 -----
 
 The yield row takes 50 mismatch samples with fixed seeds at 1.62 V, ss, -40 C (yield bench, same
-run, extracted core). Each sample runs at the codes trimmed on the nominal circuit (fcode 50, qcode
-4, Q 10.25), as a part trimmed once at test would.
+run, extracted core). Each sample runs at the table's codes for that point, trimmed on the nominal
+part (fcode 50, qcode 4, Q 10.25), as a part trimmed once at test would. A sample takes its
+operating point from a supply ramp, reads Q and its sign from the AC phase through the peak, and
+runs a kicked transient only where that reading is unclear (an operating point more than 25 mV from
+the ramp's end, no readable peak, or |Q| above 40); it passes with Q from 7 to 14 and, where kicked,
+a ringing that decays under 1 mV.
 
 ===========================================  =====================================
 figure                                        value
 ===========================================  =====================================
 samples with Q from 7 to 14 and no ringing    50 of 50 (row limit 0.92, so 46)
-Q over the samples                            7.57 to 13.09
+Q over the samples                            7.57 to 13.08
 f0 over the samples                           1.939 to 2.080 MHz
-static output offset, 20 us after the ramp    -5.8 to +6.6 mV
-worst decay of a kick, 15 us on               growth 0.011, peak 0.015 mV
+static output offset at the operating point   -5.8 to +6.6 mV
+samples kicked                                2 of 50, growth 0.013 and 0.016,
+                                              ringing 0.0004 and 0.057 mV
 at 1.55 V (stretch row)                       36 of 50 (0.72); nominal trimmed to
                                               fcode 50, qcode 19, Q 9.76, native Q 4.73;
-                                              Q over the samples 4.62 to 23.73
+                                              Q over the samples 4.62 to 23.72;
+                                              3 of 50 kicked
 ===========================================  =====================================
 
 At the nominal circuit's codes, f0 spreads beyond the f0 row's 2% over mismatch; each part is
 trimmed on its own response. The start-up row judges the nominal circuit, as the specification
 sets it (0.003 mV); a real part adds its static offset, up to 6.6 mV over these samples, which the
-ADC's offset calibration must take.
+ADC's offset calibration must take. A sample costs about 6 CPU seconds without a kick (12 samples
+of ``signoff sim signoff/golf.toml yield --corner ss_cold --samples 6``, less the run's set-up).
 
 Curves
 ------
 
 The first three are made by doc/plots.py (``make plots``) from trim runs of the same circuit, core
 extracted, whose trimmed codes and figures equal the CI run's; the fourth by doc/im3_level.py
-(``make im3-plot``) from the model bench's records of a signoff run of the same circuit, whose model
-figures equal the CI run's.
+(``make im3-plot``) from the im3 bench's records of the same CI run.
 
 .. image:: response.png
 
@@ -445,7 +462,7 @@ Output noise density of outp-outn at the trimmed codes, 1 and 3 MHz marked.
 .. image:: im3_level.png
 
 IM3 against the output tone from the model of each corner (lines; a long record, model only), with
-the transistor two-tone runs as dots (model bench) and squares (20 and 100 mV input scale at tt, run
+the transistor two-tone runs as dots (im3 bench) and squares (20 and 100 mV input scale at tt, run
 by the plot script). By the model, IM3 meets -40 dBc up to a tone of 37.6 mV at tt, 27.0 at
 ss_cold, 32.0 at ss_hot, 29.7 at ff_cold and 46.3 mV at ff_hot.
 
@@ -466,8 +483,8 @@ The drawn core, 333 by 276 um.
 The model
 ---------
 
-The model (golf/model.py) is the gyrator's two node equations. The model bench (golf/model_bench.py)
-measures the blocks where they sit, at each corner and its trimmed codes, on the extracted core:
+The model (golf/model.py) is the gyrator's two node equations. The im3 bench (with
+golf/model_bench.py) measures the blocks where they sit, at each corner and its trimmed codes, on the extracted core:
 floating sources hold node 1 and node 2 at a differential voltage while the CMFB sets their common
 mode, and the current through a hold is what the node's blocks draw. Each block's i(v) from -0.5 to
 0.5 V is traced along a slow triangle in time, and its odd part is fitted with an odd polynomial.
@@ -477,7 +494,7 @@ part of both nodes is their admittance matrix from AC at 2 MHz; each block adds 
 beyond its slope. Cross terms between the two nodes inside one block, and the correlation of the
 two nodes' noise, are left out.
 
-Fit orders (model bench, same run): the 1% rule gives the first order of each block, and all orders
+Fit orders (im3 bench, same run): the 1% rule gives the first order of each block, and all orders
 then rose together by two until the model's IM3 moved by less than 0.5 dB.
 
 =======  ======  ==========  ==========  ======  ========
@@ -490,27 +507,28 @@ ff_cold  7       7           7           13      7
 ff_hot   7       7           7           9       7
 =======  ======  ==========  ==========  ======  ========
 
-Model against transistors (model bench, same run). Both take the im3 bench's corrected input
-levels in one transistor two-tone run.
+Model against transistors (im3 bench, same run), at the input levels of the bench's own transistor
+two-tone run; the model's noise is the noise bench's, beside its .noise.
 
 =======  =========  ================  =========  ========  ==========  ===========
 corner   f0, Q      transistor IM3    model IM3  distance  model       filter
          (model)    (output tones)                         noise       .noise
 =======  =========  ================  =========  ========  ==========  ===========
-tt       2.000,     -35.56 dBc        -35.12     0.44 dB   199.4 uV    199.4 uV
-         9.62       (49.9, 49.9 mV)
-ss_cold  2.004,     -30.10 dBc        -29.72     0.38 dB   171.1 uV    171.1 uV
-         10.24      (49.7, 49.6 mV)
-ss_hot   1.997,     -31.99 dBc        -32.20     0.20 dB   192.6 uV    192.6 uV
-         9.76       (49.8, 49.8 mV)
-ff_cold  2.001,     -32.15 dBc        -31.12     1.02 dB   197.2 uV    197.1 uV
-         9.84       (49.8, 49.8 mV)
-ff_hot   1.999,     -38.78 dBc        -38.60     0.18 dB   236.8 uV    236.8 uV
-         10.02      (50.0, 50.0 mV)
+tt       2.000,     -35.56 dBc        -35.13     0.43 dB   199.4 uV    199.4 uV
+         9.62       (49.8, 50.1 mV)
+ss_cold  2.004,     -30.12 dBc        -29.74     0.38 dB   171.0 uV    171.1 uV
+         10.24      (49.6, 49.9 mV)
+ss_hot   1.997,     -32.00 dBc        -32.20     0.20 dB   192.6 uV    192.6 uV
+         9.76       (49.7, 50.0 mV)
+ff_cold  2.001,     -32.15 dBc        -31.14     1.01 dB   197.1 uV    197.1 uV
+         9.84       (49.7, 50.0 mV)
+ff_hot   1.999,     -38.78 dBc        -38.56     0.23 dB   236.8 uV    236.8 uV
+         10.02      (49.8, 50.2 mV)
 =======  =========  ================  =========  ========  ==========  ===========
 
 The model's noise runs the nodes' short-circuit noise currents (.noise with both nodes held)
-through its own node equations, adds the followers' own noise, and integrates from 1 to 3 MHz.
+through the linear part of its node equations, adds the followers' own noise, and integrates from
+1 to 3 MHz.
 GOLF has no clocked block, so .noise covers it; ngspice's transient is noiseless, and no noise was
 simulated in time.
 
@@ -522,16 +540,14 @@ What is not met
 ---------------
 
 - **IM3**, -40 dBc at 50 mV a tone: -30.1 to -38.8 dBc over the corners (im3 bench, same run),
-  missed by 1.2 to 9.9 dB; the stretch row (-46 dBc) too. Four recorded attempts and the
-  dynamic-range budget are in Design failures ("IM3 and noise, the four recorded attempts",
-  "Dynamic-range budget"). The best figures per corner were -41.6 dBc at tt (attempt 2, at 319 uA,
-  over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot (attempt 1), -36.2 at ff_cold
-  and -44.5 at ff_hot (attempt 2). Against the landing before this one, ss_hot is 0.9 dB and ff_cold
-  0.65 dB worse. Within 240 uA at tt and at 1.62 V, the pairs' overdrive and the loads' noise bound
-  the range; the plain pairs carry 84 to 91% of the product on the schematics (IM3 product by
-  block). The lock records the row as out of reach, but signoff reads those records as files and
-  stops the row with an error, so it stands in signoff/pending with a reason that starts with
-  "tool:".
+  missed by 1.2 to 9.9 dB; the stretch row (-46 dBc) too. The sign-off prints the row as unmet and
+  recorded out of reach on four attempts, each with its own record (IM3 attempts 1 to 4), with the
+  dynamic-range budget in Design failures. The best figures per corner were -41.6 dBc at tt
+  (attempt 2, at 319 uA, over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot
+  (attempt 1), -36.2 at ff_cold and -44.5 at ff_hot (attempt 2). Attempt 4, the present circuit, is
+  0.9 dB worse at ss_hot and 0.65 dB worse at ff_cold than attempt 3 with the core extracted. Within
+  240 uA at tt and at 1.62 V, the pairs' overdrive and the loads' noise bound the range; the gyrator
+  pairs carry 84.1 to 91.4% of the product on the schematics (IM3 product by block).
 - **Yield at 1.55 V** (stretch): 0.72 against 0.92.
 - **Crossing** of slow devices with low R and C at 1.62 V and -40 C: native Q 3.55 at the only
   level that reaches 2 MHz, below the trim's floor of 4 (Crossings).

@@ -172,8 +172,9 @@ Attempt 1 is the first landing (signoff run on the schematics). Attempts 2 and 3
 scratch driver around the same bench functions on the schematics, one corner a process. Attempt 3
 landed, and its row with the core extracted comes from the CI run of that landing (commit 441a9a3),
 where the core's wiring capacitance moved the trim at tt to the 13-unit level with less tail
-current. Attempt 4 is this landing, from ``signoff run signoff/golf.toml`` with the core extracted
-(im3 and noise benches).
+current. Attempt 4 is the present circuit, from ``signoff run signoff/golf.toml`` in the CI run of
+commit 5c6084f with the core extracted (im3 and noise benches). Each attempt has its own record
+under doc/attempts/, which the sign-off reads for the row's out-of-reach standing.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +223,8 @@ Dynamic-range budget
 IM3 follows 40 log of the pairs' effective overdrive, the tail current over one side's gm, within
 about 1.5 dB over the corners below. The tail current is the design ratio at the trimmed fine code
 (0.98 uA a finger times 1 + fine/44, 56 fingers), one side's gm is twice the OTA's transconductance
-that the model bench reads at 2 MHz, and IM3 is the im3 bench's, all from the signoff run of attempt
-4. The tail that -40 dBc needs scales the overdrive by the IM3 shortfall over 40 dB a decade.
+that the im3 bench reads at 2 MHz for the model, and IM3 is the im3 bench's, all from the CI run of
+commit 5c6084f (attempt 4). The tail that -40 dBc needs scales the overdrive by the IM3 shortfall over 40 dB a decade.
 
 =======  =========  ==========  ===========  ==========  ===========  =====================
 corner   fcode      tail (uA)   gm a side    overdrive   IM3 (dBc)    -40 dBc needs
@@ -241,8 +242,8 @@ input OTA, the followers and the CMFBs (228.7 uA with 87.3 uA a tail, startup be
 margin a tail can have about 90 uA, 0.60 V of overdrive and -36 dBc; -40 dBc there needs 113 uA a
 tail and about 280 uA from the supply. At ss_cold the tail would need 137 uA, beyond the fine
 code's top (94 uA) on any level that reaches 2 MHz, and a higher overdrive lifts vcm and the pairs'
-sources at 1.62 V, where the loads already keep only 117 mV above their vdsat (operating point at
-the trimmed codes). The noise row, 236.8 uV at ff_hot, holds the loads at W/L = 9: wider loads give
+sources at 1.62 V, where the loads already keep only 117.3 mV above their vdsat (startup bench,
+same run). The noise row, 236.8 uV at ff_hot, holds the loads at W/L = 9: wider loads give
 the slow corners headroom and miss it, as attempt 2 did (285.1 uV). Closing IM3 would need more
 supply current, a higher supply or a linearised OTA, which the specification rules out (plain
 pairs). The best figure at each corner over the four attempts: tt -41.6 dBc (attempt 2, 319 uA),

@@ -9,9 +9,11 @@ not part of ``make check``.
 
 How the split is made
 ---------------------
-The bench is the im3 bench's: the whole filter as schematics under the corner's model header, the
-trim search, and input levels corrected until both output tones lie within 2% of 50 mV, read over
-the same 50 us window after 20 us of settling. In the last two-tone run we save, for every fet with
+The bench is the im3 bench's deck: the whole filter as schematics under the corner's model header,
+our own trim search (the table of trimmed codes holds the extracted core's codes), and input levels
+corrected until both output tones lie within 2% of 50 mV, read over a coherent 50 us window after
+20 us of settling on a 2 ns step. ``make im3-shares`` on the circuit of the CI run of commit 5c6084f
+gave every table below again, figure for figure, and again could not trim ss_hot. In the last two-tone run we save, for every fet with
 its drain, gate or source on node 1, node 2 or the output, its channel current (``id``), the
 charges of its drain, gate and source (``qd``, ``qg``, ``qs``) and its ``vgs``, ``vds`` and
 ``vbs``. Each record's phasor at 1.94 MHz comes from a least-squares fit over the window (the two

@@ -105,8 +105,9 @@ def load(run, scratch, names=CORNERS):
         log_text = _read(log)
         temp = _number(header_text, r"^\.temp\s+(\S+)\s*$", header, "'.temp'")
         vdd = _number(header_text, r"^\.param\s+vdd\s*=\s*(\S+)\s*$", header, "'.param vdd'")
-        fcode = _code(log_text, "fcode", FBITS, log)
-        qcode = _code(log_text, "qcode", QBITS, log)
+        # the trim bench's own search, not the table it is held to
+        fcode = _code(log_text, "search_fcode", FBITS, log)
+        qcode = _code(log_text, "search_qcode", QBITS, log)
         work = scratch / name
         work.mkdir(parents=True, exist_ok=True)
         corner = Corner(name=name, vdd=vdd, temp=temp, header=header.resolve(),

@@ -248,6 +248,17 @@ def rejection_db(t, v, f_pass, f_rejects, t_start, t_stop):
     return float(np.min(ratios))
 
 
+def _intermodulation(a1, a2, a_low, a_high):
+    """The larger product against the mean of the two tones."""
+    carrier = 0.5 * (a1 + a2)
+    if carrier == 0:
+        raise MeasureError("no signal at either tone")
+    worst = max(a_low, a_high)
+    im3_dbc = 20.0 * np.log10(worst / carrier) if worst > 0 else -np.inf
+    return Intermodulation(a1=float(a1), a2=float(a2), a_low=float(a_low), a_high=float(a_high),
+                           im3_dbc=float(im3_dbc))
+
+
 def im3(t, v, f1, f2, t_start, t_stop):
     """Two-tone third-order intermodulation from an FFT over a coherent window.
 
@@ -284,15 +295,7 @@ def im3(t, v, f1, f2, t_start, t_stop):
     _, samples = _resample(t, v, t_start, t_stop, count, endpoint=False)
     spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2.0 / count
 
-    a1, a2 = spectrum[k1], spectrum[k2]
-    a_low, a_high = spectrum[k_low], spectrum[k_high]
-    carrier = 0.5 * (a1 + a2)
-    if carrier == 0:
-        raise MeasureError("no signal at either tone")
-    worst = max(a_low, a_high)
-    im3_dbc = 20.0 * np.log10(worst / carrier) if worst > 0 else -np.inf
-    return Intermodulation(a1=float(a1), a2=float(a2), a_low=float(a_low), a_high=float(a_high),
-                           im3_dbc=float(im3_dbc))
+    return _intermodulation(spectrum[k1], spectrum[k2], spectrum[k_low], spectrum[k_high])
 
 
 def im3_fit(t, v, f1, f2, t_start, t_stop):
@@ -310,13 +313,7 @@ def im3_fit(t, v, f1, f2, t_start, t_stop):
     if min(low, high, *fifth) <= 0:
         raise MeasureError(f"a product of {f1:.6g} and {f2:.6g} Hz falls at or below 0 Hz")
     a1, a2, a_low, a_high, *_ = _tone_fit(t, v, [f1, f2, low, high, *fifth], t_start, t_stop)
-    carrier = 0.5 * (a1 + a2)
-    if carrier == 0:
-        raise MeasureError("no signal at either tone")
-    worst = max(a_low, a_high)
-    im3_dbc = 20.0 * np.log10(worst / carrier) if worst > 0 else -np.inf
-    return Intermodulation(a1=float(a1), a2=float(a2), a_low=float(a_low), a_high=float(a_high),
-                           im3_dbc=float(im3_dbc))
+    return _intermodulation(a1, a2, a_low, a_high)
 
 
 # Noise

@@ -7,8 +7,8 @@ import numpy as np
 from golf import codes, measure
 from golf.measure import MeasureError
 from golf.ngspice import Session
-from golf.testbench import (DEFAULT_FCODE, DEFAULT_QCODE, FBITS, LATCHED, NODES, QBITS, RAMP, SWEEP, SWITCHED,
-                            BenchError, Stimulus, bits, deck, figure, main, note)
+from golf.testbench import (DEFAULT_FCODE, DEFAULT_QCODE, FBITS, LATCHED, NODES, QBITS, RAMP, SWITCHED,
+                            BenchError, Stimulus, bits, deck, figure, main, note, response)
 from golf.trim import Unstable
 
 OUTPUTS = ("outp", "outn")
@@ -211,12 +211,7 @@ class Sample:
         return self._nodes(0)
 
     def response(self):
-        """Differential AC response from the source to outp-outn."""
-        self.session.run(SWEEP)
-        frequency = np.real(self.session.vector("frequency"))
-        output = self.session.vector("v(outp)") - self.session.vector("v(outn)")
-        source = self.session.vector("v(ip)") - self.session.vector("v(in)")
-        return frequency, output / source
+        return response(self.session)
 
     def nominal(self):
         """Node voltages of the steady deck's operating point with mismatch switched off.

@@ -207,6 +207,15 @@ def operating_nodes(session):
             if "#" not in name and not name.startswith("@") and not SWITCHED.search(name)}
 
 
+def response(session):
+    """Differential AC response of a bench deck from the source to outp-outn."""
+    session.run(SWEEP)
+    frequency = np.real(session.vector("frequency"))
+    output = session.vector("v(outp)") - session.vector("v(outn)")
+    source = session.vector("v(ip)") - session.vector("v(in)")
+    return frequency, output / source
+
+
 class Bench:
     """One ngspice session on the bench deck."""
 
@@ -238,12 +247,7 @@ class Bench:
                 self.session.alter(f"vbit_{prefix}{index}", float(bit))
 
     def response(self):
-        """Differential AC response from the source to outp-outn."""
-        self.session.run(SWEEP)
-        frequency = np.real(self.session.vector("frequency"))
-        output = self.session.vector("v(outp)") - self.session.vector("v(outn)")
-        source = self.session.vector("v(ip)") - self.session.vector("v(in)")
-        return frequency, output / source
+        return response(self.session)
 
     def latched(self):
         """Whether the DC point holds a differential offset that only a latch can make."""

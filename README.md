@@ -46,9 +46,10 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
-come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 1583494),
-with the core drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads,
-at the corner named, codes trimmed by the bench. The corners are tt (1.8 V, 27 C), ss_cold and
+come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 5c6084f;
+the commits after it change documents only), with the core drawn and extracted (capacitance only)
+and the other blocks as schematics with estimated wire loads, at the corner named and the codes of
+the table of trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R
 and C).
 
@@ -59,7 +60,9 @@ and C).
 | f0 after trim (MHz) | 1.96 to 2.04 | 1.999 | 2.004 | 1.996 | 2.000 | 1.999 | trim |
 | Q after trim | 8 to 12 | 9.63 | 10.25 | 9.77 | 9.84 | 10.02 | trim |
 | native Q (qcode 0) | 4 to 8 (plan) | 7.02 | 6.71 | 7.69 | 5.96 | 6.22 | trim |
-| trimmed fcode, qcode | | 58, 2 | 50, 4 | 115, 2 | 8, 4 | 59, 4 | trim |
+| fcode, qcode from the table of trimmed codes | | 58, 2 | 50, 4 | 115, 2 | 8, 4 | 59, 4 | trim |
+| trim search against the table: levels, fine and qcode steps apart | 0 (ours) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | trim |
+| trim search against the table: level ends (%) | <= 0.5 (ours) | 0.00002 | 0.00001 | 0.00002 | 0.00002 | 0.00002 | trim |
 | f0 at the ends of the working levels, qcode 0 (MHz) | | 1.34, 2.78 | 1.41, 2.91 | 1.28, 2.13 | 1.86, 3.82 | 1.34, 2.80 | trim |
 | gain at f0 (dB) | | -0.48 | -0.30 | -0.50 | -0.22 | +0.14 | trim |
 | IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.6 | -30.1 | -32.0 | -32.1 | -38.8 | im3 |
@@ -70,33 +73,36 @@ and C).
 | supply current against steady supplies (%) | <= 5 | 0.0006 | 0.0004 | 0.0000 | 0.0005 | 0.0006 | startup |
 | supply current, iref included (uA) | <= 240 at tt | 228.7 | 204.1 | 211.5 | 179.8 | 234.0 | startup |
 | least saturation margin, conducting signal path (mV) | | 62.9 | 108.8 | 86.5 | 117.4 | 35.2 | startup |
+| least saturation margin of the PMOS loads (mV) | | 254.9 | 117.3 | 119.7 | 509.6 | 433.5 | startup |
 | CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 61.9 | 66.7 | 67.1 | 58.2 | 57.7 | stability |
 | f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.020 | 0.014 | 0.024 | 0.015 | 0.024 | adc_switch |
 | yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
 | yield at 1.55 V (stretch) | >= 0.92 | | 0.72 | | | | yield |
 | static output offset over the 50 samples (mV) | | | -5.8 to +6.6 | | | | yield |
-| model IM3 against transistors, same levels (dB) | <= 3 | 0.44 | 0.38 | 0.20 | 1.02 | 0.18 | model |
-| transistor IM3 of the model bench, im3's levels (dBc) | | -35.6 | -30.1 | -32.0 | -32.1 | -38.8 | model |
-| model IM3 at the same levels (dBc) | | -35.1 | -29.7 | -32.2 | -31.1 | -38.6 | model |
-| model noise against .noise, 1 to 3 MHz (uV rms) | | 199.4, 199.4 | 171.1, 171.1 | 192.6, 192.6 | 197.2, 197.1 | 236.8, 236.8 | model |
+| IM3 of the record's three 25 us windows, largest difference (dB) | | 0.025 | 0.021 | 0.001 | 0.023 | 0.033 | im3 |
+| model IM3 against transistors, same levels (dB) | <= 3 | 0.43 | 0.38 | 0.20 | 1.01 | 0.23 | im3 |
+| model IM3 at the transistor run's levels (dBc) | | -35.1 | -29.7 | -32.2 | -31.1 | -38.6 | im3 |
+| model noise against .noise, 1 to 3 MHz (uV rms) | | 199.4, 199.4 | 171.0, 171.1 | 192.6, 192.6 | 197.1, 197.1 | 236.8, 236.8 | noise |
 | cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 10.4 | 11.6 | 8.1 | 13.7 | 9.5 | negr |
 
 The supply row is judged at tt alone, and the supply current at tt leaves 4.7% of its limit. At
-ss_cold the 50 samples hold Q from 7.57 to 13.09 and f0 from 1.939 to 2.080 MHz at the nominal
-sample's codes; at 1.55 V (the stretch row) the nominal sample trims to fcode 50, qcode 19 (native
+ss_cold the 50 samples hold Q from 7.57 to 13.08 and f0 from 1.939 to 2.080 MHz at the nominal
+part's codes; at 1.55 V (the stretch row) the nominal part trims to fcode 50, qcode 19 (native
 Q 4.73) and 36 of the 50 samples pass. The gyrator core alone (signoff/golf_core.toml, bench core,
 extracted) trims to a Q inside 8 to 12 at tt, ss_cold and ff_hot, and its layout passes DRC and LVS:
 that configuration signs off.
 
 The model's orders and its IM3 against tone level are in the datasheet. The IM3 transient runs with
-a 5 ns step.
+a 5 ns step for 47.5 us after the tones start: a fit of the tones and their products over three
+windows of 25 us, 5 us apart from 12.5 us on, whose IM3 agrees within 0.033 dB at every corner; the
+last window gives the figures.
 
-IM3 is the design's principal risk and stands out of reach on four recorded attempts, with the
-dynamic-range budget, in doc/failures.rst; each block's share of the product is in
-doc/im3_shares.rst. The trim takes the narrowest pair level that brackets 2 MHz, so the pairs run
+IM3 is the design's principal risk and stands out of reach on four recorded attempts (doc/attempts/,
+the dynamic-range budget in doc/failures.rst), which the sign-off prints as such; each block's share
+of the product is in doc/im3_shares.rst. The trim takes the narrowest pair level that brackets 2 MHz, so the pairs run
 the most current per gm that the codes allow, but within 240 uA at tt and at 1.62 V the pairs'
 overdrive and the loads' noise bound the range: IM3 meets -35 dBc at tt and ff_hot and misses
--40 dBc by 1.2 to 9.9 dB. One of the six crossings (slow devices with low R and C at 1.62 V and
+-40 dBc by 1.2 to 9.9 dB. One of the five crossings (slow devices with low R and C at 1.62 V and
 -40 C) fails the trim, as doc/crossings.rst records. Everything open stands in `signoff/pending`.
 
 ## Design notes
@@ -187,8 +193,9 @@ Two commands set everything up on a fresh machine and run the work:
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ (golf.toml for the whole filter, golf_core.toml for the drawn core) |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
-what the project uses and calls `make check`; its last run, in a fresh clone of commit 1583494 with an
-empty HOME, took 20 min 59 s on 8 cores and 143.9 CPU minutes. The datasheet's curves come from
+what the project uses and calls `make check`; its last run, in a fresh clone of commit 5c6084f with an
+empty HOME, took 10 min 5 s on 8 cores and 64.2 CPU minutes. `make trim-table` writes the table of
+trimmed codes again after a circuit change, and `make crossings` runs the crossings. The datasheet's curves come from
 `make plots` (trim runs at every corner, then doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
 is part of CI.
 
