@@ -166,8 +166,8 @@ and a single 2 MHz channel, and changed the parts below.
        (M3 to M6, a = 2) for linearity. M1 and M2 are 16 um wide at L = 0.35 um, for Gm = 100 uS at
        a tail current of 56 uA (4.3.1).
      - Plain NMOS pair (L = 6 um) with PMOS current-source loads, no degeneration.
-     - The specification asks for plain pairs. The price is linearity. The gyrator pairs make 79.5
-       to 87.6% of the IM3 product on the schematics (IM3 product by block), and the IM3 row is out
+     - The specification asks for plain pairs. The price is linearity. The gyrator pairs make 84.1
+       to 91.4% of the IM3 product on the schematics (IM3 product by block), and the IM3 row is out
        of reach. The long channel keeps the pairs' flicker noise down (Design failures, "Flicker
        noise of the gyrator pairs").
    * - frequency control

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -349,10 +350,13 @@ def print_trim(result, prefix=""):
 
 
 def main(body):
-    """Run a bench body with the corner from signoff; any failure exits non-zero."""
+    """Run a bench body with the corner from signoff; any failure exits non-zero. The process's CPU
+    time, ngspice's included, is printed at the end."""
     try:
         corner = Corner.from_environment()
         body(corner)
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        note(f"CPU time of this run: {usage.ru_utime + usage.ru_stime:.1f} s")
     except (BenchError, SpiceError, trim.TrimError, trim.Unstable, measure.MeasureError) as error:
         print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr, flush=True)
         sys.exit(1)
