@@ -215,7 +215,7 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 5c6084f,
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 6a524b5,
 ``signoff run signoff/golf.toml``; the commits after it change documents only) with the core
 extracted: golf_core as drawn, extracted with capacitance, and the other blocks as schematics with
 estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
@@ -435,8 +435,10 @@ at 1.55 V (stretch row)                       36 of 50 (0.72); nominal trimmed t
 At the nominal circuit's codes, f0 spreads beyond the f0 row's 2% over mismatch; each part is
 trimmed on its own response. The start-up row judges the nominal circuit, as the specification
 sets it (0.003 mV); a real part adds its static offset, up to 6.6 mV over these samples, which the
-ADC's offset calibration must take. A sample costs about 6 CPU seconds without a kick (12 samples
-of ``signoff sim signoff/golf.toml yield --corner ss_cold --samples 6``, less the run's set-up).
+ADC's offset calibration must take. A sample costs 8.7 CPU seconds on average at 1.62 V and 8.9 at
+1.55 V in the same CI run, kicks included, with 8 runs sharing 8 cores; alone, about 6 CPU seconds
+without a kick (12 samples of ``signoff sim signoff/golf.toml yield --corner ss_cold --samples 6``,
+less the run's set-up).
 
 Curves
 ------
@@ -464,17 +466,18 @@ Output noise density of outp-outn at the trimmed codes, 1 and 3 MHz marked.
 IM3 against the output tone from the model of each corner (lines; a long record, model only), with
 the transistor two-tone runs as dots (im3 bench) and squares (20 and 100 mV input scale at tt, run
 by the plot script). By the model, IM3 meets -40 dBc up to a tone of 37.6 mV at tt, 27.0 at
-ss_cold, 32.0 at ss_hot, 29.7 at ff_cold and 46.3 mV at ff_hot.
+ss_cold, 32.1 at ss_hot, 29.7 at ff_cold and 46.2 mV at ff_hot (read between the plotted levels).
 
 =========================  =========================  ==============
 tt, codes 58/2, a tone     model                      transistors
 =========================  =========================  ==============
-20.6 mV                    -50.3 dBc                  -50.8 dBc
-49.9 mV                    -35.1 dBc                  -35.6 dBc
-91.7 mV                    -24.9 dBc (at 93.0 mV)     -25.6 dBc
+20.6 mV                    -50.2 dBc                  -50.8 dBc
+49.9 mV                    -35.1 dBc (at 50.3 mV)     -35.6 dBc
+91.8 mV                    -24.9 dBc (at 93.1 mV)     -25.6 dBc
 =========================  =========================  ==============
 
-The model takes the transistor runs' input levels; its tones come out within 1.5% of theirs.
+The model takes the transistor runs' input levels; its tones come out within 1.5% of theirs. The
+plot script's own transistor runs use the im3 bench's record.
 
 .. image:: layout.png
 

@@ -83,7 +83,7 @@ named, unless an entry says otherwise.
      - The vcm replica sets a 0.15 V tail drop and the tail legs have wide fingers, so the loads
        keep their headroom at ss_hot. The least saturation margin among the conducting signal-path
        devices is 35.2 to 117.4 mV over the five corners, and the loads keep 117.3 to 509.6 mV
-       (startup bench, extracted core, CI run of commit 5c6084f).
+       (startup bench, extracted core, CI run of commit 6a524b5).
      - startup bench (sat_margin_mv) at ss_cold and ss_hot
    * - 10
      - A mismatch sample carries several mV of DC offset at node 1, which an absolute 1 mV decay
@@ -99,7 +99,7 @@ named, unless an entry says otherwise.
      - serious
      - Node 1 reaches outp and outn through NMOS source followers (golf_buf), and C1 carries the
        2 pF on chip. f0 now moves by 0.020% at tt when the sampling capacitors are disconnected
-       (adc_switch, extracted core, CI run of commit 5c6084f).
+       (adc_switch, extracted core, CI run of commit 6a524b5).
      - adc_switch bench and row of signoff/golf.toml, every corner
 
 Review of the first landing
@@ -162,7 +162,7 @@ functions run one corner a process outside signoff.
        finger, seven gate-line units give the 3.5 tail fingers one load finger needs, a cascode
        gives the diode about the loads' Vsd, and another holds the bias copy's drain at the tail's
        voltage. The node common modes sit 2.7 to 11.4 mV from vcm on the extracted core (startup
-       bench, CI run of commit 5c6084f).
+       bench, CI run of commit 6a524b5).
      - startup_bias and cmfb_stability rows
 
 Review of the later landings
@@ -171,7 +171,7 @@ Review of the later landings
 The corners, the drawn core, the model and the datasheet were reviewed after they landed, with a
 clean clone's CI run. Its findings carry the review's numbers, 17 to 31, which are apart from case
 17 of the table above. Figures come from ``signoff run signoff/golf.toml`` in the CI run of commit
-5c6084f with the core extracted, at the bench and corner named, unless an entry says otherwise.
+6a524b5 with the core extracted, at the bench and corner named, unless an entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -192,13 +192,13 @@ clean clone's CI run. Its findings carry the review's numbers, 17 to 31, which a
        at 228.7 uA. ff_hot -38.8, ss_cold -30.1, ss_hot -32.0, ff_cold -32.1 dBc; ss_hot and
        ff_cold are 0.9 and 0.65 dB worse than landed (Design failures, the four recorded attempts).
        The loads keep 117.3 to 509.6 mV above their vdsat at the trimmed codes (startup bench, CI run
-       of commit 5c6084f), more than the 59 mV two-tone peak.
+       of commit 6a524b5), more than the 59 mV two-tone peak.
      - im3, supply and noise rows at every corner; trim bench
    * - 18
      - The out-of-reach budget misstates its figures, and one row's figures differ between files.
      - serious
      - The budget is rewritten from the effective overdrive at each corner, each figure from the
-       CI run of commit 5c6084f, with what -40 dBc needs and what the rows allow; each attempt has its
+       CI run of commit 6a524b5, with what -40 dBc needs and what the rows allow; each attempt has its
        own record with the figures of its run.
      - doc/failures.rst against the signoff run
    * - 19
@@ -213,7 +213,7 @@ clean clone's CI run. Its findings carry the review's numbers, 17 to 31, which a
      - moderate
      - Tail, diode and the copies of one tail finger share L = 1; a cascode at the pair's current
        density, its gate on vcm, holds each copy's drain near the tail's voltage. The cancelled
-       conductance now spans 8.1 to 13.7 uS (negr bench, CI run of commit 5c6084f). The tail still
+       conductance now spans 8.1 to 13.7 uS (negr bench, CI run of commit 6a524b5). The tail still
        runs below its diode and the copies' cascodes leave saturation at 1.62 V (finding 41, open).
      - negr row, supply, trim
    * - 21
@@ -239,7 +239,7 @@ clean clone's CI run. Its findings carry the review's numbers, 17 to 31, which a
      - The model is compared at levels off the IM3 rule.
      - moderate
      - The model runs inside the im3 bench on that bench's own two-tone run, at levels within 2% of
-       50 mV: tones of 49.55 to 50.18 mV, distance 0.20 to 1.01 dB (CI run of commit 5c6084f).
+       50 mV: tones of 49.55 to 50.18 mV, distance 0.20 to 1.01 dB (CI run of commit 6a524b5).
      - im3 bench (model_error_db)
    * - 25
      - "The bias starts" has no absolute bound.
@@ -430,7 +430,7 @@ this work, and cases 40 to 45 and 47 stay open.
        loads' headroom and the crossings rested on scratch benches that were not committed.
      - moderate
      - Every figure in the README and in doc/ is taken again from one named CI run, of commit
-       5c6084f, or from the committed make target named beside it.
+       6a524b5, or from the committed make target named beside it.
        The crossings and loads' headroom figures that rested on scratch benches are dropped, or come
        from committed make targets.
      - reading

@@ -173,7 +173,7 @@ scratch driver around the same bench functions on the schematics, one corner a p
 landed, and its row with the core extracted comes from the CI run of that landing (commit 441a9a3),
 where the core's wiring capacitance moved the trim at tt to the 13-unit level with less tail
 current. Attempt 4 is the present circuit, from ``signoff run signoff/golf.toml`` in the CI run of
-commit 5c6084f with the core extracted (im3 and noise benches). Each attempt has its own record
+commit 6a524b5 with the core extracted (im3 and noise benches). Each attempt has its own record
 under doc/attempts/, which the sign-off reads for the row's out-of-reach standing.
 
 .. list-table::
@@ -224,7 +224,7 @@ IM3 follows 40 log of the pairs' effective overdrive, the tail current over one 
 about 1.5 dB over the corners below. The tail current is the design ratio at the trimmed fine code
 (0.98 uA a finger times 1 + fine/44, 56 fingers), one side's gm is twice the OTA's transconductance
 that the im3 bench reads at 2 MHz for the model, and IM3 is the im3 bench's, all from the CI run of
-commit 5c6084f (attempt 4). The tail that -40 dBc needs scales the overdrive by the IM3 shortfall over 40 dB a decade.
+commit 6a524b5 (attempt 4). The tail that -40 dBc needs scales the overdrive by the IM3 shortfall over 40 dB a decade.
 
 =======  =========  ==========  ===========  ==========  ===========  =====================
 corner   fcode      tail (uA)   gm a side    overdrive   IM3 (dBc)    -40 dBc needs
@@ -263,7 +263,7 @@ about 22 s.
 
 Block sweeps that needed gmin stepping at every point
 -----------------------------------------------------
-The model bench first traced each block's i(v) as a DC sweep of a hold across a node. At tt on the
+The model's block sweeps first traced each block's i(v) as a DC sweep of a hold across a node. At tt on the
 extracted core one sweep of 201 points took 456 s: Newton's method failed at most points, even 10 uV
 from a converged one, and each point went through gmin stepping (about 1000 iterations). Nodesets
 from one operating point fixed the first points only. The holds now follow a slow triangle in a
@@ -320,7 +320,10 @@ come from the committed table of trimmed codes, which the trim bench holds to it
 model runs inside the im3 bench on that bench's own two-tone run; the IM3 record is 47.5 us long
 with a levelling run on a 10 ns step before it, where two runs of 70 us were needed before; and a
 yield sample takes its operating point from a supply ramp and reads stability from the AC phase,
-with a kicked transient only where that reading is unclear.
+with a kicked transient only where that reading is unclear. The CI run of commit 6a524b5 took 9 min
+24 s and 64.5 CPU minutes, with every figure as before; only the model's distance from the
+transistors moved, at ff_hot from 0.18 to 0.23 dB, since the levelling run lands the inputs
+slightly apart from where two whole runs had.
 
 Simulator failures read as unstable codes
 -----------------------------------------

@@ -12,7 +12,7 @@ How the split is made
 The bench is the im3 bench's deck: the whole filter as schematics under the corner's model header,
 our own trim search (the table of trimmed codes holds the extracted core's codes), and input levels
 corrected until both output tones lie within 2% of 50 mV, read over a coherent 50 us window after
-20 us of settling on a 2 ns step. ``make im3-shares`` on the circuit of the CI run of commit 5c6084f
+20 us of settling on a 2 ns step. ``make im3-shares`` on the circuit of the CI run of commit 6a524b5
 gave every table below again, figure for figure, and again could not trim ss_hot. In the last two-tone run we save, for every fet with
 its drain, gate or source on node 1, node 2 or the output, its channel current (``id``), the
 charges of its drain, gate and source (``qd``, ``qg``, ``qs``) and its ``vgs``, ``vds`` and

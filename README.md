@@ -46,7 +46,7 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
-come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 5c6084f;
+come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 6a524b5;
 the commits after it change documents only), with the core drawn and extracted (capacitance only)
 and the other blocks as schematics with estimated wire loads, at the corner named and the codes of
 the table of trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and
@@ -193,8 +193,8 @@ Two commands set everything up on a fresh machine and run the work:
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ (golf.toml for the whole filter, golf_core.toml for the drawn core) |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
-what the project uses and calls `make check`; its last run, in a fresh clone of commit 5c6084f with an
-empty HOME, took 10 min 5 s on 8 cores and 64.2 CPU minutes. `make trim-table` writes the table of
+what the project uses and calls `make check`; its last run, in a fresh clone of commit 6a524b5 with an
+empty HOME, took 9 min 24 s on 8 cores and 64.5 CPU minutes. `make trim-table` writes the table of
 trimmed codes again after a circuit change, and `make crossings` runs the crossings. The datasheet's curves come from
 `make plots` (trim runs at every corner, then doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
 is part of CI.
