@@ -167,9 +167,9 @@ def levelled(corner, codes, levels, target=TWO_TONE_TARGET, tones=TONES):
 
 
 def two_tone(corner, codes, levels, tones=TONES):
-    """Two tones of peak differential levels through the filter at codes: the products of each window
-    of the record (IM3_OFFSETS), the last first. Windows that disagree by more than WINDOWS_AGREE_DB
-    show a record that has not settled, and fail."""
+    """Two tones of peak differential levels through the filter at codes: the last window's products
+    and those of every window of the record (IM3_OFFSETS). Windows that disagree by more than
+    WINDOWS_AGREE_DB show a record that has not settled, and fail."""
     stop = IM3_SETTLE + IM3_OFFSETS[-1] + IM3_WINDOW
     time, differential = _two_tone_record(corner, codes, levels, TWO_TONE_STEP, stop, IM3_SETTLE - 1e-6, tones)
     windows = [measure.im3_fit(time, differential, *tones, IM3_SETTLE + offset, IM3_SETTLE + offset + IM3_WINDOW)
