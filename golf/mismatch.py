@@ -54,16 +54,20 @@ class Outcome:
 
 # Node voltages
 
-def _voltage(nodes, name):
+def _finite(name, value):
     try:
-        value = float(nodes[name])
-    except KeyError:
-        raise BenchError(f"no voltage of node {name}") from None
+        number = float(value)
     except (TypeError, ValueError):
-        raise BenchError(f"voltage of node {name} is not a number ({nodes[name]!r})") from None
-    if not np.isfinite(value):
-        raise BenchError(f"voltage of node {name} is {value}")
-    return value
+        raise BenchError(f"{name} is not a number ({value!r})") from None
+    if not np.isfinite(number):
+        raise BenchError(f"{name} is {number}")
+    return number
+
+
+def _voltage(nodes, name):
+    if name not in nodes:
+        raise BenchError(f"no voltage of node {name}")
+    return _finite(f"voltage of node {name}", nodes[name])
 
 
 def difference(nodes, pair):
@@ -113,16 +117,6 @@ def settled_offset(time, differential, start):
 
 
 # Judgement
-
-def _finite(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise BenchError(f"{name} is not a number ({value!r})") from None
-    if not np.isfinite(number):
-        raise BenchError(f"{name} is {number}")
-    return number
-
 
 def unclear(resonance, move):
     """Why the AC reading can't judge the sample alone, or an empty string when it can.
