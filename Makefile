@@ -78,6 +78,12 @@ trim-table: venv schematic layout
 crossings: venv schematic layout
 	signoff sim benches/crossings.toml crossing -j $$(nproc)
 
+# each coarse level's fine steps at the five corners (benches/fine_steps.toml), outside CI: f0 by AC at
+# every fine code up to the level's top, at the qcode of the table of trimmed codes
+.PHONY: fine-steps
+fine-steps: venv schematic layout
+	signoff sim benches/fine_steps.toml fine_steps -j $$(nproc)
+
 # one bench at one corner, for example: make bench BENCH=im3 CORNER=ss_hot
 bench: venv schematic layout
 	signoff sim signoff/golf.toml $(BENCH) --corner $(CORNER)
@@ -121,3 +127,9 @@ im3-plot: venv
 
 clean:
 	rm -rf build
+
+# each device class's least saturation margin and the tails against their diodes (benches/oppoints.toml),
+# outside CI: schematic core, our own trim search at every corner, the stretch point and the crossings
+.PHONY: oppoints
+oppoints: venv schematic
+	signoff sim benches/oppoints.toml oppoint -j $$(nproc)

@@ -21,21 +21,22 @@ Rsn in inn 500
 Clp outp 0 2p
 Cln outn 0 2p
 
-* default codes: fcode 58, qcode 2, the trim at tt on the extracted core
+* default codes: fcode 167 (level 2, fine 39), qcode 1, the trim at tt on the extracted core
+Bf7 fcode7 0 v = v(vdd)
 Vf6 fcode6 0 0
 Bf5 fcode5 0 v = v(vdd)
-Bf4 fcode4 0 v = v(vdd)
-Bf3 fcode3 0 v = v(vdd)
-Vf2 fcode2 0 0
+Vf4 fcode4 0 0
+Vf3 fcode3 0 0
+Bf2 fcode2 0 v = v(vdd)
 Bf1 fcode1 0 v = v(vdd)
-Vf0 fcode0 0 0
+Bf0 fcode0 0 v = v(vdd)
 Vq4 qcode4 0 0
 Vq3 qcode3 0 0
 Vq2 qcode2 0 0
-Bq1 qcode1 0 v = v(vdd)
-Vq0 qcode0 0 0
+Vq1 qcode1 0 0
+Bq0 qcode0 0 v = v(vdd)
 
-Xdut vdd 0 inp inn outp outn vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6
+Xdut vdd 0 inp inn outp outn vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7
 + qcode0 qcode1 qcode2 qcode3 qcode4 golf
 
 .control

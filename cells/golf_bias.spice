@@ -1,6 +1,6 @@
 * golf_bias: cascode mirror bank and vcm replica
 
-.subckt golf_bias vdd vss iref vcm ib_ota1 ib_ota2 ib_otain ib_bufp ib_bufn fcode5 fcode6
+.subckt golf_bias vdd vss iref vcm ib_ota1 ib_ota2 ib_otain ib_bufp ib_bufn fcode6 fcode7
 
 * reference branch, self-biased wide-swing cascode
 * iref drops 0.18 V across the resistor, so the cascode gates (iref) sit that far above
@@ -58,31 +58,53 @@ xpmos_feed11 vcm pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.
 xpmos_feed12 vcm pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * code buffers
-xinv5 f5b fcode5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv5p f5b fcode5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbuf5 f5 f5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbuf5p f5 f5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv6 f6b fcode6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv6p f6b fcode6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuf6 f6 f6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf6p f6 f6b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv7 f7b fcode7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv7p f7b fcode7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuf7 f7 f7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuf7p f7 f7b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * vcm replica
-* A scaled copy of one side of a gyrator pair, switched in width by the same bits, at the pair's current
-* per unit for the middle of the fine code. Its gate-source voltage follows the pair's at the chosen
-* width, so the tail under the real pair keeps its drop at every corner.
-* Each unit is two 0.5/17.15 devices in series, W/L about 1/12 of the pair unit's, in fingers of 0.5 um.
-xrep0a vcm vcm rm0 vss sky130_fd_pr__nfet_01v8 w=3 l=17.15 nf=6 ad=0.87 as=0.87 pd=9.48 ps=9.48 $ six units
-xrep0b rm0 vcm replica_tail vss sky130_fd_pr__nfet_01v8 w=3 l=17.15 nf=6 ad=0.87 as=0.87 pd=9.48 ps=9.48
-xrep1a vcm vcm rm1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=17.15 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ three units
-xrep1b rm1 vcm rs1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=17.15 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74
-xrsw1 rs1 f5 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep2a vcm vcm rm2 vss sky130_fd_pr__nfet_01v8 w=3.5 l=17.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06 $ seven units
-xrep2b rm2 vcm rs2 vss sky130_fd_pr__nfet_01v8 w=3.5 l=17.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06
-xrsw2 rs2 f6 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica tail: 50 kohm at 3.0 uA, 0.15 V; 1.41 um wide so the poly width corners move it by
-* under 2%. A resistor because a saturated tail leg under a current-fed diode has no defined vds.
-xres_tail replica_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=216
+* A scaled copy of one side of a gyrator pair, switched in width by the same decode, at the pair's
+* current per unit for the middle of the fine code. Its gate-source voltage follows the pair's at the
+* chosen width, so the tail under the real pair keeps its drop at every corner.
+* Each half unit is four 0.5/17.15 devices in series, W/L 1/12 of the pair's half unit, in fingers of 0.5 um.
+
+* level decode, as in golf_ota
+xnt1a t1 f6b nt1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnt1b nt1 f7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpt1a t1 f6b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpt1b t1 f7b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnt3a t3 f6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnt3b t3 f7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpt3a pt3 f6b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpt3b t3 f7b pt3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xrep0a vcm vcm rm0a vss sky130_fd_pr__nfet_01v8 w=4.5 l=17.15 nf=9 ad=1.305 as=1.305 pd=14.22 ps=14.22 $ 9 half units
+xrep0b rm0a vcm rm0b vss sky130_fd_pr__nfet_01v8 w=4.5 l=17.15 nf=9 ad=1.305 as=1.305 pd=14.22 ps=14.22
+xrep0c rm0b vcm rm0c vss sky130_fd_pr__nfet_01v8 w=4.5 l=17.15 nf=9 ad=1.305 as=1.305 pd=14.22 ps=14.22
+xrep0d rm0c vcm replica_tail vss sky130_fd_pr__nfet_01v8 w=4.5 l=17.15 nf=9 ad=1.305 as=1.305 pd=14.22 ps=14.22
+xrep1a vcm vcm rm1a vss sky130_fd_pr__nfet_01v8 w=3.5 l=17.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06 $ 7 half units
+xrep1b rm1a vcm rm1b vss sky130_fd_pr__nfet_01v8 w=3.5 l=17.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06
+xrep1c rm1b vcm rm1c vss sky130_fd_pr__nfet_01v8 w=3.5 l=17.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06
+xrep1d rm1c vcm rs1 vss sky130_fd_pr__nfet_01v8 w=3.5 l=17.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06
+xrsw1 rs1 t1 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep2a vcm vcm rm2a vss sky130_fd_pr__nfet_01v8 w=1.5 l=17.15 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ 3 half units
+xrep2b rm2a vcm rm2b vss sky130_fd_pr__nfet_01v8 w=1.5 l=17.15 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74
+xrep2c rm2b vcm rm2c vss sky130_fd_pr__nfet_01v8 w=1.5 l=17.15 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74
+xrep2d rm2c vcm rs2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=17.15 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74
+xrsw2 rs2 f7 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep3a vcm vcm rm3a vss sky130_fd_pr__nfet_01v8 w=5.5 l=17.15 nf=11 ad=1.595 as=1.595 pd=17.38 ps=17.38 $ 11 half units
+xrep3b rm3a vcm rm3b vss sky130_fd_pr__nfet_01v8 w=5.5 l=17.15 nf=11 ad=1.595 as=1.595 pd=17.38 ps=17.38
+xrep3c rm3b vcm rm3c vss sky130_fd_pr__nfet_01v8 w=5.5 l=17.15 nf=11 ad=1.595 as=1.595 pd=17.38 ps=17.38
+xrep3d rm3c vcm rs3 vss sky130_fd_pr__nfet_01v8 w=5.5 l=17.15 nf=11 ad=1.595 as=1.595 pd=17.38 ps=17.38
+xrsw3 rs3 t3 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica tail: 63 kohm at 3.0 uA, 0.19 V, which keeps the tails saturated at ff_hot up to fine 55;
+* 1.41 um wide so the poly width corners move it by under 2%. A resistor because a saturated tail leg under a current-fed diode has no defined vds.
+xres_tail replica_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=273.5
 
 * wire loads
 cw_mirror_gate mirror_gate vss 15f

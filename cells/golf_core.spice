@@ -1,10 +1,10 @@
 * golf_core: gyrator resonator, two OTAs, negative conductances, CMFB and tank capacitors
 .subckt golf_core vdd vss n1p n1n gl1 vcm ib_ota1 ib_ota2
-+ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 qcode0 qcode1 qcode2 qcode3 qcode4
++ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7 qcode0 qcode1 qcode2 qcode3 qcode4
 
 * gyrator, node 1 (n1p, n1n) to node 2 (n2p, n2n) and back crossed
-XOTA1 vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 inr1 vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 golf_ota
-XOTA2 vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 inr2 vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 golf_ota
+XOTA1 vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 inr1 vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7 golf_ota
+XOTA2 vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 inr2 vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7 golf_ota
 
 * negative conductances, each fed from a copy of the tail of the OTA driving its node
 XNR1 vdd vss n2p n2n inr1 qcode0 qcode1 qcode2 qcode3 qcode4 golf_negr

@@ -28,15 +28,16 @@ XLt4 q4 q4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * turnaround of the tail copy from the OTA into the DAC diode, 1:1
 XPc ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 1.5 uA, one tail finger
 XPm nd ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ matches XPc
-XDn nd nd vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=4 nf=6 ad=2.9232 as=2.9232 pd=23.64 ps=23.64 $ 6 DAC fingers, full scale 5.2x the copy
+XDn nd nd vss vss sky130_fd_pr__nfet_01v8 w=23.52 l=2 nf=7 ad=6.8208 as=6.8208 pd=51.1 ps=51.1 $ 7 DAC fingers, full scale 4.4x the copy, for native Q 4 at 85 C
 
-* tail DAC, one finger 1/6 of the copy; fingers four times the minimum width keep the DAC
-* out of triode at qcode 31, slow and cold
-XQ0 sn qg0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one finger
-XQ1 sn qg1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=2 ad=0.9744 as=0.9744 pd=7.88 ps=7.88 $ two fingers
-XQ2 sn qg2 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=4 ad=1.9488 as=1.9488 pd=15.76 ps=15.76 $ four fingers
-XQ3 sn qg3 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=3.8976 as=3.8976 pd=31.52 ps=31.52 $ eight fingers
-XQ4 sn qg4 vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=4 nf=16 ad=7.7952 as=7.7952 pd=63.04 ps=63.04 $ sixteen fingers
+* tail DAC, one finger 1/7 of the copy
+* Fingers of 3.36/2 keep the DAC's vdsat low enough for qcode 31 at 85 C, where the cross-coupled
+* pair's vgs leaves its node lowest.
+XQ0 sn qg0 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ one finger
+XQ1 sn qg1 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=2 ad=1.9488 as=1.9488 pd=14.6 ps=14.6 $ two fingers
+XQ2 sn qg2 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=2 nf=4 ad=3.8976 as=3.8976 pd=29.2 ps=29.2 $ four fingers
+XQ3 sn qg3 vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=2 nf=8 ad=7.7952 as=7.7952 pd=58.4 ps=58.4 $ eight fingers
+XQ4 sn qg4 vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=2 nf=16 ad=15.5904 as=15.5904 pd=116.8 ps=116.8 $ sixteen fingers
 XSQ0 nd q0 qg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDQ0 qg0 q0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSQ1 nd q1 qg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,7 +50,9 @@ XSQ4 nd q4 qg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XDQ4 qg4 q4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cross-coupled pair, about 1 uA and 5 uS a device at mid code
-XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a small gm at a high overdrive
+* Its width trades the DAC's headroom at qcode 31 against IM3 at the trimmed codes: IM3 at tt
+* (schematic) was -37.2 dBc at 0.5, -35.2 at 0.75 and -33.5 at 1.
+XNa np nn sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow for a high overdrive, against IM3
 XNb nn np sn vss sky130_fd_pr__nfet_01v8 w=0.5 l=4.76 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XNa
 
 .ends golf_negr

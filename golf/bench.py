@@ -9,8 +9,8 @@ import numpy as np
 from golf import codes, measure, model, model_bench
 from golf.model import SETTLE, TONES
 from golf.trim import TrimError, Unstable
-from golf.testbench import (FBITS, FINE_BITS, NODES, NOISE_SWEEP, QBITS, ROOT, Bench, BenchError, Stimulus, bits,
-                            figure, has_core, instance_nets, main, note, print_trim, subcircuits)
+from golf.testbench import (FBITS, FINE_BITS, LEVEL_TOPS, NODES, NOISE_SWEEP, QBITS, ROOT, Bench, BenchError,
+                            Stimulus, bits, figure, has_core, instance_nets, main, note, print_trim, subcircuits)
 
 # Against a 2 ns step, 5 ns moved IM3 by 0.07 dB at tt and 0.06 dB at ff_hot at the same levels
 # and halves the run.
@@ -42,12 +42,12 @@ def _sample(time, values, at):
 
 
 def _level_ends(bench, qcode):
-    """f0 of each coarse level's bottom and top fine code at qcode; None where a level can't be measured."""
+    """f0 of each coarse level's fine code 0 and its top at qcode; None where a level can't be measured."""
     ends = []
     for level in range(2 ** (FBITS - FINE_BITS)):
         try:
             ends.append(tuple(bench.resonance(level << FINE_BITS | fine, qcode).f0
-                              for fine in (0, 2 ** FINE_BITS - 1)))
+                              for fine in (0, LEVEL_TOPS[level])))
         except (Unstable, measure.MeasureError) as error:
             note(f"level {level} has no ends at qcode {qcode}: {error}")
             ends.append(None)
@@ -58,14 +58,20 @@ def trim(corner):
     bench = Bench(corner)
     table = codes.line_for(corner)
 
-    # the locked rows, at the table's codes
+    # the locked rows, at the table's codes; a response that can't be read there (a stale table)
+    # leaves those rows without figures, so they fail, and the search still runs and prints its line
     if table.trimmable:
         codes.print_codes(table)
-        final = bench.resonance(table.fcode, table.qcode)
-        figure("f0_mhz", final.f0 / 1e6, 5)
-        figure("q", final.q, 4)
-        figure("gain_db", 20 * np.log10(final.gain), 4)
-        figure("native_q", bench.resonance(table.fcode, 0).q, 4)
+        try:
+            final = bench.resonance(table.fcode, table.qcode)
+            native = bench.resonance(table.fcode, 0)
+        except (Unstable, measure.MeasureError) as error:
+            note(f"no resonance to read at the table's codes: {error}")
+        else:
+            figure("f0_mhz", final.f0 / 1e6, 5)
+            figure("q", final.q, 4)
+            figure("gain_db", 20 * np.log10(final.gain), 4)
+            figure("native_q", native.q, 4)
     else:
         note(f"the table says untrimmable at {corner.name}, {corner.vdd:g} V: {table.untrimmable}")
 
@@ -262,14 +268,22 @@ def noise(corner):
 
 # Signal-path devices: both gyrator OTAs and the input OTA, the cross-coupled pairs, the followers
 OTAS = ("xdut.xcore.xota1", "xdut.xcore.xota2", "xdut.xin")
-OTA_DEVICES = ("xa0", "xb0", "xa1", "xb1", "xw1", "xa2", "xb2", "xw2", "xt", "xlp", "xln")
+OTA_DEVICES = ("xa0", "xb0", "xa1", "xb1", "xw1", "xa2", "xb2", "xw2", "xa3", "xb3", "xw3", "xt", "xlp", "xln")
+# The input OTA's pair devices are two in series; the lower ones (XA0s to XB3s) work in triode under
+# the upper ones by design and are left out.
 SIGNAL_PATH = [f"{ota}.{device}" for ota in OTAS for device in OTA_DEVICES]
 SIGNAL_PATH += [f"xdut.xcore.{negr}.{device}" for negr in ("xnr1", "xnr2") for device in ("xna", "xnb")]
 SIGNAL_PATH += ["xdut.xbuf.xfp", "xdut.xbuf.xfn"]
 
-# fcode bit of each switched pair segment and its source switch: the two bits above the fine ones
-SEGMENT_BITS = {"1": FINE_BITS, "2": FINE_BITS + 1}
-SWITCH = re.compile(r"\.xw[12]$")
+# Pair segment k (1 to 3) conducts on coarse levels k and above, through a source switch gated by the
+# level decode's net: t1 (fcode6 or fcode7), f7 (fcode7's buffer), t3 (fcode6 and fcode7)
+SEGMENT_GATES = {"1": "t1", "2": "f7", "3": "t3"}
+SWITCH = re.compile(r"\.xw[123]$")
+
+
+def segment_on(segment, fcode):
+    """Whether pair segment 1, 2 or 3 conducts at fcode."""
+    return fcode >> FINE_BITS >= int(segment)
 
 # the schematic that an extracted golf_core is checked against
 SCHEMATIC = ("cells/golf_core.spice", "cells/golf_ota.spice")
@@ -290,7 +304,7 @@ class Device:
 
 def named_device(instance):
     """A device of a hierarchical netlist, classed by its instance name."""
-    segment = re.search(r"\.x[abw]([12])$", instance)
+    segment = re.search(r"\.x[abw]([123])s?$", instance)
     return Device(instance, "pfet" if re.search(r"\.xl[pn]$", instance) else "nfet",
                   segment.group(1) if segment else "", bool(SWITCH.search(instance)))
 
@@ -355,15 +369,15 @@ def _schematic():
     return "\n".join((ROOT / path).read_text() for path in SCHEMATIC)
 
 
-def extracted_devices(text, schematic=None, segment_bits=SEGMENT_BITS):
+def extracted_devices(text, schematic=None, segment_gates=SEGMENT_GATES):
     """Signal-path devices of a flat, extracted golf_core, classed by the nets on their terminals.
 
     Dummies (drain on source) are left out. Pair and cross-coupled devices are nfets with gate and
-    one end on the resonator nodes (a segment by its common source _s1 or _s2), loads are pfets on a
-    gate line with one end on a node, tails are nfets on an OTA's tail pin between its st and vss
-    (ota_tails), and source switches are nfets between _st and a segment's source, gated by _f5 for
-    _s1 and _f6 for _s2 (segment_bits). Each OTA must hold as many tail fingers as golf_ota's XT in
-    schematic (cells/ by default), and each switch the gate of its segment's bit.
+    one end on the resonator nodes (a segment by its common source _s1, _s2 or _s3), loads are pfets
+    on a gate line with one end on a node, tails are nfets on an OTA's tail pin between its st and vss
+    (ota_tails), and source switches are nfets between _st and a segment's source, gated by the level
+    decode's net of that segment (segment_gates: _t1, _f7, _t3). Each OTA must hold as many tail
+    fingers as golf_ota's XT in schematic (cells/ by default), and each switch its segment's gate.
     """
     tails = ota_tails(subcircuits(_schematic() if schematic is None else schematic))
     found = {tail.ota: 0 for tail in tails}
@@ -379,7 +393,7 @@ def extracted_devices(text, schematic=None, segment_bits=SEGMENT_BITS):
             continue
         instance = "xdut.xcore." + line.split()[0].lower()
         sources = sorted(ends - NODE_NETS)
-        segment = next((name[-1] for name in sources if name.endswith(("_s1", "_s2"))), "")
+        segment = next((name[-1] for name in sources if name.endswith(tuple(f"_s{k}" for k in segment_gates))), "")
         tail = next((tail for tail in tails if gate in tail.gates and ends == tail.ends), None)
         if kind == "nfet" and tail is not None:
             found[tail.ota] += 1
@@ -389,9 +403,9 @@ def extracted_devices(text, schematic=None, segment_bits=SEGMENT_BITS):
         elif kind == "pfet" and gate in GATE_LINES and ends & NODE_NETS:
             devices.append(Device(instance, kind))
         elif kind == "nfet" and segment and any(end.endswith("_st") for end in ends):
-            if not gate.endswith(f"_f{segment_bits[segment]}"):
+            if not gate.endswith(f"_{segment_gates[segment]}"):
                 raise BenchError(f"source switch {line.split()[0]} of segment {segment} has its gate on {gate}, "
-                                 f"not on fcode{segment_bits[segment]}'s buffer: the netlist's code bits "
+                                 f"not on the level decode's {segment_gates[segment]}: the netlist's code bits "
                                  "are not the bench's")
             devices.append(Device(instance, kind, segment, True))
     if not devices:
@@ -420,7 +434,7 @@ def signal_path(netlist):
 
 def switched_off(device, fcode):
     """Whether the code leaves this pair segment or source switch without current."""
-    return bool(device.segment) and not bits(fcode, FBITS)[SEGMENT_BITS[device.segment]]
+    return bool(device.segment) and not segment_on(device.segment, fcode)
 
 
 def largest_offset(pairs, reference):
@@ -617,20 +631,34 @@ def break_loops(text):
 
 
 def stability(corner):
-    stability_at(corner, codes.codes_for(corner))
+    line = codes.line_for(corner)
+    working = [level for level, ends in enumerate(line.ends) if ends is not None]
+    stability_at(corner, codes.codes_for(corner), working)
 
 
-def stability_at(corner, trimmed):
+def stability_at(corner, trimmed, working=None):
+    """Least CMFB phase margin at the trimmed codes and the code extremes: the bottom of the lowest
+    working level and the top of the highest, at qcode 0 and full scale. A level works where its ends
+    can be read at the corner (the table's ends, or the search's levels not skipped); on the others
+    the resonator has no peak, the loads sit in triode and the CMFB has no loop to judge."""
+    working = list(range(len(LEVEL_TOPS))) if working is None else sorted(working)
+    if not working:
+        raise BenchError("no working level to judge the CMFB at")
+    left_out = [level for level in range(len(LEVEL_TOPS)) if level not in working]
+    if left_out:
+        note("levels with no ends here, their extremes not judged: " + ", ".join(map(str, left_out)))
     netlist = corner.netlist.read_text()
     if not has_core(netlist):
         netlist += "\n" + (ROOT / "cells/golf_core.spice").read_text()
     bench = Bench(corner, netlist=break_loops(netlist))
 
-    top_f = 2 ** FBITS - 1
+    # the lowest working level's bottom and the highest one's top
+    bottom_f = working[0] << FINE_BITS
+    top_f = working[-1] << FINE_BITS | LEVEL_TOPS[working[-1]]
     top_q = 2 ** QBITS - 1
     session = bench.session
     margins = []
-    for fcode, qcode in (trimmed, (0, 0), (0, top_q), (top_f, 0), (top_f, top_q)):
+    for fcode, qcode in (trimmed, (bottom_f, 0), (bottom_f, top_q), (top_f, 0), (top_f, top_q)):
         bench.set_codes(fcode, qcode)
         # gl1 is a port of golf_core, so its net takes the top-level name
         for gate_line, node in (("gl1", "xdut.gl1"), ("gl2", "xdut.xcore.gl2")):
@@ -686,7 +714,8 @@ def crossing(corner):
     figure("q", result.q, 4)
     figure("trimmed", 1)
     startup_at(corner, result.fcode, result.qcode)
-    stability_at(corner, (result.fcode, result.qcode))
+    stability_at(corner, (result.fcode, result.qcode),
+                 [level for level in range(len(LEVEL_TOPS)) if level not in result.skipped])
 
 
 BENCHES = {"trim": trim, "function_trimmed": function_trimmed, "im3": im3, "noise": noise,

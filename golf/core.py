@@ -4,7 +4,7 @@ import numpy as np
 
 from golf import measure, trim
 from golf.ngspice import Session
-from golf.testbench import FBITS, FINE_BITS, QBITS, ROOT, SWEEP, bits, figure, main, print_trim
+from golf.testbench import FBITS, FINE_BITS, LEVEL_TOPS, QBITS, ROOT, SWEEP, bits, figure, main, print_trim
 
 # a latched cross-coupled pair holds hundreds of mV across node 1
 LATCHED = 0.1
@@ -19,7 +19,8 @@ def deck(corner):
              f".include {ROOT / 'cells/golf_bias.spice'}",
              f"Vdd vdd 0 dc {corner.vdd:.9g}",
              "Iref vdd iref dc 10u",
-             "Xbias vdd 0 iref vcm ib_ota1 ib_ota2 vdd vdd vdd fcode5 fcode6 golf_bias",
+             # the coarse bits switch the vcm replica's width
+             f"Xbias vdd 0 iref vcm ib_ota1 ib_ota2 vdd vdd vdd fcode{FINE_BITS} fcode{FINE_BITS + 1} golf_bias",
              "Iinp 0 n1p dc 0 ac 0.5u",
              "Iinn n1n 0 dc 0 ac 0.5u"]
     pins = []
@@ -62,7 +63,7 @@ class CoreBench:
 def core(corner):
     bench = CoreBench(corner)
     result = trim.search(bench.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
-                         qbits=QBITS)
+                         qbits=QBITS, tops=LEVEL_TOPS)
     print_trim(result)
     figure("f0_mhz", result.f0 / 1e6, 5)
     figure("q", result.q, 4)

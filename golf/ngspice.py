@@ -15,6 +15,10 @@ class SpiceError(RuntimeError):
     """A deck, command or analysis that ngspice did not complete."""
 
 
+class FallbackError(SpiceError):
+    """An operating point that only ngspice's transient fallback found, refused by a strict run."""
+
+
 @dataclass(frozen=True)
 class NoiseSpectrum:
     freq: np.ndarray
@@ -294,7 +298,7 @@ class Session:
         if not created:
             raise SpiceError(f"'{analysis}' made no plot")
         if strict_op and "transient op started" in output.lower():
-            raise SpiceError(f"'{analysis}': the operating point needed the transient fallback")
+            raise FallbackError(f"'{analysis}': the operating point needed the transient fallback")
         self._check_end(analysis, created)
         return self.current_plot()
 

@@ -13,13 +13,18 @@ from golf import measure, trim
 from golf.ngspice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-FBITS = 7
-FINE_BITS = 5
+FBITS = 8
+FINE_BITS = 6
 # a fine step, a share of the tail current
-FINE_STEPS = 44
+FINE_STEPS = 88
+# Each coarse level's top, its highest legal fine code, level 0 first: fixed in the design and shared
+# by the trim and the tuning loop. At tt the trim lands on level 2 near fine 37; its top of 45 holds the
+# supply within 235 uA at any code of that level, and level 1's top of 58 keeps tt off level 1, where
+# the top fine codes would take 250 uA.
+LEVEL_TOPS = (63, 58, 45, 63)
 # default codes, the trim at tt with the core extracted
-DEFAULT_FCODE = 58
-DEFAULT_QCODE = 2
+DEFAULT_FCODE = 167
+DEFAULT_QCODE = 1
 QBITS = 5
 RAMP = 5e-6
 KICK = 1e-6
@@ -208,9 +213,10 @@ def operating_nodes(session):
             if "#" not in name and not name.startswith("@") and not SWITCHED.search(name)}
 
 
-def response(session):
-    """Differential AC response of a bench deck from the source to outp-outn."""
-    session.run(SWEEP)
+def response(session, strict_op=False):
+    """Differential AC response of a bench deck from the source to outp-outn; with strict_op an
+    operating point from ngspice's transient fallback raises FallbackError."""
+    session.run(SWEEP, strict_op=strict_op)
     frequency = np.real(session.vector("frequency"))
     output = session.vector("v(outp)") - session.vector("v(outn)")
     source = session.vector("v(ip)") - session.vector("v(in)")
@@ -224,6 +230,7 @@ class Bench:
         self.corner = corner
         self.session = Session().start(("set ngbehavior=hsa", "set ng_nomodcheck"))
         stimulus = stimulus or Stimulus()
+        self.stimulus, self.netlist, self.klu = stimulus, netlist, klu
         self.deck = deck(corner, stimulus, netlist, klu=klu)
         self.session.source(self.deck)
 
@@ -242,34 +249,45 @@ class Bench:
     def close(self):
         self.session.close()
 
+    def restart(self, fcode, qcode):
+        """Load the deck again with the operating point at these codes as its nodesets, which start
+        Newton's method near codes where those of codes 0 no longer do."""
+        self.set_codes(fcode, qcode)
+        self.session.run("op", strict_op=True)
+        nodesets = operating_nodes(self.session)
+        self.session.remove_circuit()
+        self.session.source(deck(self.corner, self.stimulus, self.netlist, nodesets, klu=self.klu))
+
     def set_codes(self, fcode, qcode):
         for prefix, code, count in (("fcode", fcode, FBITS), ("qcode", qcode, QBITS)):
             for index, bit in enumerate(bits(code, count)):
                 self.session.alter(f"vbit_{prefix}{index}", float(bit))
 
-    def response(self):
-        return response(self.session)
+    def response(self, strict_op=False):
+        return response(self.session, strict_op)
 
-    def latched(self):
+    def latched(self, strict_op=False):
         """Whether the DC point holds a differential offset that only a latch can make."""
-        self.session.run("op")
+        self.session.run("op", strict_op=strict_op)
         for positive, negative in NODES:
             offset = self.session.vector(f"v({positive})") - self.session.vector(f"v({negative})")
             if abs(float(np.real(offset[0]))) > LATCHED:
                 return True
         return False
 
-    def resonance(self, fcode, qcode):
+    def resonance(self, fcode, qcode, strict_op=False):
+        """f0, Q and gain at the codes; with strict_op an operating point that only ngspice's
+        transient fallback found raises FallbackError."""
         self.set_codes(fcode, qcode)
-        if self.latched():
+        if self.latched(strict_op):
             raise trim.Unstable(f"DC point latched at fcode {fcode}, qcode {qcode}")
-        return measure.ac_peak(*self.response())
+        return measure.ac_peak(*self.response(strict_op))
 
     def search(self):
         """The trim search on this deck, for runs outside CI that find their own codes; the session
         is left at the codes found."""
         result = trim.search(self.resonance, coarse_bits=FBITS - FINE_BITS, fine_bits=FINE_BITS,
-                             qbits=QBITS)
+                             qbits=QBITS, tops=LEVEL_TOPS)
         self.set_codes(result.fcode, result.qcode)
         return result
 
@@ -343,6 +361,8 @@ def print_trim(result, prefix=""):
     figure(prefix + "fcode", result.fcode)
     figure(prefix + "qcode", result.qcode)
     figure(prefix + "native_q", result.native_q, 4)
+    for level in result.refused:
+        note(f"coarse level {level} refused: its native Q or its Q trim falls short of the window")
     for level in result.skipped:
         note(f"coarse level {level} left out: its ends could not be measured at qcode 0")
     figure(prefix + "f0_low_mhz", result.f0_low / 1e6, 5)

@@ -182,12 +182,17 @@ proc layout::read_rects {cellname} {
     set file [open [file join $output $cellname.mag]]
     set layer ""
     set rects {}
+    # Magic writes 10 nm units unless the header scales them (magscale 1 2: 5 nm); the generator
+    # writes some cells, long-gate fets among them, without the scale
+    set unit 0.01
     while {[gets $file line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> name]} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / double($denominator)}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> name]} {
             set layer $name
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            lappend rects [list $layer [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
-                [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+            lappend rects [list $layer [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
+                [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
         }
     }
     close $file

@@ -5,34 +5,40 @@ set golf_cmfb_devices {
     # reference, fold and tail sources on one diffusion
     {XPT+XPB+XPF  pfet_01v8 1    2    5   {{tbias vdd ib vdd fold vdd} {ib ib ib ib ib}}}
 
-    # fold cascode, gate-line diode and its cascode
+    # fold cascode, gate-line diode and its cascode, the follower's source
     {XPC          pfet_01v8 1    1    1   {fdio vss fold}}
-    {XPG          pfet_01v8 1.5  1.33 1   {dk gl vdd}}
+    {XPG          pfet_01v8 3    2    1   {dk gl vdd}}
     {XPK          pfet_01v8 5    0.5  2   {gl vss dk}}
+    {XPJ          pfet_01v8 0.42 12   1   {gk ib vdd}}
 
     # tail mirror
     {XNB+XNT      nfet_01v8 1    2    3   {{tbias vss tail vss} {tbias tbias tbias}}}
 
     # error pair in ABBA, two fingers a side, a dummy at each end with all its terminals on one net
-    {XN1+XN2      nfet_01v8 0.84 4    6   {{fold fold tail vdd tail fold fold} {fold mid vcm vcm mid fold}}}
+    {XN1+XN2      nfet_01v8 0.5  7    6   {{fold fold tail vdd tail fold fold} {fold mid vcm vcm mid fold}}}
 
     # fold diode and the gate-line sinks
-    {XNF+XNG      nfet_01v8 0.5  1    8   {{fdio vss gl vss gl vss gl vss gl}
+    {XNF+XNG      nfet_01v8 0.5  1    8   {{fx vss gl vss gl vss gl vss gl}
                                           {fdio fdio fdio fdio fdio fdio fdio fdio}}}
+
+    # fold diode's drain held at the gate line: its cascode, the floor under it, the follower
+    {XNK          nfet_01v8 0.5  0.5  1   {fdio gk fx}}
+    {XNC          nfet_01v8 4    0.5  1   {fdio fdio fx}}
+    {XNJ          nfet_01v8 0.42 6    1   {gk gk gl}}
 }
 
 # Rails, rows and channels from the bottom
 set golf_cmfb_stack {
     {rail vdd}
-    {row sources {XPT+XPB+XPF XPC XPG XPK}}
+    {row sources {XPT+XPB+XPF XPC XPG XPK XPJ}}
     {channel signals}
-    {row sinks {XNB+XNT XN1+XN2 XNF+XNG}}
+    {row sinks {XNB+XNT XN1+XN2 XNK XNC XNF+XNG XNJ}}
     {rail vss}
 }
 
 # Sense resistors XRP and XRN: each is this many equal segments in series, the p chain in the
 # lower rows of one array and the n chain mirrored above it, mid between
-set golf_cmfb_sense_length 99.5
+set golf_cmfb_sense_length 109.5
 set golf_cmfb_segments 4
 
 # Bypass capacitors, top plate on the sensed node

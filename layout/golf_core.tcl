@@ -21,11 +21,11 @@ layout::setup [file join $root build layout]
 set golf_core_blocks {
     {XNR2  golf_negr left  0 {vdd vss n1p n1n inr2 qcode0 qcode1 qcode2 qcode3 qcode4}}
     {XOTA2 golf_ota  left  1 {vdd vss n2p n2n n1n n1p gl1 ib_ota2 ntail2 icm1 inr2 vcm
-                              fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6}}
+                              fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7}}
     {XCM1  golf_cmfb left  2 {vdd vss n1p n1n vcm gl1 icm1}}
     {XNR1  golf_negr right 0 {vdd vss n2p n2n inr1 qcode0 qcode1 qcode2 qcode3 qcode4}}
     {XOTA1 golf_ota  right 1 {vdd vss n1p n1n n2p n2n gl2 ib_ota1 ntail1 icm2 inr1 vcm
-                              fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6}}
+                              fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7}}
     {XCM2  golf_cmfb right 2 {vdd vss n2p n2n vcm gl2 icm2}}
 }
 
@@ -39,11 +39,11 @@ set golf_core_outer {
     {gl1 gl2} {inr2 inr1} {icm1 icm2} {ib_ota2 ib_ota1} {vcm vcm}
     {qcode0 qcode0} {qcode1 qcode1} {qcode2 qcode2} {qcode3 qcode3} {qcode4 qcode4}
     {fcode0 fcode0} {fcode1 fcode1} {fcode2 fcode2} {fcode3 fcode3} {fcode4 fcode4} {fcode5 fcode5}
-    {fcode6 fcode6}
+    {fcode6 fcode6} {fcode7 fcode7}
 }
 
 set golf_core_ports {vdd vss n1p n1n gl1 vcm ib_ota1 ib_ota2 fcode0 fcode1 fcode2 fcode3 fcode4 fcode5
-    fcode6 qcode0 qcode1 qcode2 qcode3 qcode4}
+    fcode6 fcode7 qcode0 qcode1 qcode2 qcode3 qcode4}
 
 # Corridor and bus dimensions
 set golf_core_corridor 9.0
@@ -163,7 +163,7 @@ proc draw_golf_core {} {
                 layout::wire m3 $x $y $target $y 0.4
                 core_via3 $target $y
                 dict lappend bus_y [list $net $side] $y
-            } else {
+            } elseif {[lsearch -index 0 $golf_core_outer $net] >= 0 || [lsearch -index 1 $golf_core_outer $net] >= 0} {
                 dict lappend outer_stubs [list $net $side] [list $x $y]
             }
         }
@@ -196,7 +196,7 @@ proc draw_golf_core {} {
         incr k
     }
     set vdd_x [layout::on_grid [expr {$inner - ($k - 1) * $golf_core_bus_pitch - 2.5}]]
-    set vss_x -3.0
+    set vss_x [layout::on_grid [expr {$vdd_x - $golf_core_power_width - 1.5}]]
     foreach side {left right} sign {1 -1} {
         set offset [expr {$side eq "left" ? 0.0 : $tank_width}]
         dict set outer_x [list vdd $side] [expr {$offset + $sign * $vdd_x}]

@@ -26,14 +26,14 @@ set golf_negr_devices {
 
     # turnaround of the tail copy from the OTA into the DAC diode, ABBA
     {XPc+XPm    pfet_01v8 2.63  4    8   {{ib vdd nd vdd ib vdd nd vdd ib} {ib ib ib ib ib ib ib ib}}}
-    {XDn        nfet_01v8 1.68  4    6   {nd nd vss}}
+    {XDn        nfet_01v8 3.36  2    7   {nd nd vss}}
 
     # tail DAC
-    {XQ0        nfet_01v8 1.68  4    1   {sn qg0 vss}}
-    {XQ1        nfet_01v8 1.68  4    2   {sn qg1 vss}}
-    {XQ2        nfet_01v8 1.68  4    4   {sn qg2 vss}}
-    {XQ3        nfet_01v8 1.68  4    8   {sn qg3 vss}}
-    {XQ4        nfet_01v8 1.68  4    16  {sn qg4 vss}}
+    {XQ0        nfet_01v8 3.36  2    1   {sn qg0 vss}}
+    {XQ1        nfet_01v8 3.36  2    2   {sn qg1 vss}}
+    {XQ2        nfet_01v8 3.36  2    4   {sn qg2 vss}}
+    {XQ3        nfet_01v8 3.36  2    8   {sn qg3 vss}}
+    {XQ4        nfet_01v8 3.36  2    16  {sn qg4 vss}}
     {XSQ0       nfet_01v8 0.42  0.15 1   {nd q0 qg0}}
     {XDQ0       nfet_01v8 0.42  0.15 1   {qg0 q0b vss}}
     {XSQ1       nfet_01v8 0.42  0.15 1   {nd q1 qg1}}

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from golf.bench import (LEVEL_CORRECTIONS, SEGMENT_BITS, SIGNAL_PATH, SWITCH, Bias, Device, bias_errors, break_loops,
+from golf.bench import (LEVEL_CORRECTIONS, SEGMENT_GATES, SIGNAL_PATH, SWITCH, Bias, Device, bias_errors, break_loops,
                         extracted_devices, furthest, largest_offset, least, named_device, ota_tails, settle_levels,
                         signal_path, switched_off, windows_spread)
 from golf.measure import Intermodulation
@@ -117,7 +117,7 @@ def _instances(cell, pattern):
 ])
 def test_every_ota_segment_switch_tail_and_load_is_listed(cell, blocks):
     devices = _instances(cell, r"X[AB]\d+|XW\d+|XT|XL[pn]")
-    assert {"xa0", "xb0", "xa1", "xw1", "xt", "xlp", "xln"} <= devices
+    assert {"xa0", "xb0", "xa1", "xw1", "xa3", "xb3", "xw3", "xt", "xlp", "xln"} <= devices
     for block in blocks:
         for device in devices:
             assert f"{block}.{device}" in SIGNAL_PATH
@@ -131,36 +131,40 @@ def test_cross_coupled_pairs_and_followers_are_listed():
         assert f"xdut.xbuf.{device}" in SIGNAL_PATH
 
 
-@pytest.mark.parametrize("fcode, first, second", [(0, False, False), (31, False, False), (32, True, False),
-                                                  (64, False, True), (127, True, True), (63, True, False),
-                                                  (95, False, True)])
-def test_segments_follow_fcode5_and_fcode6(fcode, first, second):
-    for device in ("xa1", "xb1", "xw1"):
-        assert switched_off(named_device(f"xdut.xcore.xota2.{device}"), fcode) is not first
-    for device in ("xa2", "xb2", "xw2"):
-        assert switched_off(named_device(f"xdut.xin.{device}"), fcode) is not second
+@pytest.mark.parametrize("fcode, level", [(0, 0), (63, 0), (64, 1), (127, 1), (128, 2), (191, 2), (192, 3),
+                                          (255, 3)])
+def test_segments_follow_the_coarse_level(fcode, level):
+    # segment k conducts on levels k and above
+    for segment in (1, 2, 3):
+        for device in (f"xa{segment}", f"xb{segment}", f"xw{segment}"):
+            assert switched_off(named_device(f"xdut.xcore.xota2.{device}"), fcode) is (level < segment)
+        assert switched_off(named_device(f"xdut.xin.xa{segment}"), fcode) is (level < segment)
     for device in ("xa0", "xb0", "xt", "xlp", "xln"):
         assert not switched_off(named_device(f"xdut.xcore.xota1.{device}"), fcode)
     assert not switched_off(named_device("xdut.xcore.xnr1.xna"), fcode)
 
 
 @pytest.mark.parametrize("cell", ["golf_ota", "golf_ota_in"])
-def test_segment_bits_are_the_switch_gates_of_the_schematic(cell):
+def test_segment_gates_are_the_switch_gates_of_the_schematic(cell):
     ports, body = subcircuits((CELLS / f"{cell}.spice").read_text())[cell]
     lines = {words[0]: words for words in body}
-    for segment, bit in SEGMENT_BITS.items():
-        gate = lines[f"xw{segment}"][2]
-        assert gate == f"f{bit}"
-        # the gate is fcode<bit> through two inverters
-        inverted = lines[f"xjb{bit}"][2]
-        assert lines[f"xjb{bit}"][1] == gate and lines[f"xib{bit}"][1:3] == [inverted, f"fcode{bit}"]
-    assert SEGMENT_BITS == {"1": 5, "2": 6}
+    for segment, gate in SEGMENT_GATES.items():
+        assert lines[f"xw{segment}"][2] == gate
+    assert SEGMENT_GATES == {"1": "t1", "2": "f7", "3": "t3"}
+    # f7 is fcode7 through two inverters; f6b and f7b are the complements of fcode6 and fcode7
+    assert lines["xjb7"][1:3] == ["f7", "f7b"] and lines["xib7"][1:3] == ["f7b", "fcode7"]
+    assert lines["xib6"][1:3] == ["f6b", "fcode6"]
+    # t1: a nand of the complements (nfets in series, pfets in parallel); t3: a nor of them
+    assert lines["xnt1a"][1:4] == ["t1", "f6b", "nt1"] and lines["xnt1b"][1:4] == ["nt1", "f7b", "vss"]
+    assert lines["xpt1a"][1:4] == ["t1", "f6b", "vdd"] and lines["xpt1b"][1:4] == ["t1", "f7b", "vdd"]
+    assert lines["xnt3a"][1:4] == ["t3", "f6b", "vss"] and lines["xnt3b"][1:4] == ["t3", "f7b", "vss"]
+    assert lines["xpt3a"][1:4] == ["pt3", "f6b", "vdd"] and lines["xpt3b"][1:4] == ["t3", "f7b", "pt3"]
 
 
 def test_only_source_switches_are_judged_by_their_drop():
     switches = [device for device in SIGNAL_PATH if SWITCH.search(device)]
-    assert len(switches) == 6
-    assert all(device.rsplit(".", 1)[1] in ("xw1", "xw2") for device in switches)
+    assert len(switches) == 9
+    assert all(device.rsplit(".", 1)[1] in ("xw1", "xw2", "xw3") for device in switches)
 
 
 # Common mode held at a rail
@@ -280,14 +284,19 @@ def test_window_spread_of_garbled_windows_fails(values):
 # The extracted core: an excerpt of Magic's extraction at 804b111, whose switches take fcode4 and fcode5
 
 EXTRACTED = (ROOT / "tests/cases/extracted_core_804b111.spice").read_text()
-SIX_BITS = {"1": 4, "2": 5}
+SIX_BITS = {"1": "f4", "2": "f5"}
 TAIL = re.compile(r"^(X\d+) (?:vss ntail([12]) xota\2_st|xota([12])_st ntail\3 vss) vss sky130_fd_pr__nfet_01v8 ",
                   re.MULTILINE)
 
 
 def _seven_bits(text):
-    """The excerpt with the switch gates as the seven-bit core names them."""
+    """The excerpt with the switch gates as the seven-bit core named them."""
     return re.sub(r"_f5(?=\s)", "_f6", re.sub(r"_f4(?=\s)", "_f5x", text)).replace("_f5x", "_f5")
+
+
+def _eight_bits(text):
+    """The excerpt with the switch gates as the eight-bit core names them: _t1 for s1, _f7 for s2."""
+    return re.sub(r"_f4(?=\s)", "_t1", re.sub(r"_f5(?=\s)", "_f7", text))
 
 
 def test_tails_come_from_the_schematic():
@@ -301,14 +310,14 @@ def test_tails_come_from_the_schematic():
 def test_every_tail_finger_of_the_extraction_is_found():
     tails = {name.lower() for name, *_ in TAIL.findall(EXTRACTED)}
     assert len(tails) == 112
-    instances = {device.instance.rsplit(".", 1)[1] for device in extracted_devices(EXTRACTED, segment_bits=SIX_BITS)}
+    instances = {device.instance.rsplit(".", 1)[1] for device in extracted_devices(EXTRACTED, segment_gates=SIX_BITS)}
     assert tails <= instances
     # tail copies and diode fingers on the same gate are no tails
     assert not {"x49", "x33", "x58"} & instances
 
 
 def test_extracted_devices_are_classed_by_their_nets():
-    devices = extracted_devices(EXTRACTED, segment_bits=SIX_BITS)
+    devices = extracted_devices(EXTRACTED, segment_gates=SIX_BITS)
     classes = {}
     for device in devices:
         key = (device.kind, device.segment, device.switch)
@@ -323,14 +332,17 @@ def test_extracted_devices_are_classed_by_their_nets():
     assert "x3" not in named
 
 
-def test_seven_bit_switch_gates_are_taken():
-    devices = extracted_devices(_seven_bits(EXTRACTED))
+def test_eight_bit_switch_gates_are_taken():
+    devices = extracted_devices(_eight_bits(EXTRACTED))
     assert sum(device.switch for device in devices) == 12
+    assert {device.segment for device in devices if device.switch} == {"1", "2"}
 
 
-def test_switches_on_other_code_bits_fail():
-    with pytest.raises(BenchError, match=r"X\d+ of segment \d has its gate on xota\d_f\d, not on fcode\d's buffer"):
-        extracted_devices(EXTRACTED)
+@pytest.mark.parametrize("text, gate", [(EXTRACTED, r"_f[45]"), (_seven_bits(EXTRACTED), r"_f[56]")])
+def test_switches_on_other_code_bits_fail(text, gate):
+    message = rf"X\d+ of segment \d has its gate on xota\d{gate}, not on the level decode's (t1|f7)"
+    with pytest.raises(BenchError, match=message):
+        extracted_devices(text)
 
 
 def _without(text, lines):
@@ -345,14 +357,14 @@ def _without(text, lines):
 ])
 def test_a_missing_or_renamed_tail_finger_fails(text, counts):
     with pytest.raises(BenchError, match=counts + ", not 112: 56 a golf_ota as its XT"):
-        extracted_devices(text, segment_bits=SIX_BITS)
+        extracted_devices(text, segment_gates=SIX_BITS)
 
 
 def test_the_expected_count_follows_the_schematic():
     schematic = (CELLS / "golf_core.spice").read_text() + (CELLS / "golf_ota.spice").read_text()
     assert " nf=56 " in schematic
     with pytest.raises(BenchError, match="112 tail fingers .*, not 120: 60 a golf_ota"):
-        extracted_devices(EXTRACTED, schematic=schematic.replace(" nf=56 ", " nf=60 "), segment_bits=SIX_BITS)
+        extracted_devices(EXTRACTED, schematic=schematic.replace(" nf=56 ", " nf=60 "), segment_gates=SIX_BITS)
 
 
 @pytest.mark.parametrize("schematic, message", [
@@ -363,11 +375,11 @@ def test_the_expected_count_follows_the_schematic():
 ])
 def test_a_schematic_without_the_tail_fails(schematic, message):
     with pytest.raises(BenchError, match=message):
-        extracted_devices(EXTRACTED, schematic=schematic, segment_bits=SIX_BITS)
+        extracted_devices(EXTRACTED, schematic=schematic, segment_gates=SIX_BITS)
 
 
 def test_signal_path_of_an_extracted_core_keeps_the_blocks_outside_it():
-    instances = [device.instance for device in signal_path(_seven_bits(EXTRACTED))]
+    instances = [device.instance for device in signal_path(_eight_bits(EXTRACTED))]
     assert "xdut.xin.xa0" in instances and "xdut.xbuf.xfp" in instances
     assert not any(instance.startswith("xdut.xcore.xota") for instance in instances)
 

@@ -21,7 +21,7 @@ def line(table, name, vdd):
 def test_lines_are_found_by_corner_and_supply(cases):
     table = cases / "trimmed_codes.toml"
     tt = line(table, "tt", 1.8)
-    assert (tt.fcode, tt.qcode, tt.level, tt.fine) == (58, 2, 1, 26)
+    assert (tt.fcode, tt.qcode, tt.level, tt.fine) == (90, 2, 1, 26)
     assert line(table, "ss_cold", 1.62).ends[1] is None
     stretch = line(table, "ss_cold", 1.55)
     assert not stretch.trimmable and "below 4" in stretch.untrimmable
@@ -69,14 +69,35 @@ def test_written_table_reads_back(tmp_path, cases):
 
 # The fine law
 
-def test_fine_law_meets_both_ends_and_follows_the_current():
+def test_fine_law_meets_both_ends_and_follows_the_current(monkeypatch):
+    monkeypatch.setattr(codes, "LEVEL_TOPS", (63, 63, 63, 63))
     bottom = 1.5e6
-    top = bottom * (1 + 31 / 44) ** 0.5
-    table = Line("tt", 1.8, 58, 2, ends=((bottom, top),) * 4)
+    top = bottom * (1 + 63 / 88) ** 0.5
+    table = Line("tt", 1.8, 90, 2, ends=((bottom, top),) * 4)
     assert table.law(1) == pytest.approx(0.5)
-    assert table.f0(32) == pytest.approx(bottom)
-    assert table.f0(63) == pytest.approx(top)
-    assert table.f0(32 + 11) == pytest.approx(bottom * math.sqrt(1.25))
+    assert table.f0(64) == pytest.approx(bottom)
+    assert table.f0(127) == pytest.approx(top)
+    assert table.f0(64 + 22) == pytest.approx(bottom * math.sqrt(1.25))
+
+
+def test_fine_law_reads_a_capped_level_at_its_top(monkeypatch):
+    monkeypatch.setattr(codes, "LEVEL_TOPS", (63, 40, 63, 63))
+    bottom = 1.5e6
+    top = bottom * (1 + 40 / 88) ** 0.5
+    table = Line("tt", 1.8, 90, 2, ends=((bottom, bottom * (1 + 63 / 88) ** 0.5), (bottom, top)) * 2)
+    assert table.law(0) == pytest.approx(0.5) and table.law(1) == pytest.approx(0.5)
+    assert table.f0(64 + 40) == pytest.approx(top)
+    assert table.f0(64 + 22) == pytest.approx(bottom * math.sqrt(1.25))
+    assert table.f0(63) == pytest.approx(bottom * (1 + 63 / 88) ** 0.5)
+    with pytest.raises(BenchError, match="fine 41 on level 1, above its top 40"):
+        table.f0(64 + 41)
+
+
+def test_the_written_header_names_the_law_and_the_tops(tmp_path, cases):
+    codes.write(read(cases / "trimmed_codes.toml"), tmp_path / "table.toml")
+    text = (tmp_path / "table.toml").read_text()
+    assert "(1 + fine/88)^p" in text
+    assert "LEVEL_TOPS in golf/testbench.py: " + ", ".join(str(top) for top in codes.LEVEL_TOPS) in text
 
 
 # Distance of a search from the table
@@ -91,8 +112,8 @@ def test_a_table_with_one_code_changed_reads_one_fine_step_apart(cases):
 
 def test_levels_and_qcode_steps_count_apart():
     ends = ((1e6, 2e6),) * 4
-    search = Line("tt", 1.8, 1 << 5 | 30, 2, ends=ends)
-    table = Line("tt", 1.8, 3 << 5 | 1, 7, ends=ends)
+    search = Line("tt", 1.8, 1 << 6 | 30, 2, ends=ends)
+    table = Line("tt", 1.8, 3 << 6 | 1, 7, ends=ends)
     apart = distance(search, table)
     assert (apart.levels, apart.fine, apart.qcode) == (2, 29, 5)
     assert distance(table, search) == apart
@@ -123,7 +144,7 @@ def test_untrimmable_on_one_side_is_the_whole_range(cases):
     trimmed = Line("ss_cold", 1.55, 50, 19, ends=stretch.ends)
     for first, second in ((stretch, trimmed), (trimmed, stretch)):
         apart = distance(first, second)
-        assert (apart.levels, apart.fine, apart.qcode) == (4, 32, 32)
+        assert (apart.levels, apart.fine, apart.qcode) == (4, 64, 32)
 
 
 def test_a_different_count_of_levels_fails():

@@ -194,8 +194,8 @@ def tt_corner(tmp_path_factory):
 def test_every_block_reaches_its_node(tt_corner):
     found = {(injection.fet.instance, injection.block): injection for injection in bench_devices(tt_corner)}
     count = {block.label: sum(1 for _, label in found if label == block.label) for block in BLOCKS}
-    assert count == {"OTA1 pairs": 6, "OTA2 pairs": 6, "OTA1 loads": 2, "OTA2 loads": 2,
-                     "NR1 cross-coupled pair": 2, "NR2 cross-coupled pair": 2, "input OTA": 8, "followers": 2}
+    assert count == {"OTA1 pairs": 8, "OTA2 pairs": 8, "OTA1 loads": 2, "OTA2 loads": 2,
+                     "NR1 cross-coupled pair": 2, "NR2 cross-coupled pair": 2, "input OTA": 10, "followers": 2}
 
     # OTA2 drives node 1 crossed from node 2, OTA1 drives node 2 straight from node 1
     assert found["xdut.xcore.xota2.xa0", "OTA2 pairs"].terminals == ((0, "node 1", 1), (1, "node 2", 1))

@@ -241,7 +241,7 @@ def test_filter_gets_both_nodes_as_ports_and_the_open_core():
     core = [line for line in lines if line.endswith("golf_core_nodes")]
     codes = [f"fcode{index}" for index in range(FBITS)] + [f"qcode{index}" for index in range(QBITS)]
     assert core == ["+ " + " ".join(codes) + " n2p n2n golf_core_nodes"]
-    assert "fcode6" in codes
+    assert "fcode7" in codes
 
 
 def test_core_with_continued_header_gets_node_two_last():

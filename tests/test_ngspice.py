@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from golf.measure import ac_peak, noise_rms, phase_margin, tian_loop_gain
-from golf.ngspice import Session, SpiceError, spice_number
+from golf.ngspice import FallbackError, Session, SpiceError, spice_number
 
 BOLTZMANN = 1.38064852e-23
 
@@ -159,11 +159,12 @@ def test_library_override(monkeypatch):
 
 def test_strict_operating_point(spice, cases):
     spice.source(cases / "floating_node.cir")
-    with pytest.raises(SpiceError, match="transient fallback"):
+    with pytest.raises(FallbackError, match="transient fallback"):
         spice.run("op", strict_op=True)
 
     # a later run starts from that solution and needs no fallback
     spice.run("op", strict_op=True)
+    assert issubclass(FallbackError, SpiceError)
 
 
 def test_failed_start_leaves_no_session_open():

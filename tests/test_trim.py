@@ -187,6 +187,46 @@ def test_native_q_below_the_floor_is_refused():
     assert search(model(4.1)).native_q == pytest.approx(4.1)
 
 
+class LowNative(Resonator):
+    """Resonator whose native Q is low on the levels given, on the others as Resonator."""
+
+    def __init__(self, low_levels, low_q=3.0, **kwargs):
+        super().__init__(**kwargs)
+        self.low_levels = low_levels
+        self.low_q = low_q
+
+    def q(self, fcode, qcode):
+        if fcode // FINE in self.low_levels:
+            return self.low_q / (1 - self.share_per_code * qcode)
+        return super().q(fcode, qcode)
+
+
+@pytest.mark.parametrize("order, low, level", [((0, 1, 2, 3), {1}, 2), ((0, 2, 1, 3), {2}, 1),
+                                               ((0, 1, 2, 3), set(), 1), ((0, 2, 1, 3), set(), 2)])
+def test_a_level_whose_native_q_is_low_is_refused_for_the_next(order, low, level):
+    # 5.5 lies in levels 1 and 2; the first of them in order is refused when its native Q is 3
+    model = LowNative(low, f_pull=0.0)
+    result = search(model, order=order)
+    assert result.fcode // FINE == level
+    assert result.refused == tuple(sorted(low))
+    assert result.native_q >= 4.0 and 8.0 <= result.q <= 12.0
+
+
+def test_a_level_whose_q_cant_reach_the_window_is_refused():
+    # level 1 reaches Q 5.4 at most; level 2 trims
+    model = LowNative({1}, low_q=3.0, share_per_code=0.15 / 13.6, f_pull=0.0)
+    model.q = lambda fcode, qcode: (3.0 if fcode // FINE == 1 else 5.0) / (1 - (0.15 if fcode // FINE == 1 else 0.5)
+                                                                          / 13.6 * qcode)
+    result = search(model)
+    assert result.fcode // FINE == 2 and result.refused == (1,)
+
+
+def test_every_bracketing_level_refused_fails():
+    with pytest.raises(TrimError, match=r"every level that brackets the target was refused: level 1: native Q 3 .*; "
+                                        r"level 2: native Q 3"):
+        search(LowNative({1, 2}, f_pull=0.0))
+
+
 @pytest.mark.parametrize("gm_target, fcode", [(3.75, 15), (3.9, 16)])
 def test_target_in_a_gap_takes_the_nearest_end(gm_target, fcode):
     # levels 3 to 3.6 and 4 to 4.8 leave a gap
@@ -211,6 +251,75 @@ def test_f0_target_below_bottom_fcode():
 def test_f0_within_one_step_of_an_end_is_kept(gm_target, fcode):
     result = search(Resonator(gm_target=gm_target, f_pull=0.0))
     assert result.fcode == fcode
+
+
+# Level tops
+
+class Logged(Resonator):
+    """Resonator that keeps every fcode it was asked for."""
+
+    def __init__(self, **kwargs):
+        super().__init__(**kwargs)
+        self.fcodes = set()
+
+    def __call__(self, fcode, qcode):
+        self.fcodes.add(fcode)
+        return super().__call__(fcode, qcode)
+
+
+def _within_tops(model, tops):
+    return all(fcode % FINE <= tops[fcode // FINE] for fcode in model.fcodes)
+
+
+def test_a_capped_level_that_no_longer_brackets_passes_to_the_next():
+    # 5.5 lies in levels 1 and 2; level 1 reaches 5.25 at fine 12
+    tops = (15, 12, 15, 15)
+    assert search(Resonator(f_pull=0.0)).fcode == 30
+    model = Logged(f_pull=0.0)
+    result = search(model, tops=tops)
+    assert result.fcode == 36
+    assert _within_tops(model, tops)
+    assert 16 + 12 in model.fcodes and 16 + 13 not in model.fcodes
+
+
+def test_a_capped_level_still_bracketing_is_bisected_below_its_top():
+    # 5.3 needs fine 12.5 on level 1, whose top 13 gives 5.35
+    tops = (15, 13, 15, 15)
+    model = Logged(gm_target=5.3, f_pull=0.0)
+    result = search(model, tops=tops)
+    assert result.fcode // FINE == 1 and result.fcode % FINE in (12, 13)
+    assert _within_tops(model, tops)
+
+
+def test_the_refine_walk_stops_at_the_top():
+    # At the trimmed qcode f0 falls by about 2%, so level 1 would need fine 14: past its top of 13,
+    # the search moves to level 2.
+    tops = (15, 13, 15, 15)
+    assert search(Resonator(gm_target=5.3)).fcode // FINE == 1
+    model = Logged(gm_target=5.3)
+    result = search(model, tops=tops)
+    assert result.fcode // FINE == 2
+    assert result.f0 == pytest.approx(F_TARGET, rel=0.015)
+    assert _within_tops(model, tops)
+
+
+def test_f0_high_is_read_at_the_highest_level_top():
+    model = Resonator()
+    result = search(model, tops=(15, 15, 15, 9))
+    assert result.f0_high == pytest.approx(model.f0(3 * FINE + 9, 0))
+
+
+def test_f0_target_above_a_capped_top_fails_there():
+    message = r"above the fcode range: fcode 57 \(top end\)"
+    with pytest.raises(TrimError, match=message):
+        search(Resonator(gm_target=8.0), tops=(15, 15, 15, 9))
+
+
+@pytest.mark.parametrize("tops", [(15, 15, 15), (15, 15, 15, 15, 15), (15, 0, 15, 15), (15, 16, 15, 15),
+                                  (15, 12.0, 15, 15)])
+def test_tops_must_be_one_fine_code_a_level(tops):
+    with pytest.raises(ValueError, match="level tops"):
+        search(Resonator(), tops=tops)
 
 
 # Q over the stable codes
@@ -249,16 +358,16 @@ def test_growing_share_turns_unstable_and_search_stays_below():
 
 
 def test_no_stable_code_reaches_q():
-    table = [5.0 + 0.3 * c for c in range(12)] + [-9.9] * 20
-    message = (r"no stable qcode reaches Q target 10 .*qcode 11 gives Q = 8\.3 "
+    table = [4.0 + 0.3 * c for c in range(12)] + [-9.9] * 20
+    message = (r"no stable qcode reaches Q target 10 .*qcode 11 gives Q = 7\.3 "
                r".*qcode 12 is unstable \(q = -9\.9\)")
     with pytest.raises(TrimError, match=message):
         search(Table(table))
 
 
 def test_no_code_below_a_latch_reaches_q():
-    model = Failing([6.0 + 0.3 * c for c in range(32)], 8, Unstable("latched DC point"))
-    message = r"qcode 7 gives Q = 8\.1 .*qcode 8 is unstable \(latched DC point\)"
+    model = Failing([5.0 + 0.3 * c for c in range(32)], 8, Unstable("latched DC point"))
+    message = r"qcode 7 gives Q = 7\.1 .*qcode 8 is unstable \(latched DC point\)"
     with pytest.raises(TrimError, match=message):
         search(model)
 
@@ -270,8 +379,54 @@ def test_top_qcode_short_of_target():
 
 
 def test_native_q_above_target():
-    with pytest.raises(TrimError, match=r"qcode 0 \(bottom end\) already gives Q = 12"):
-        search(Table([12.0 + 0.2 * c for c in range(32)]))
+    with pytest.raises(TrimError, match=r"qcode 0 \(bottom end\) already gives Q = 12\.5"):
+        search(Table([12.5 + 0.2 * c for c in range(32)]))
+
+
+def test_native_q_at_the_window_is_taken():
+    result = search(Table([12.0 + 0.2 * c for c in range(32)]))
+    assert (result.qcode, result.q) == (0, 12.0)
+
+
+# A coarse first step, finding 43: Q 8.65 at qcode 0 and 11.77 at qcode 1, both inside 8 to 12
+
+@pytest.mark.parametrize("table, qcode", [
+    ([8.65, 11.77] + [14.0 + c for c in range(30)], 0),
+    ([7.0, 8.65, 11.77] + [14.0 + c for c in range(29)], 1),
+])
+def test_a_coarse_first_step_takes_the_nearer_stable_code(table, qcode):
+    result = search(Table(table))
+    assert result.qcode == qcode
+    assert result.q == pytest.approx(8.65)
+
+
+@pytest.mark.parametrize("table, qcode, q", [
+    ([6.0, 8.4, 10.9] + [14.0 + c for c in range(29)], 2, 10.9),
+    ([6.0, 9.1, 11.6] + [14.0 + c for c in range(29)], 1, 9.1),
+])
+def test_the_nearer_of_both_sides_is_taken_in_either_order(table, qcode, q):
+    result = search(Table(table))
+    assert (result.qcode, result.q) == (qcode, q)
+
+
+@pytest.mark.parametrize("table, message", [
+    ([7.6, 12.6] + [14.0 + c for c in range(30)],
+     r"no qcode gives Q within 8 to 12 at fcode \d+: qcode 0 gives Q = 7\.6 and the stable qcode 1 "
+     r"overshoots to Q = 12\.6"),
+    # the code above is nearer, yet outside the window
+    ([6.9, 7.0, 12.3] + [14.0 + c for c in range(29)],
+     r"qcode 1 gives Q = 7 and the stable qcode 2 overshoots to Q = 12\.3"),
+])
+def test_an_overshoot_is_named_not_called_unstable(table, message):
+    with pytest.raises(TrimError, match=message) as error:
+        search(Table(table))
+    assert "unstable" not in str(error.value)
+
+
+def test_the_window_follows_q_window():
+    table = [8.65, 11.77] + [14.0 + c for c in range(30)]
+    with pytest.raises(TrimError, match=r"within 9 to 11 .*overshoots to Q = 11\.77"):
+        search(Table(table), q_window=1.0)
 
 
 @pytest.mark.parametrize("model", [Table([-20.0] * 32), Table([150.0] * 32),

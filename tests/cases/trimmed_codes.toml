@@ -3,7 +3,7 @@
 [[point]]
 corner = "tt"
 vdd = 1.8
-fcode = 58
+fcode = 90
 qcode = 2
 ends = [[1337800.0, 1812000.0], [1610000.0, 2176000.0], [1960000.0, 2650000.0], [2054000.0, 2776300.0]]
 

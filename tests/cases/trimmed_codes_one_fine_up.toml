@@ -1,9 +1,9 @@
-# The same table with fcode 59 at tt, one fine step up.
+# The same table with fcode 91 at tt, one fine step up.
 
 [[point]]
 corner = "tt"
 vdd = 1.8
-fcode = 59
+fcode = 91
 qcode = 2
 ends = [[1337800.0, 1812000.0], [1610000.0, 2176000.0], [1960000.0, 2650000.0], [2054000.0, 2776300.0]]
 

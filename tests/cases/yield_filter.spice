@@ -6,7 +6,7 @@
 * on, the followers add 0.5 mV a side. The header sets mc_mm_switch, tank_conductance, node_offset
 * and common_conductance.
 
-.subckt golf_bias vdd vss iref vcm ib_ota1 ib_ota2 ib_otain ib_bufp ib_bufn fcode5 fcode6
+.subckt golf_bias vdd vss iref vcm ib_ota1 ib_ota2 ib_otain ib_bufp ib_bufn fcode6 fcode7
 bvcm vcm vss v = 0.5*v(vdd)
 riref iref vss 10k
 rota1 ib_ota1 vss 1meg
@@ -15,14 +15,14 @@ rotain ib_otain vss 1meg
 .ends golf_bias
 
 * a tenth of the gyrator's gm, so the gain at f0 is 1 at Q 10
-.subckt golf_ota_in vdd vss inp inn outp outn gl ib fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6
+.subckt golf_ota_in vdd vss inp inn outp outn gl ib vcm fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7
 bp vss outp i = 6.2832e-6*(v(inp)-v(inn))
 bn vss outn i = -6.2832e-6*(v(inp)-v(inn))
 rgl gl vss 1meg
 .ends golf_ota_in
 
 .subckt golf_core vdd vss n1p n1n gl1 vcm ib_ota1 ib_ota2
-+ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 qcode0 qcode1 qcode2 qcode3 qcode4
++ fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7 qcode0 qcode1 qcode2 qcode3 qcode4
 c1p n1p vss 10p
 c1n n1n vss 10p
 c2p n2p vss 10p
