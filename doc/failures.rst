@@ -218,37 +218,111 @@ narrower or wider level to choose, and the tank cut for the drawn core (11 to 10
 and with it the tail current that those levels need: ss_hot is 0.9 dB and ff_cold 0.65 dB worse
 than landed.
 
+The tail below its diode
+------------------------
+The tail's diode sat at its own gate voltage, about 0.6 V, while the tail worked at the pairs'
+common source, 0.10 to 0.22 V, and at L = 1 the tail carried 7 to 12% less than its ratio (design
+review, case 41). Tail, diode and copies at L = 4 with the same W/L still ran 3.4 to 6.7% low at tt
+(the whole filter on the schematics, scratch decks outside the project, across the fine code): near 0.15 V
+the current still moves about 3% per 0.1 V of drain voltage. A low-voltage cascode biased by the
+diode's current through a resistor holds the diode's drain at a fixed voltage, but that voltage
+rises with the fine code while the pairs' common source falls, and the error spanned +6.6% to
+-7.3% over fine 0 to 63. A diode-connected device on the pairs' common source, copied into the
+diode's leg, tracks it exactly but closes a positive loop through the tail: ngspice found a second
+operating point with the tail in triode and the common source at 8 mV. The diode's leg now holds a
+copy of the pair itself: segments at the pair's W/L per uA, gates on vcm, switched with the pair's
+segments, which put the diode's drain where the pair puts the tail's. On the schematics, at each
+point's own trimmed codes, a tail finger carries its ratio within 1.7% at the five corners and the
+crossings. The copy needs the pair's vdsat across it, more than the tail's gate leaves at tt and at
+85 C, so it works up to 150 mV into triode there; what it must deliver is the tail's ratio, which
+holds. The tail, diode and copies moved to L = 2 and the vcm replica's drop from 0.15 to 0.19 V,
+which keeps the tails saturated up to the top fine code.
+
+The copies' cascodes in triode at 1.55 V
+----------------------------------------
+The copies of a tail finger for the CMFB and the negative-conductance DAC sat under cascodes at the
+pair's current density with their gates on vcm, which need about 0.3 V across them; the PMOS
+diodes that take the copies' currents leave 0.38 V at ss_cold and 0.31 V at 1.55 V, so the cascodes
+were 131 and 186 mV into triode. The cascodes are now tail fingers' W/L in weak inversion, their
+gates on the diode's current source one 75 kohm resistor above the tail's gate, which sits them
+0.15 to 0.25 V above ground over the fine code.
+
+Levels that no binary code can place
+------------------------------------
+With two coarse bits as binary weights the four levels are x, x + a, x + b and x + a + b. The
+corners and crossings need, at the top fine code, pairs of 3.7 units (ff_cold) to 14.2 units
+(ss_hot); tt needs 9.5 units to trim within the supply row; and the slow crossing with low R and C
+needs a level of 6 to 7.2 units whose density leaves a native Q of 4. No x, a and b place a level
+near each of these, so the coarse bits now drive a level decode: segment 1 conducts on levels 1 to
+3 (fcode6 or fcode7), segment 2 on levels 2 and 3 (fcode7), segment 3 on level 3 (both), which
+gives levels of 4.5, 8, 9.5 and 15 units in half units of 0.525/6.
+
+A long-gate device drawn at half its size
+-----------------------------------------
+After the redraw for the level decode the OTA's layout had 31 DRC errors, all in the row of the
+diode's replica segments (L = 20). The kit's generator writes such cells without Magic's scale
+line, in 10 nm units, and the layout library read every generator cell in 5 nm units, so it placed
+the 20 um gates at half their length, overlapping. The library now reads the scale of each cell.
+
+The core's ground bus through the widened OTA
+---------------------------------------------
+With the OTA 200.6 um wide, LVS found one fine-DAC gate net of each OTA on vss. The core's vss bus
+stood at a fixed x, which the wider OTA now covered, and the bus ran over the OTA's own metal-4
+links. The vss bus now stands outside the vdd bus, left of every block.
+
+A device size with no usable model at ss_hot
+--------------------------------------------
+With one replica segment at W = 0.42 um, L = 20 um, no operating point converged at ss_hot, not
+even through ngspice's transient fallback. The segment is now 0.5 um wide (4% more W/L than a
+pair copy needs); each other size converged.
+
+The trim bench stopped on a stale table
+---------------------------------------
+After the circuit change, the trim bench read f0 and Q at the table's old codes first, and at
+ss_cold the response there ran off the sweep: the bench failed before its own search, so the table
+could not be written again. The bench now notes a response that can't be read at the table's
+codes, prints no figure for those rows, which then fail, and searches as before.
+
+Every yield sample kicked
+-------------------------
+The first CI run of the repaired circuit kicked every yield sample: a sample's operating point lay
+0.70 to 0.84 V from its state one microsecond after the supply ramp, in a resonator node's common
+mode, so each ran the kicked transient and took 90 to 114 CPU seconds; 100 samples would not fit in
+CI. With the CMFB retuned for the loads' heavier gate line the common modes settle more slowly after
+the ramp. The ramp transient now runs six microseconds past the ramp, where two samples lay 1.2 and
+1.4 mV from their operating points and took 19 s each without a kick (``signoff sim
+signoff/golf.toml yield --corner ss_cold --samples 2``).
+
 Dynamic-range budget
 --------------------
 IM3 follows 40 log of the pairs' effective overdrive, the tail current over one side's gm, within
-about 1.5 dB over the corners below. The tail current is the design ratio at the trimmed fine code
-(0.98 uA a finger times 1 + fine/44, 56 fingers), one side's gm is twice the OTA's transconductance
-that the im3 bench reads at 2 MHz for the model, and IM3 is the im3 bench's, all from the CI run of
-commit 6a524b5 (attempt 4). The tail that -40 dBc needs scales the overdrive by the IM3 shortfall over 40 dB a decade.
+about 2 dB over the corners below, and the cross-coupled pairs add their own share where qcode is
+high. The tail current is the design ratio at the trimmed fine code (0.98 uA a finger times
+1 + fine/88, 56 fingers), which the tail now carries within 2%; IM3 is the im3 bench's, all from
+RUN (attempt 5). What binds is the row or the limit that stops each corner from a narrower level or
+a higher fine code.
 
-=======  =========  ==========  ===========  ==========  ===========  =====================
-corner   fcode      tail (uA)   gm a side    overdrive   IM3 (dBc)    -40 dBc needs
-                                (uS)         (V)                      (V, uA a tail)
-=======  =========  ==========  ===========  ==========  ===========  =====================
-tt       58         87.3        149.7        0.583       -35.6        0.753, 113
-ss_cold  50         77.3        166.7        0.464       -30.1        0.820, 137
-ss_hot   115        78.6        167.6        0.469       -32.0        0.744, 125
-ff_cold  8          64.9        133.5        0.486       -32.1        0.764, 102
-ff_hot   59         88.6        134.0        0.661       -38.8        0.709, 95
-=======  =========  ==========  ===========  ==========  ===========  =====================
+=======  =============  ==========  ===========  ===============================================
+corner   fcode (level)  tail (uA)   IM3 (dBc)    what binds
+=======  =============  ==========  ===========  ===============================================
+tt       167 (2)        79.4        -35.4        supply: 227.4 uA of 235, the level's top at 45
+ss_cold  160 (2)        75.0        -29.9       headroom: level 1 stops short of 2 MHz, native Q
+                                                 near 4 there at 1.62 V
+ss_hot   251 (3)        91.9        -30.5       the level set and headroom: the widest level at
+                                                 fine 59, native Q 4.76, qcode 31
+ff_cold  45 (0)         83.1        -35.5       the level set: a narrower level 0 drops the slow
+                                                 crossing with low R and C
+ff_hot   120 (1)        90.0        -41.2       noise: 242.9 uV of 250
+=======  =============  ==========  ===========  ===============================================
 
-What the rows allow: at tt the supply row leaves 240 uA, of which 54 uA go to iref, the bias, the
-input OTA, the followers and the CMFBs (228.7 uA with 87.3 uA a tail, startup bench), so with 2% of
-margin a tail can have about 90 uA, 0.60 V of overdrive and -36 dBc; -40 dBc there needs 113 uA a
-tail and about 280 uA from the supply. At ss_cold the tail would need 137 uA, beyond the fine
-code's top (94 uA) on any level that reaches 2 MHz, and a higher overdrive lifts vcm and the pairs'
-sources at 1.62 V, where the loads already keep only 117.3 mV above their vdsat (startup bench,
-same run). The noise row, 236.8 uV at ff_hot, holds the loads at W/L = 9: wider loads give
-the slow corners headroom and miss it, as attempt 2 did (285.1 uV). Closing IM3 would need more
-supply current, a higher supply or a linearised OTA, which the specification rules out (plain
-pairs). The best figure at each corner over the four attempts: tt -41.6 dBc (attempt 2, 319 uA),
-ss_cold -32.0 (attempt 1), ss_hot -37.4 (attempt 1), ff_cold -36.2 (attempt 2), ff_hot -44.5
-(attempt 2); within the supply row, tt -35.6 and ff_hot -38.8 (attempt 4).
+The fast corners are not supply-bound: no row binds the supply there, and attempt 5 spent it
+(ff_cold from 58.5 to 83.1 uA a tail, ff_hot from about 80 to 90.0 uA). At ff_hot the noise row
+then binds, at ff_cold the level set. At tt the supply row leaves the tail where attempt 4 had it.
+At the slow corners the loads' headroom at 1.62 V bounds the pairs' density, and at ss_hot the
+widest level already needs fine 59. Closing IM3 would need more supply current at tt, a higher
+supply, a linearised OTA, which the specification rules out (plain pairs), or more coarse levels.
+The best figure at each corner over the five attempts: tt -41.6 dBc (attempt 2, 319 uA), ss_cold
+-32.0 (attempt 1), ss_hot -37.4 (attempt 1), ff_cold -36.2 (attempt 2), ff_hot -44.5 (attempt 2).
 
 Benches on the extracted core ran 25 times slower
 -------------------------------------------------

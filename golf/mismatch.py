@@ -14,8 +14,10 @@ from golf.trim import Unstable
 OUTPUTS = ("outp", "outn")
 PAIRS = NODES + (OUTPUTS,)
 
-# ramp transient, one microsecond past the ramp
-RAMP_END = RAMP + 1e-6
+# ramp transient, six microseconds past the ramp: with the CMFB retuned for the loads' gate line, the
+# resonator common modes still moved by about 0.7 V one microsecond after the ramp at ss_cold, and by
+# about 1.5 mV after six
+RAMP_END = RAMP + 6e-6
 RAMP_STEP = 100e-9
 
 # Most samples lie within a few mV of their operating point at the ramp's end. One this far from it,
