@@ -102,9 +102,10 @@ xrep3b rm3a vcm rm3b vss sky130_fd_pr__nfet_01v8 w=5.5 l=17.15 nf=11 ad=1.595 as
 xrep3c rm3b vcm rm3c vss sky130_fd_pr__nfet_01v8 w=5.5 l=17.15 nf=11 ad=1.595 as=1.595 pd=17.38 ps=17.38
 xrep3d rm3c vcm rs3 vss sky130_fd_pr__nfet_01v8 w=5.5 l=17.15 nf=11 ad=1.595 as=1.595 pd=17.38 ps=17.38
 xrsw3 rs3 t3 replica_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica tail: 63 kohm at 3.0 uA, 0.19 V, which keeps the tails saturated at ff_hot up to fine 55;
+* replica tail: 57 kohm at 3.0 uA, 0.17 V, which keeps the tails saturated at the trimmed codes and
+* leaves the loads their headroom at 1.62 V, -40 C;
 * 1.41 um wide so the poly width corners move it by under 2%. A resistor because a saturated tail leg under a current-fed diode has no defined vds.
-xres_tail replica_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=273.5
+xres_tail replica_tail vss vss sky130_fd_pr__res_high_po w=1.41 l=244.7
 
 * wire loads
 cw_mirror_gate mirror_gate vss 15f

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from golf import measure, trim  # noqa: E402
 from golf.ngspice import SpiceError  # noqa: E402
-from golf.testbench import FBITS, QBITS, Bench, BenchError, Corner, has_core  # noqa: E402
+from golf.testbench import FBITS, FINE_BITS, LEVEL_TOPS, QBITS, Bench, BenchError, Corner, has_core  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green",
@@ -129,7 +129,9 @@ def simulate(trimmed):
         frequency, response = bench.response()
         f0 = {}
         missed = {}
-        for code in range(2 ** FBITS):
+        # every legal code: each level's fine codes up to its top
+        legal = [level << FINE_BITS | fine for level, top in enumerate(LEVEL_TOPS) for fine in range(top + 1)]
+        for code in legal:
             try:
                 f0[code] = bench.resonance(code, qcode).f0
             except (trim.Unstable, measure.MeasureError) as error:
