@@ -76,6 +76,9 @@ XUf5 pg5 f5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * XDC copies the pair's common source: segments at the pair's W/L per uA, gates on vcm and
 * switched with the pair's, so the diode's drain sits at st, where the tail's drain is.
 XDt dx ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ two tail fingers, 0.98 uA each at fine 0
+* The loop of XDt and XDC, with XDC's wide gate at its source, rang at 10 MHz at ss_hot on the top
+* level and moved vcm by 40 mV; 55 fF across XDt damps it, and 0.2 pF leaves four times that.
+XCM ntail dx sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, Miller across XDt
 XDC0 ntail vcm dx vss sky130_fd_pr__nfet_01v8 w=1.899 l=20 ad=0.5507 as=0.5507 pd=4.378 ps=4.378 $ 9 half units
 XDC1 ntail vcm dc1 vss sky130_fd_pr__nfet_01v8 w=1.477 l=20 ad=0.4283 as=0.4283 pd=3.534 ps=3.534 $ 7 half units
 XDS1 dc1 t1 dx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -293,6 +293,21 @@ the ramp. The ramp transient now runs six microseconds past the ramp, where two 
 1.4 mV from their operating points and took 19 s each without a kick (``signoff sim
 signoff/golf.toml yield --corner ss_cold --samples 2``).
 
+The input OTA's tail diode rang at 10 MHz
+-----------------------------------------
+CI of 7af67dc missed startup_bias at ss_hot: the nodes' common mode lay 32.2 mV above vcm 20 us
+after the ramp, where the operating point has it 3.8 mV above. A transient of the start-up deck
+showed vcm moving 41 mV peak to peak at 9.7 MHz, driven from golf_ota_in: the loop of its tail diode
+XDt and the diode's cascode XDC, whose wide gate (126 um2 at L = 20) sits at its source, rang with
+205 mV on the diode's drain and pulled vcm, and with it every OTA's tail, through XDC's gate. With
+XDC's gates on an ideal source the input OTA still rang; 0.5 pF from the tail's gate or from the
+diode's drain to ground left it ringing; 20 fF from gate to drain of XDt did not damp it, 55 fF did.
+The input OTA now has 0.2 pF there. At ss_hot the common mode is 3.8 mV above vcm 20 us after the
+ramp, and a yield sample at ss_cold takes 11.5 s against 19 to 26 s before, the ramp transient no
+longer following the ringing (``signoff sim signoff/golf.toml startup --corner ss_hot``, ``yield
+--corner ss_cold --samples 2``). The core's OTAs have the same loop with a narrower XDC, and with the
+input OTA quiet their diode drains stayed still at ss_hot.
+
 Dynamic-range budget
 --------------------
 IM3 follows 40 log of the pairs' effective overdrive, the tail current over one side's gm, within
