@@ -8,7 +8,7 @@ conducting devices, and for each OTA its tail's current a finger against its dio
 import math
 import numbers
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -83,6 +83,22 @@ class Device:
 
 
 # Netlist
+
+# The drawn core's wiring at each resonator node, by Magic's extraction: 0.79 to 0.81 pF on the
+# core of commit 0ecb7c1. Without it the schematic leaves the low-R crossings at 1.62 V between levels.
+NODE_WIRING = 0.8e-12
+RESONATOR_NODES = ("n1p", "n1n", "n2p", "n2n")
+
+
+def with_wiring(netlist):
+    """The netlist with NODE_WIRING from each resonator node to vss inside the schematic golf_core."""
+    end = re.compile(r"^\.ends\s+golf_core\s*$", re.M | re.I)
+    found = end.findall(netlist)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} ends of golf_core in the netlist, not one")
+    caps = "".join(f"Cwiring_{node} {node} vss {NODE_WIRING!r}\n" for node in RESONATOR_NODES)
+    return end.sub(lambda match: caps + match.group(0), netlist)
+
 
 def schematic_cells(netlist):
     """Subcircuits of the bench: the netlist that signoff wrote, with golf_core as a schematic, and the
@@ -302,7 +318,11 @@ def oppoint(corner):
     check_segments(cells)
     pairs = tail_pairs(found)
 
-    bench = Bench(corner)
+    # the trim on the schematic with the drawn core's wiring, so that it lands where the drawn core's does
+    wired = corner.folder / "cells_wired.spice"
+    wired.write_text(with_wiring(corner.netlist.read_text()))
+    note(f"the schematic core with {NODE_WIRING * 1e12:g} pF of wiring at each resonator node")
+    bench = Bench(replace(corner, netlist=wired))
     try:
         result = bench.search()
         print_trim(result)

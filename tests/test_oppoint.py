@@ -4,7 +4,7 @@ import pytest
 
 from golf.oppoint import (CLASS_NAMES, Device, check_segments, class_margins, classify, conducting, devices, fingers,
                           furthest, judged_devices, margin, ratio_error, schematic_cells, tail_errors, tail_pairs,
-                          value)
+                          value, with_wiring)
 from golf.testbench import ROOT, BenchError, subcircuits
 
 # the case netlist's level decode: segments gated by f5 and f6 of seven bits, five of them fine
@@ -227,3 +227,21 @@ def test_cells_of_the_design_fall_in_every_class():
     assert classes["xdut.xcore.xcm2.xpk"] == "cmfb"
     assert len(tail_pairs(found)) == 3
     assert all(math.isfinite(fingers(device.words)[1]) for device in found if classes[device.path] == "tail")
+
+
+# Wiring at the resonator nodes
+
+def test_wiring_added_inside_golf_core_only():
+    netlist = ".subckt golf_core vdd vss n1p n1n\nX1 a b c\n.ends golf_core\n.subckt golf_ota a\n.ends golf_ota\n"
+    lines = with_wiring(netlist).splitlines()
+    core = lines[:lines.index(".ends golf_core")]
+    caps = [line.split() for line in lines if line.lower().startswith("cwiring")]
+    assert [line.split() for line in core if line.lower().startswith("cwiring")] == caps
+    assert sorted(words[1] for words in caps) == ["n1n", "n1p", "n2n", "n2p"]
+    assert all(words[2] == "vss" and float(words[3]) == pytest.approx(0.8e-12) for words in caps)
+
+
+@pytest.mark.parametrize("netlist", ["X1 a b c\n", ".ends golf_core\n.ends golf_core\n"])
+def test_wiring_without_one_core_end_fails(netlist):
+    with pytest.raises(BenchError):
+        with_wiring(netlist)
