@@ -1,31 +1,106 @@
-Crossings
-=========
+Crossings, operating points and fine steps
+==========================================
 
 Before the corners count as closed, each block's shortest bench runs once, outside CI, at the
-crossings that the specification's ranges allow. ``make crossings`` runs the bench crossing of
-benches/crossings.toml at each of them on the whole filter with the core extracted: our own trim
-search (the crossings are not in the table of trimmed codes), then the start-up and stability
-benches' measurements at the codes it found. Slow and cold at 1.62 V is the corner ss_cold itself.
-Every figure below comes from one run of that target on the circuit of this landing (3 min 3 s on
-8 cores, 6.5 CPU minutes).
+crossings that the specification's ranges allow, and two committed sweeps read the circuit where
+the rows don't: its operating points and its fine steps. Every figure below comes from one run of
+each make target on the circuit of commit 0ecb7c1.
 
-============================  =======  ======  ========  ==============================================  ==========  ==========  ========  ========
-crossing                      vdd (V)  T (C)   R and C   trim: codes, f0, Q, native Q                    sat margin  load margin CM error  CMFB PM
-============================  =======  ======  ========  ==============================================  ==========  ==========  ========  ========
-ff, fast and hot, low supply  1.62     85      low       fcode 62, qcode 31, 2.002 MHz, Q 9.14, 4.12     16.2 mV     79.2 mV     7.4 mV    59.5 deg
-ss with low R and C           1.62     -40     low       fails: native Q 3.55 at fcode 18 (below 4)      not run     not run     not run   not run
-ss with low R and C           1.62     85      low       fcode 70, qcode 15, 1.998 MHz, Q 9.96, 5.49     92.5 mV     155.8 mV    10.3 mV   60.3 deg
-ff with high R and C          1.62     85      high      fcode 92, qcode 2, 2.001 MHz, Q 9.84, 7.44      64.2 mV     120.9 mV    4.4 mV    65.6 deg
-ff with high R and C          1.98     -40     high      fcode 40, qcode 0, 1.996 MHz, Q 10.12, 10.12    149.6 mV    548.5 mV    6.1 mV    63.2 deg
-============================  =======  ======  ========  ==============================================  ==========  ==========  ========  ========
+Crossings
+---------
+``make crossings`` runs the bench crossing of benches/crossings.toml at each crossing on the whole
+filter with the core extracted: our own trim search (the crossings are not in the table of trimmed
+codes), then the start-up and stability benches' measurements at the codes it found (17.9 CPU
+minutes, 7.2 minutes on 8 cores, on commit 0ecb7c1). Slow and cold at 1.62 V is the corner ss_cold
+itself.
 
-Four crossings trim and start, and their CMFB loops keep at least 59.5 deg. The zero-input output
-stays at 0.002 to 0.003 mV 20 us after the ramp at each of them. The saturation margin is the least
-of every conducting signal-path device, the load margin the least of the PMOS loads.
+============================  =======  ======  ========  ==========================================  ==========  ===========  ========  ========
+crossing                      vdd (V)  T (C)   R and C   trim: codes, f0, Q, native Q                sat margin  load margin  CM error  CMFB PM
+============================  =======  ======  ========  ==========================================  ==========  ===========  ========  ========
+ff, fast and hot, low supply  1.62     85      low       fcode 163, qcode 10, 1.999 MHz, 10.02, 5.49 37.5 mV     129.8 mV     6.0 mV    49.9 deg
+ss with low R and C           1.62     -40     low       fcode 68, qcode 8, 1.996 MHz, 10.09, 5.82   99.5 mV     183.8 mV     9.4 mV    50.3 deg
+ss with low R and C           1.62     85      low       fcode 193, qcode 5, 1.997 MHz, 9.87, 6.90   91.0 mV     223.2 mV     12.8 mV   51.2 deg
+ff with high R and C          1.62     85      high      fcode 217, qcode 0, 2.000 MHz, 10.89, 10.89 115.1 mV    187.5 mV     2.1 mV    61.1 deg
+ff with high R and C          1.98     -40     high      fcode 87, qcode 0, 1.997 MHz, 11.54, 11.54  133.3 mV    520.8 mV     1.3 mV    58.9 deg
+============================  =======  ======  ========  ==========================================  ==========  ===========  ========  ========
 
-Slow devices with low R and C at -40 C fail. With the low capacitance only the 6-unit level reaches
-2 MHz, and there the native Q is 3.55, below the trim's floor of 4, so the search stops and nothing
-else runs. At ff, 85 C and 1.62 V the trim needs the whole qcode range (native Q 4.12), and the
-least saturation margin is 16.2 mV. With high R and C at -40 C the native Q comes out at 10.12 and
-the trim needs no qcode, which leaves no margin above Q = 12 for a part whose native Q lands
-higher. The failing crossing stands in signoff/pending as the row ``crossings``.
+Every crossing trims, starts (the zero-input output stays under 0.00001 mV 20 us after the ramp) and
+keeps at least 49.9 deg in its CMFB loops; the configuration's five rows are met. The slow crossing
+with low R and C at -40 C, which failed before for a native Q of 3.55, now trims on the 8-unit level
+at fine 4 with a native Q of 5.82. With high R and C at -40 C the native Q comes out at 11.54 and the
+trim needs no qcode, which leaves 0.46 below Q = 12 for a part whose native Q lands higher. The
+saturation margin is the least of every conducting signal-path device, the load margin the least of
+the PMOS loads. The common-mode errors fell by 2 to 7 mV against the run on commit 740a22f, whose
+input OTA rang (Design failures, "The input OTA's tail diode rang at 10 MHz").
+
+Operating points
+----------------
+``make oppoints`` runs benches/oppoints.toml: at the five corners, at ss_cold with 1.55 V and at the
+five crossings, our own trim search on the whole filter with the core as schematics (so each device
+keeps the name its class is read by) and the drawn core's wiring, 0.8 pF at each resonator node by
+extraction, added so that the search lands where the drawn core's does; then an operating point at
+those codes. It prints each class's least vds - vdsat over the three OTAs, both negative-conductance
+cells and both CMFBs, and each OTA's tail current per finger against its diode's (commit dbbda1e,
+5.6 CPU minutes).
+
+=====================  ============  =====  =====  =======  =====  =====  ======  =====  =====
+point                  fcode, qcode  tail   copy   replica  load   qDAC   CMFB    pair   ratio
+                                     (mV)   (mV)   (mV)     (mV)   (mV)   (mV)    (mV)   (%)
+=====================  ============  =====  =====  =======  =====  =====  ======  =====  =====
+tt                     168, 1        59.3   85.8   49.7     286.3  450.3  141.0   636.0  -0.72
+ss_cold                158, 2        98.0   100.0  153.8    134.8  392.6  106.4   695.3  +0.90
+ss_hot                 249, 11       36.7   113.5  24.0     80.4   168.2  116.6   589.3  +0.59
+ff_cold                47, 3         35.8   86.9   58.6     406.1  461.8  45.4    709.4  -1.52
+ff_hot                 163, 3        45.6   52.9   -39.1    474.7  392.8  -178.6  577.8  -1.41
+ss_cold, 1.55 V        159, 16       90.8   58.8   154.8    67.0   206.0  35.0    689.0  +0.85
+ff, 1.62 V, 85 C       165, 12       34.5   51.9   -36.6    122.3  230.1  174.9   567.1  -2.05
+ss, low R and C, -40   66, 10        99.6   35.4   159.0    188.2  279.8  149.7   682.7  +0.98
+ss, low R and C, 85    192, 6        90.3   13.1   42.4     226.5  264.4  202.7   564.9  +0.81
+ff, high R and C,      219, 0        113.1  91.2   -5.9     180.1  407.4  149.3   563.8  -1.53
+1.62 V, 85 C
+ff, high R and C,      89, 0         131.1  111.4  112.1    513.4  535.6  13.0    687.9  -1.70
+1.98 V, -40 C
+=====================  ============  =====  =====  =======  =====  =====  ======  =====  =====
+
+Classes: tail (each OTA's tail and its diode), copy (the tail-finger copies and their cascodes),
+replica (the diode leg's copy of the pair's common source), load, qDAC (the conducting DAC bits,
+its diode and turnaround), CMFB (every fet of golf_cmfb) and pair (the conducting pair segments).
+With the wiring the schematic trims within two fine steps of the drawn core at the corners (the
+table of trimmed codes: 168/1, 160/2, 250/11, 45/2, 161/2) and at the crossings (above), and both
+low-R crossings now trim here. The tails, copies, loads, DAC and pairs keep their saturation at every
+point. Each tail carries its ratio within 2% at every corner and at every crossing but one.
+
+Open:
+
+- The tail ratio at ff, 1.62 V, 85 C is -2.05%, 0.05% beyond the 2%: there the diode leg's replica
+  is 36.6 mV into triode, so the diode's drain sits below the tail's.
+- The diode leg's replica works into triode at the hot fast points, up to 39.1 mV at ff_hot. It
+  reproduces the pair's gate-source voltage at the pair's current density, and so needs the pair's
+  vdsat across it, more than the tail's gate leaves there. What it must deliver is the tail's ratio,
+  which holds within 2% at every corner.
+- The CMFB class reads -178.6 mV at ff_hot, on XNK, the cascode of the fold's diode: where the gate
+  line sits above the diode's own voltage, at 1.98 V, XNK closes into triode by design and the fold's
+  diode works at its own gate voltage. With high R and C at -40 C the least CMFB margin is 13.0 mV.
+
+Fine steps
+----------
+``make fine-steps`` runs benches/fine_steps.toml: at each corner, with the core extracted, f0 by AC
+at every fine code from 0 to each level's top at the qcode of the corner's line in the table of
+trimmed codes, and each level's largest step.
+
+=======  =======================  ================================================================
+corner   largest step (%)         levels
+=======  =======================  ================================================================
+tt       0.5585                   every level monotonic, 0.528 to 0.559
+ss_cold  0.5585                   levels 1 to 3 monotonic; level 0 has no resonance at qcode 3
+ss_hot   0.592, not monotonic     levels 2 and 3 monotonic (0.53, 0.50); level 1 stops rising at
+                                  fine 54 to 57, at 1.17 to 1.42 MHz
+ff_cold  0.5417 and more          every level read monotonic up to 0.576
+ff_hot   1.145                    level 0 steps 1.14% at fine 62, monotonic; level 1 0.51
+=======  =======================  ================================================================
+
+On every level that brackets 2 MHz at a corner, the steps stay at or below 0.59% and f0 rises with
+every fine code. The two misses lie on levels that stand far below 2 MHz at that corner, where the
+pair can't carry the tail's current: level 0 at ff_hot above fine 50 (the tail goes into triode
+and carries up to 23% above its ratio), and level 1 at ss_hot near its top at qcode 31. They stay
+open against the 0.6% and monotonic rows of the sweep.

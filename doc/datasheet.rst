@@ -42,7 +42,7 @@ outp, outn                  output          band-pass output from node 1 through
 vcm                         output          common-mode reference for the driving stage,
                                             1.15 to 1.24 V, drives gates only
 iref                        input           reference current, 10 uA sourced into the pin
-fcode0 to fcode6            static input    frequency code, CMOS levels
+fcode0 to fcode7            static input    frequency code, CMOS levels (Codes and trim)
 qcode0 to qcode4            static input    Q code, CMOS levels
 ==========================  ==============  ===================================================
 
@@ -78,17 +78,21 @@ follow the supply during its ramp), and none switches a code while the filter ru
 =================  ======================================================================
 bits               what they do
 =================  ======================================================================
-fcode6, fcode5     Coarse level, the pair width. fcode5 adds 3 units and fcode6 adds 7 units
-                   to the 6 that are always on, so the four levels have 6, 9, 13 and 16 units.
-                   The units are switched at their common sources onto one shared tail, so gm
-                   moves while the tail current stays put. The input OTA and the vcm replica
-                   switch with the same bits.
-fcode4 to fcode0   Fine code, the tail current. The tail runs at 1 + fine/44 of its base
-                   current, from 1 to 1 + 31/44 (55 to 94 uA), in the gyrator OTAs and the
-                   input OTA. A step moves f0 by 0.6 to 1.0%.
-qcode4 to qcode0   Negative conductance. The tail of each cross-coupled pair is qcode/6
+fcode7, fcode6     Coarse level, the pair width, through a level decode: segment 1 (3.5
+                   units) conducts on levels 1 to 3, segment 2 (1.5 units) on levels 2 and
+                   3, segment 3 (5.5 units) on level 3, beside the 4.5 units always on, so
+                   levels 0 to 3 (fcode7, fcode6 = 00, 01, 10, 11) have 4.5, 8, 9.5 and 15
+                   units. The segments are switched at their common sources onto one shared
+                   tail, so gm moves while the tail current stays put. The input OTA and the
+                   vcm replica switch with the same decode.
+fcode5 to fcode0   Fine code, the tail current. The tail runs at 1 + fine/88 of its base
+                   current, from 1 to 1 + 63/88 (55 to 94 uA), in the gyrator OTAs and the
+                   input OTA, up to each level's top: fine 63, 50, 45 and 63 on levels 0 to
+                   3. A code above its level's top is not legal. A step moves f0 by 0.4 to
+                   0.6% (make fine-steps).
+qcode4 to qcode0   Negative conductance. The tail of each cross-coupled pair is qcode/7
                    times a copy of one finger of its OTA's tail, so it follows the fine code
-                   and the corner; full scale is 5.2 times the copy. qcode 0 turns the pairs
+                   and the corner; full scale is 4.4 times the copy. qcode 0 turns the pairs
                    off.
 =================  ======================================================================
 
@@ -101,8 +105,8 @@ raise Q, so the native Q of a part must lie below the target for the trim to wor
 native Q is already above 11 can't be trimmed down, and one whose native Q is very low needs more
 qcode than there is.
 
-The default codes are fcode 58 (fcode5, fcode4, fcode3 and fcode1 set, the 9-unit level at fine 26)
-and qcode 2, the trim at tt with the core extracted. They serve only at the typical corner, because f0 at a
+The default codes are fcode 167 (level 2 at fine 39: fcode7, fcode5, fcode2, fcode1 and fcode0
+set) and qcode 1, the trim at tt with the core extracted. They serve only at the typical corner, because f0 at a
 fixed code spreads by about 2.4 times from ss_hot to ff_cold (Design failures, "fcode range at the
 hot slow corner"). Every part must be trimmed.
 
@@ -119,21 +123,24 @@ each corner of the rows (and ss_cold at 1.55 V) stand in the table of trimmed co
 every corner in CI and fails when its codes or the table's level ends differ. The search goes as
 follows:
 
-1. Set qcode to 0. For each coarse level, measure f0 at fine 0 and at fine 31. Leave out a level
+1. Set qcode to 0. For each coarse level, measure f0 at fine 0 and at its top. Leave out a level
    where no resonance can be read (the narrow levels at slow and hot corners).
-2. Take the first level, in the fixed order 6, 9, 13 and 16 units, whose two ends bracket 2 MHz.
-   The narrowest pair that reaches 2 MHz runs the most tail current per gm, which gives the best
-   IM3, and the tuning loop can only try levels in a fixed order and keep the first that brackets.
+2. Take the first level, in the fixed order 4.5, 8, 9.5 and 15 units, whose two ends bracket
+   2 MHz. The narrowest pair that reaches 2 MHz runs the most tail current per gm, which gives the
+   best IM3, and the tuning loop can only try levels in a fixed order and keep the first that
+   brackets.
 3. Bisect the fine code within that level and keep the fine code whose f0 lies nearest 2 MHz.
 4. At that fcode, find by bisection the lowest qcode whose Q reaches 10 or that is unstable. Keep
-   that code or the one below it, whichever is stable with Q nearer 10.
+   that code or the one below it, whichever is stable with Q nearer 10, inside 8 to 12.
 5. At the chosen qcode, walk the fine code out from its first value until 2 MHz is bracketed again,
    and bisect once more. If the level no longer holds 2 MHz, repeat steps 1 to 3 at this qcode.
+6. A level whose native Q at these codes lies below 4, the plan's floor, or whose Q can't be
+   brought into 8 to 12, is refused, and the search goes on with the next level in order that
+   brackets 2 MHz.
 
 The trim fails when 2 MHz lies more than one fine step beyond the range of the working levels,
-when Q at qcode 0 is already above 11, when no stable qcode reaches 9, when the trimmed codes
-are unstable, or when the native Q at the trimmed fcode is below 4, the plan's floor. The benches
-allow 40 measurements a trim.
+when every level that brackets 2 MHz is refused, or when the trimmed codes are unstable. The
+benches allow 40 measurements a trim.
 
 From the published design
 -------------------------
@@ -174,8 +181,9 @@ and a single 2 MHz channel, and changed the parts below.
      - Three gm cells of 50, 100 and 200 uS in parallel, each switched by turning its tail current
        on or off, for 50 to 350 uS in steps of 50 uS. Small tail-current changes (under 10 to 15%)
        can add a finer trim (4.3.2).
-     - Pair segments of 6, 3 and 7 units on one shared tail, the last two switched at their
-       common sources (fcode5, fcode6), and a 5-bit trim of that tail over 1 + 31/44.
+     - Pair segments of 4.5, 3.5, 1.5 and 5.5 units on one shared tail, the last three switched at
+       their common sources by a decode of fcode6 and fcode7, and a 6-bit trim of that tail over
+       1 + 63/88 up to each level's top.
      - The published cells are switched to keep about the same linear range at every frequency
        (4.5). GOLF switches width on one tail for the same reason, since the pairs' current per gm
        sets IM3. Segments with their own tails and a trim of the tail current left ff_cold at
@@ -187,7 +195,7 @@ and a single 2 MHz channel, and changed the parts below.
        through the loads, whose output conductance then rises when I_negR nears the tail current
        (4.3.2).
      - A cross-coupled pair in its own cell at each node, its current supplied by the node's loads,
-       with its tail at qcode/6 times a copy of one tail finger of the OTA that drives the node.
+       with its tail at qcode/7 times a copy of one tail finger of the OTA that drives the node.
      - At a fixed current the cancelled share of the loss grows about 2.4 times from ss_hot to
        ff_cold, so a code that gives Q = 10 at ss_hot oscillates at ff_cold (Design review,
        case 2). With the copy, the cancelled conductance follows the OTA's.
@@ -411,8 +419,8 @@ Yield
 
 The yield row takes 50 mismatch samples with fixed seeds at 1.62 V, ss, -40 C (yield bench, same
 run, extracted core). Each sample runs at the table's codes for that point, trimmed on the nominal
-part (fcode 50, qcode 4, Q 10.25), as a part trimmed once at test would. A sample takes its
-operating point from a supply ramp, reads Q and its sign from the AC phase through the peak, and
+part (FCODE_SSC), as a part trimmed once at test would. A sample takes its
+operating point from a supply ramp (read 6 us after it), reads Q and its sign from the AC phase through the peak, and
 runs a kicked transient only where that reading is unclear (an operating point more than 25 mV from
 the ramp's end, no readable peak, or |Q| above 40); it passes with Q from 7 to 14 and, where kicked,
 a ringing that decays under 1 mV.
@@ -443,9 +451,10 @@ less the run's set-up).
 Curves
 ------
 
-The first three are made by doc/plots.py (``make plots``) from trim runs of the same circuit, core
-extracted, whose trimmed codes and figures equal the CI run's; the fourth by doc/im3_level.py
-(``make im3-plot``) from the im3 bench's records of the same CI run.
+The four curves below are not yet drawn again for the circuit of this landing: they show the circuit
+of the CI run of commit 6a524b5 (seven fcode bits, levels of 6, 9, 13 and 16 units), from doc/plots.py
+(``make plots``) and doc/im3_level.py (``make im3-plot``) on that run. The layout below is this
+landing's.
 
 .. image:: response.png
 
@@ -481,7 +490,7 @@ plot script's own transistor runs use the im3 bench's record.
 
 .. image:: layout.png
 
-The drawn core, 333 by 276 um.
+The drawn core, 483 by 306 um (``make layout-plot`` on commit 740a22f).
 
 The model
 ---------
@@ -542,17 +551,26 @@ room for it.
 What is not met
 ---------------
 
-- **IM3**, -40 dBc at 50 mV a tone: -30.1 to -38.8 dBc over the corners (im3 bench, same run),
-  missed by 1.2 to 9.9 dB; the stretch row (-46 dBc) too. The sign-off prints the row as unmet and
-  recorded out of reach on four attempts, each with its own record (IM3 attempts 1 to 4), with the
-  dynamic-range budget in Design failures. The best figures per corner were -41.6 dBc at tt
-  (attempt 2, at 319 uA, over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot
-  (attempt 1), -36.2 at ff_cold and -44.5 at ff_hot (attempt 2). Attempt 4, the present circuit, is
-  0.9 dB worse at ss_hot and 0.65 dB worse at ff_cold than attempt 3 with the core extracted. Within
-  240 uA at tt and at 1.62 V, the pairs' overdrive and the loads' noise bound the range; the gyrator
-  pairs carry 84.1 to 91.4% of the product on the schematics (IM3 product by block).
-- **Yield at 1.55 V** (stretch): 0.72 against 0.92.
-- **Crossing** of slow devices with low R and C at 1.62 V and -40 C: native Q 3.55 at the only
-  level that reaches 2 MHz, below the trim's floor of 4 (Crossings).
+- **IM3**, -40 dBc at 50 mV a tone: IM3LIST over the corners (im3 bench, same run), missed by
+  IM3MISS; the stretch row (-46 dBc) too. The sign-off prints the row as unmet and recorded out of
+  reach on five attempts, each with its own record (IM3 attempts 1 to 5), with the dynamic-range
+  budget in Design failures. The best figures per corner were -41.6 dBc at tt (attempt 2, at
+  319 uA, over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot (attempt 1), -36.2 at
+  ff_cold and -44.5 at ff_hot (attempt 2). Attempt 5, the present circuit, gains 3.4 dB at ff_cold
+  and 2.4 dB at ff_hot on attempt 4, holds tt and ss_cold within 0.3 dB, and loses 1.5 dB at ss_hot.
+  The supply row at tt, the loads' headroom at 1.62 V, the level set and the noise row at ff_hot
+  bound the range (IM3 attempt 5).
+- **Yield at 1.55 V** (stretch): the nominal part can't be trimmed there (native Q 3.93 on the
+  9.5-unit level), so 0 of 50 against 0.92.
+- **Fine steps** on two levels that stand far below 2 MHz at their corner: level 0 at ff_hot steps
+  up to 1.14% near its top, and level 1 at ss_hot stops rising near its top (Crossings, operating
+  points and fine steps). On every level that brackets 2 MHz the steps stay at or below 0.6%.
+- **The first qcode step** near Q = 10 moves Q by more than 0.8 at tt and the fast corners (up to
+  about 1.5 on the schematics, 3.1 with high R and C at -40 C): 5 binary bits can't span the native
+  Q range at that resolution (Design review, case 43).
+- **Operating points**: the diode leg's replica works into triode at tt and at 85 C, and the fold
+  cascode of the CMFB at the fast corners, both by design; the two low-R crossings at 1.62 V can't be
+  trimmed on the schematics that the operating-point run needs (Crossings, operating points and
+  fine steps).
 - **The tuning loop** (golf_cal, golf_comp, golf_tune, its loop bench, its logic bench and flow) is
   not built yet; its rows stand in signoff/pending.

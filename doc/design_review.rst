@@ -331,7 +331,9 @@ after it landed, from its cells with operating points at the corners and at four
 benches and their code, the two-tone waveform at tt, the start-up waveform at ss_cold, and its
 documents against a clean clone's CI run. The figures in the failing cases come from that review's
 runs, on the schematics unless an entry says otherwise. Cases 37 to 39, 46 and 48 are mended in
-this work, and cases 40 to 45 and 47 stay open.
+the landing of benches that share nothing; cases 40, 41, 44 and 45 in the landing that repaired the
+circuit at its edges, and cases 42 and 43 in part there (their entries say what is left); case 47
+stays open.
 
 .. list-table::
    :header-rows: 1
@@ -377,8 +379,12 @@ this work, and cases 40 to 45 and 47 stay open.
        gds each, and native Q is 3.49 (3.55 with the core extracted), so the trim fails. At ss_cold on the same level the margin is 20 mV. The stretch yield at 1.55 V
        (0.72) has the same cause.
      - serious
-     - Open. Longer, wider loads come with the next circuit work.
-     - crossings run, yield_1v55 and cmfb_stability, once mended
+     - The loads are 8 fingers of 3/2 (the input OTA's 3/2.63, the gate-line diode 3/2), and the
+       CMFB's error pair is 1/7 for the heavier gate line, with the fold's diode held at the gate
+       line's voltage. The crossing trims (doc/crossings.rst). At 1.55 V the nominal still can't be
+       trimmed: on the 9.5-unit level its native Q is 3.93 with the core extracted, so the stretch
+       yield stays unmet.
+     - crossings run, yield_1v55 and cmfb_stability
    * - 41
      - The tail runs below its diode, and the copies' cascodes sit in triode, so case 20 is still
        open. The L = 1 tail works at 0.13 to 0.17 V of vds while its diode sits at 0.67 V, and it
@@ -386,32 +392,46 @@ this work, and cases 40 to 45 and 47 stay open.
        cascodes are 131 mV into triode at ss_cold and 186 mV at 1.55 V, so a copy ranges from 4.1%
        below to 9.4% above a tail finger.
      - serious
-     - Open. The tail's diode and the copies' cascodes are rebiased in the next circuit work.
-     - operating points at the corners, printed by a make target, once mended
+     - The diode's leg holds a copy of the pair's common source, segments at the pair's W/L per uA
+       with gates on vcm and switched with the pair, so the diode's drain sits at the tail's; a tail
+       finger carries its ratio within 2% on the schematics at every corner's trimmed codes, and
+       at every crossing but fast, 1.62 V, 85 C (-2.05%). That copy works into triode at the hot fast
+       points, where the tail's gate leaves less than the pair's vdsat.
+       The copies' cascodes are weak-inversion tail fingers biased one 75 kohm drop of the diode's
+       current above the tail's gate, saturated down to 1.55 V.
+     - ``make oppoints`` (tail ratio and class margins)
    * - 42
      - The qcode DAC leaves saturation at full scale at typical and hot corners. At qcode 31 its
        largest bit's vds is 0.075 V at tt, 5 mV short of its vdsat, and 0.050 V at ss_hot, 40 mV
        short, so full scale is 15% low at tt and 32% low at ss_hot. The cross-coupled devices
        (0.5/4.76) take 1.1 V of vgs off the DAC's node.
      - serious
-     - Open. The cross-coupled pair and the DAC's full scale are resized in the next circuit work.
-     - negr_conductance and the crossings run, once mended
+     - The DAC's fingers are 3.36/2 and its full scale 4.4 times the copy, for the native Q at 85 C
+       with the sense resistors at 110 kohm. The cross-coupled pair stays 0.5/4.76: 0.75 would gain
+       DAC headroom at 2 dB of IM3 at tt. At every corner's and crossing's trimmed codes the DAC
+       keeps 168 mV or more above its vdsat (``make oppoints``).
+     - negr_conductance, ``make oppoints`` and the crossings run
    * - 43
      - The first qcode step is too coarse where native Q is high. With fast devices, high R and C,
        1.98 V and -40 C, Q is 8.23 at qcode 0 and 11.02 at qcode 1 (8.65 and 11.77 with the loads
        of case 40). The trim then fails and calls qcode 1 unstable, though it is stable and inside
        8 to 12.
      - serious
-     - Open. A finer first qcode step and a trim that takes a stable code inside 8 to 12 come with
-       the next circuit work.
-     - crossings run and trim tests, once mended
+     - The trim takes the stable code nearest 10 inside 8 to 12 and names an overshoot as such.
+       The step target is not met at tt and the fast corners: a step of 0.8 near Q = 12 is a change
+       of 0.006 in 1/Q, and reaching Q 10 from a native Q of 4 needs about 0.15, more than 5 binary
+       bits give; a sixth qcode bit or segments switched at constant density would be needed.
+     - crossings run and trim tests
    * - 44
      - Fine steps exceed 1% of f0 at ff_cold. There the step from fine 0 to fine 1 moves f0 by 1.09
        to 1.15% on the three narrowest levels, and at tt by 0.97 to 0.99%, which leaves no room for
        mismatch. The tuning loop's error budget allows at most 1%.
      - serious
-     - Open. A sixth fine bit, in steps of 1/88, comes with the next circuit work.
-     - a fine-step sweep at every corner, printed, once mended
+     - Six fine bits in steps of 1/88 (fcode0 to fcode5), coarse fcode6 and fcode7. ``make
+       fine-steps`` prints every fine step at every corner on the extracted core: 0.6% or less and
+       rising on every level that resonates, except level 0 at ff_hot (up to 1.65% above fine 43,
+       where that level stands below 1.77 MHz and its tail leaves its ratio). Open there.
+     - ``make fine-steps``
    * - 45
      - The fast corners do not run at the edge of current per gm. At ff_cold and ff_hot -40 dBc
        needs 102 and 95 uA a tail, the loads keep 510 and 434 mV of margin and no row binds the
@@ -420,9 +440,11 @@ this work, and cases 40 to 45 and 47 stay open.
        from -29.0 to -29.5 dBc. The dynamic-range budget in Design failures said that the fast
        corners need more supply current, which is wrong.
      - moderate
-     - Open. The coarse levels are spread again in the next circuit work, with a narrower bottom
-       level and tt kept within the supply row.
-     - im3 at every corner, once mended
+     - IM3 attempt 5 (doc/attempts/im3_5.rst): levels of 4.5, 8, 9.5 and 15 units with tops of
+       fine 63, 50, 45 and 63. ff_cold trims at 83.1 uA a tail (58.5 before) and gains 3.6 dB;
+       ff_hot, where the noise row binds on the 8-unit level, trims on the 9.5-unit level and
+       loses 1.1 dB. The budget in Design failures names what binds at each corner.
+     - im3 at every corner
    * - 46
      - Documents disagreed and named the wrong run. The pairs' share of IM3 was given three ways in
        three places, and case 9 above gives saturation margins of 108 to 193 mV where CI printed

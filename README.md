@@ -23,12 +23,12 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 |---|---|---|
 | golf | cells/golf.spice | top level: golf_bias, golf_ota_in, golf_core, golf_buf |
 | golf_core | cells/golf_core.spice | OTA1, OTA2, NR1, NR2, CM1, CM2 and the MIM tank capacitors |
-| golf_ota | cells/golf_ota.spice | gyrator OTA: NMOS pair of 6, 3 and 7 units switched in width on one trimmed tail, PMOS loads |
+| golf_ota | cells/golf_ota.spice | gyrator OTA: NMOS pair of four segments switched in width by a level decode on one trimmed tail, PMOS loads |
 | golf_ota_in | cells/golf_ota_in.spice | input OTA, the same structure at about a tenth of the gm |
 | golf_negr | cells/golf_negr.spice | cross-coupled pair, a copy of its OTA's tail and the qcode tail DAC |
 | golf_cmfb | cells/golf_cmfb.spice | resistive common-mode sense, NMOS error pair folded into the cascoded PMOS gate-line diode, biased from its OTA's tail |
 | golf_buf | cells/golf_buf.spice | NMOS source followers from node 1 to outp and outn |
-| golf_bias | cells/golf_bias.spice | wide-swing cascode mirror bank from iref (OTA references and follower sinks), vcm replica switched with the pair width |
+| golf_bias | cells/golf_bias.spice | wide-swing cascode mirror bank from iref (OTA references and follower sinks), vcm replica switched with the pair width by the same decode |
 
 ## Pins
 
@@ -39,14 +39,25 @@ part of the loss to hold Q at 10 from a 1.62 V supply. Static frequency and Q co
 | outp, outn | output | band-pass output through the followers, common mode about 0.5 V, for the ADC's 2 pF a side |
 | vcm | output | common-mode reference for the driving stage, gates only |
 | iref | input | 10 uA sourced into the pin |
-| fcode0 to fcode6 | static input | frequency code, CMOS levels; fcode6 and fcode5 switch pair width, fcode4 to fcode0 trim the tail current in steps of 1/44 |
+| fcode0 to fcode7 | static input | frequency code, CMOS levels: fcode0 to fcode5 fine, the tail current in steps of 1/88 (fine 0 to the level's top); fcode6 and fcode7 coarse, the pair level below |
 | qcode0 to qcode4 | static input | Q code, CMOS levels, binary fraction of the tail copy |
+
+| level | fcode7, fcode6 | pair width (units of 1.05/6 a side) | top fine code | fcode range |
+|---|---|---|---|---|
+| 0 | 0, 0 | 4.5 | 63 | 0 to 63 |
+| 1 | 0, 1 | 8 | 50 | 64 to 114 |
+| 2 | 1, 0 | 9.5 | 45 | 128 to 173 |
+| 3 | 1, 1 | 15 | 63 | 192 to 255 |
+
+A fine code above its level's top is not a legal code: the trim and the coming tuning loop never
+set one. Level 2's top holds the supply within 235 uA at tt, where tt trims; level 1's top keeps tt
+off level 1 and ff_hot on level 2, where the noise row holds (golf/testbench.py, LEVEL_TOPS).
 
 ## Results
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
-come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 6a524b5;
+come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 7af67dc;
 the commits after it change documents only), with the core drawn and extracted (capacitance only)
 and the other blocks as schematics with estimated wire loads, at the corner named and the codes of
 the table of trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and
@@ -55,35 +66,34 @@ and C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.1 | | | | | function |
-| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.3 | 18.7 | 18.4 | 18.4 | 18.7 | function_trimmed |
-| f0 after trim (MHz) | 1.96 to 2.04 | 1.999 | 2.004 | 1.996 | 2.000 | 1.999 | trim |
-| Q after trim | 8 to 12 | 9.63 | 10.25 | 9.77 | 9.84 | 10.02 | trim |
-| native Q (qcode 0) | 4 to 8 (plan) | 7.02 | 6.71 | 7.69 | 5.96 | 6.22 | trim |
-| fcode, qcode from the table of trimmed codes | | 58, 2 | 50, 4 | 115, 2 | 8, 4 | 59, 4 | trim |
+| rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.8 |  |  |  |  | function |
+| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 19.0 | 18.9 | 18.8 | 18.1 | 18.8 | function_trimmed |
+| f0 after trim (MHz) | 1.96 to 2.04 | 2.002 | 1.999 | 1.997 | 1.999 | 2.001 | trim |
+| Q after trim | 8 to 12 | 10.22 | 10.23 | 9.74 | 9.33 | 9.90 | trim |
+| native Q (qcode 0) | 4 to 8 (plan) | 8.38 | 7.72 | 5.87 | 6.43 | 7.35 | trim |
+| fcode, qcode from the table of trimmed codes | | 168, 1 | 160, 2 | 250, 11 | 45, 2 | 161, 2 | trim |
 | trim search against the table: levels, fine and qcode steps apart | 0 (ours) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | trim |
-| trim search against the table: level ends (%) | <= 0.5 (ours) | 0.00002 | 0.00001 | 0.00002 | 0.00002 | 0.00002 | trim |
-| f0 at the ends of the working levels, qcode 0 (MHz) | | 1.34, 2.78 | 1.41, 2.91 | 1.28, 2.13 | 1.86, 3.82 | 1.34, 2.80 | trim |
-| gain at f0 (dB) | | -0.48 | -0.30 | -0.50 | -0.22 | +0.14 | trim |
-| IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.6 | -30.1 | -32.0 | -32.1 | -38.8 | im3 |
-| output noise, 1 to 3 MHz (uV rms) | <= 250 | 199.4 | 171.1 | 192.6 | 197.1 | 236.8 | noise |
-| zero-input output 20 us after the ramp (mV) | <= 1 | 0.003 | 0.003 | 0.002 | 0.003 | 0.003 | startup |
-| common modes against vcm (mV) | <= 25 | 2.7 | 11.0 | 10.0 | 6.5 | 11.4 | startup |
-| vcm and output common mode against steady supplies (mV) | <= 10 | 0.012 | 0.011 | 0.000 | 0.017 | 0.010 | startup |
-| supply current against steady supplies (%) | <= 5 | 0.0006 | 0.0004 | 0.0000 | 0.0005 | 0.0006 | startup |
-| supply current, iref included (uA) | <= 240 at tt | 228.7 | 204.1 | 211.5 | 179.8 | 234.0 | startup |
-| least saturation margin, conducting signal path (mV) | | 62.9 | 108.8 | 86.5 | 117.4 | 35.2 | startup |
-| least saturation margin of the PMOS loads (mV) | | 254.9 | 117.3 | 119.7 | 509.6 | 433.5 | startup |
-| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 61.9 | 66.7 | 67.1 | 58.2 | 57.7 | stability |
-| f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.020 | 0.014 | 0.024 | 0.015 | 0.024 | adc_switch |
-| yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
-| yield at 1.55 V (stretch) | >= 0.92 | | 0.72 | | | | yield |
-| static output offset over the 50 samples (mV) | | | -5.8 to +6.6 | | | | yield |
-| IM3 of the record's three 25 us windows, largest difference (dB) | | 0.025 | 0.021 | 0.001 | 0.023 | 0.033 | im3 |
-| model IM3 against transistors, same levels (dB) | <= 3 | 0.43 | 0.38 | 0.20 | 1.01 | 0.23 | im3 |
-| model IM3 at the transistor run's levels (dBc) | | -35.1 | -29.7 | -32.2 | -31.1 | -38.6 | im3 |
-| model noise against .noise, 1 to 3 MHz (uV rms) | | 199.4, 199.4 | 171.0, 171.1 | 192.6, 192.6 | 197.1, 197.1 | 236.8, 236.8 | noise |
-| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 10.4 | 11.6 | 8.1 | 13.7 | 9.5 | negr |
+| trim search against the table: level ends (%) | <= 0.5 (ours) | 2.27e-05 | 1.85e-05 | 2.79e-05 | 2.14e-05 | 1.98e-05 | trim |
+| f0 at the ends of the working levels, qcode 0 (MHz) | | 1.15, 2.74 | 1.59, 2.81 | 1.17, 2.03 | 1.65, 3.91 | 1.18, 2.83 | trim |
+| gain at f0 (dB) |  | -0.03 | -0.07 | -0.45 | -0.71 | -0.33 | trim |
+| IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.9 | -30.4 | -31.8 | -35.8 | -37.7 | im3 |
+| output noise, 1 to 3 MHz (uV rms) | <= 250 | 207.5 | 174.8 | 203.8 | 207.4 | 235.0 | noise |
+| zero-input output 20 us after the ramp (mV) | <= 1 | 0.000 | 0.004 | 0.004 | 0.000 | 0.000 | startup |
+| common modes against vcm (mV) | <= 25 | 3.9 | 7.3 | 32.2 | 5.2 | 4.7 | startup |
+| vcm and output common mode against steady supplies (mV) | <= 10 | 0.017 | 0.162 | -0.065 | 0.051 | 0.017 | startup |
+| supply current against steady supplies (%) | <= 5 | -0.0003 | 0.0537 | 0.0655 | -0.0013 | -0.0004 | startup |
+| supply current, iref included (uA) | <= 240 at tt | 228.8 | 212.8 | 260.0 | 239.7 | 223.2 | startup |
+| least saturation margin, conducting signal path (mV) |  | 60.1 | 98.2 | -0.9 | 39.9 | 48.0 | startup |
+| least saturation margin of the PMOS loads (mV) |  | 287.8 | 125.6 | 69.8 | 414.1 | 482.6 | startup |
+| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 57.4 | 59.1 | 63.8 | 51.8 | 49.6 | stability |
+| f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.018 | 0.014 | 0.024 | 0.016 | 0.024 | adc_switch |
+| IM3 of the record's three 25 us windows, largest difference (dB) |  | 0.014 | 0.003 | 0.012 | 0.014 | 0.006 | im3 |
+| model IM3 against transistors, same levels (dB) | <= 3 | 1.84 | 0.80 | 0.29 | 0.39 | 1.76 | im3 |
+| model IM3 at the transistor run's levels (dBc) |  | -34.0 | -29.6 | -31.5 | -35.4 | -35.9 | im3 |
+| model noise against .noise, 1 to 3 MHz (uV rms) | | 207.6, 207.5 | 174.8, 174.8 | 203.8, 203.8 | 207.2, 207.4 | 235.0, 235.0 | noise |
+| yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 0.92 | | | | yield |
+| yield at 1.55 V (stretch) | >= 0.92 | | 0.62 | | | | yield |
+| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 9.97 | 11.33 | 10.36 | 12.85 | 9.24 | negr |
 
 The supply row is judged at tt alone, and the supply current at tt leaves 4.7% of its limit. At
 ss_cold the 50 samples hold Q from 7.57 to 13.08 and f0 from 1.939 to 2.080 MHz at the nominal
@@ -97,38 +107,50 @@ a 5 ns step for 47.5 us after the tones start: a fit of the tones and their prod
 windows of 25 us, 5 us apart from 12.5 us on, whose IM3 agrees within 0.033 dB at every corner; the
 last window gives the figures.
 
-IM3 is the design's principal risk and stands out of reach on four recorded attempts (doc/attempts/,
+IM3 is the design's principal risk and stands out of reach on five recorded attempts (doc/attempts/,
 the dynamic-range budget in doc/failures.rst), which the sign-off prints as such; each block's share
-of the product is in doc/im3_shares.rst. The trim takes the narrowest pair level that brackets 2 MHz, so the pairs run
-the most current per gm that the codes allow, but within 240 uA at tt and at 1.62 V the pairs'
-overdrive and the loads' noise bound the range: IM3 meets -35 dBc at tt and ff_hot and misses
--40 dBc by 1.2 to 9.9 dB. One of the five crossings (slow devices with low R and C at 1.62 V and
--40 C) fails the trim, as doc/crossings.rst records. Everything open stands in `signoff/pending`.
+of the product is in doc/im3_shares.rst. The trim takes the narrowest pair level that brackets
+2 MHz with a native Q of at least 4, so the pairs run the most current per gm that the codes allow:
+the supply row at tt, the loads' headroom at 1.62 V, the level set and the noise row at ff_hot bound
+the range, and IM3 misses -40 dBc by 2.3 to 9.6 dB. The five crossings trim, start and hold their CMFB
+loops (doc/crossings.rst, with the operating points and the fine steps and what stays open there).
+Everything open stands in `signoff/pending`.
 
 ## Design notes
 
-The gyrator OTAs are plain NMOS pairs (L = 6, units of 1.05 um) on one tail of 56 fingers, with
-PMOS loads (W/L = 9) on the node's gate line. fcode5 and fcode6 switch three and seven more pair
-units onto the tail through switches at the segments' common sources, so gm moves with width while
-the current stays put, and the five fine bits (fcode0 to fcode4) trim the tail from 55 to 94 uA
-(0.98 uA a finger times 1 + fine/44). The coarse levels (6, 9, 13 and 16 units)
-overlap. The trim takes the first level, narrowest pair first, whose ends bracket 2 MHz at qcode 0,
-because the narrowest level runs the most current per gm and so the best IM3; the tuning loop will
-try the levels in the same fixed order. A level whose ends cannot be measured at qcode 0 (the narrow
-levels at slow and hot corners) is left out and printed, and a trim whose native Q at its code lies
-below 4 fails. The tank is 10.7 pF of MIM a side, and the drawn core adds about 0.7 pF of wiring to
-each node. The tail, its diode and the copies of one tail finger share L = 1, and each copy works
-under a cascode that holds its drain near the tail's voltage. Every ratioed device is drawn in
-fingers of one width, at least 0.5 um.
+The gyrator OTAs are plain NMOS pairs (L = 6, in half units of 0.525 um) on one tail of 56
+fingers, with PMOS loads of 8 fingers of 3/2 on the node's gate line, long and wide enough to stay
+saturated at 1.62 V and -40 C on every level that trims there. The pair has four segments: one
+always on and three switched at their common sources by a level decode of fcode6 and fcode7 (segment
+1 on levels 1 to 3, segment 2 on levels 2 and 3, segment 3 on level 3), which gives levels of 4.5, 8,
+9.5 and 15 units; gm moves with width while the current stays put. Two binary bits can't place four
+such levels (doc/failures.rst). The six fine bits (fcode0 to fcode5) trim the tail from 55 to 94 uA
+(0.98 uA a finger times 1 + fine/88), up to each level's top. The trim takes the first level,
+narrowest pair first, whose ends (fine 0 and its top) bracket 2 MHz at qcode 0, because the
+narrowest level runs the most current per gm and so the best IM3; the tuning loop will try the
+levels in the same fixed order. A level whose ends cannot be measured at qcode 0 is left out and
+printed, and a level whose native Q lies below 4, or whose Q can't be trimmed into 8 to 12, is
+refused for the next one that brackets, and printed. The tank is 10.7 pF of MIM a side, and the
+drawn core adds about 0.7 pF of wiring to each node.
 
-vcm comes from a scaled copy of one pair side in golf_bias, switched in width by the same bits, on a
-0.15 V resistor drop, so the tails keep their drop at every corner. Each negative-conductance cell
-copies one tail finger of the OTA that drives its node, and qcode sets a binary fraction of that copy,
-up to 5.2 times it.
+The tail's diode sits at the tail's own drain voltage: a copy of the pair in its leg, segments at
+the pair's W/L per uA with their gates on vcm and switched with the pair's, puts the diode's drain
+where the pair puts the tail's, so a tail finger carries its ratio to the diode. The tail, its diode
+and the copies of one tail finger for the CMFB and the negative-conductance DAC are fingers of 3/2.
+The copies work under cascodes in weak inversion whose gates sit one 75 kohm drop of the diode's
+current above the tail's gate, which holds the copies near the tail's drain voltage and the cascodes
+saturated down to 1.55 V. Every ratioed device is drawn in fingers of one width, at least 0.5 um
+(0.42 um for the code logic).
+
+vcm comes from a scaled copy of one pair side in golf_bias, switched in width by the same decode, on a
+0.19 V resistor drop, so the tails keep their drop at every corner. Each negative-conductance cell
+copies one tail finger of the OTA that drives its node, and qcode sets a binary fraction of that
+copy, up to 4.4 times it. The CMFB senses each node through 110 kohm a side, most of the node's loss.
 Each CMFB is biased from one tail finger of the same OTA; its fold and tail currents equal that
-finger, seven gate-line units give the 3.5 fingers one load finger needs, and a cascode gives the
-gate-line diode about the loads' Vsd. Node 1 reaches outp and outn through NMOS source followers,
-so the ADC's sampling capacitor is not part of the tank.
+finger, seven gate-line units give the 3.5 fingers one load finger needs, the fold's diode works
+under a cascode that holds it at the gate line's voltage, and a cascode gives the gate-line diode
+about the loads' Vsd. Node 1 reaches outp and outn through NMOS source followers, so the ADC's
+sampling capacitor is not part of the tank.
 
 The measurement code is the package `golf` (trim search, AC peak with the sign of Q, two-tone
 IM3, noise integral, ringing, Tian's loop gain), with its tests in `tests/`. The benches are
@@ -147,7 +169,7 @@ that a CI row judges (the five corners, and ss_cold at 1.55 V for the stretch yi
 `benches/trimmed_codes.toml`. `make trim-table` writes that file from the trim bench's own search at
 each point (about 3 minutes on 8 cores). A line holds fcode and qcode, or says untrimmable, and
 the f0 of each coarse level's bottom and top fine code at that qcode, within which f0 follows
-(1 + fine/44)^p. Every CI bench at trimmed codes reads its line and fails without one. The trim
+(1 + fine/88)^p. Every CI bench at trimmed codes reads its line and fails without one. The trim
 bench reads f0 and Q at the table's codes (rows f0 and q), then searches again and prints how far
 its search lies from the table: levels, fine steps and qcode steps apart, and the level ends' largest
 difference (project rows trim_table_*, at most 0 steps and 0.5%). A circuit change that leaves the
@@ -157,7 +179,7 @@ codes and print them.
 The core is drawn by `layout/golf_core.tcl` (`make layout`, about 7 s) from the kit's generators:
 the tank array with each node's halves mirrored and dummy units at its ends, both gyrator OTAs with
 their pair segments interleaved about one centre, both negative-conductance cells and both CMFB
-amplifiers, wired by the script on fixed tracks. It measures 333 by 276 um. `signoff/golf_core.toml`
+amplifiers, wired by the script on fixed tracks. It measures 483 by 306 um. `signoff/golf_core.toml`
 checks it (DRC, LVS against `build/schematic/golf_core.spice`, which `make schematic` types out from
 the four cells, and extraction with capacitance) and trims the extracted core alone; the whole
 filter's rows in `signoff/golf.toml` run with that extracted core and the other blocks as
@@ -195,7 +217,9 @@ Two commands set everything up on a fresh machine and run the work:
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
 what the project uses and calls `make check`; its last run, in a fresh clone of commit 6a524b5 with an
 empty HOME, took 9 min 24 s on 8 cores and 64.5 CPU minutes. `make trim-table` writes the table of
-trimmed codes again after a circuit change, and `make crossings` runs the crossings. The datasheet's curves come from
+trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
+operating points (each device class's least saturation margin and each tail's ratio, at the corners,
+1.55 V and the crossings) and `make fine-steps` every fine step at every corner. The datasheet's curves come from
 `make plots` (trim runs at every corner, then doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
 is part of CI.
 
