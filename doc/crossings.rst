@@ -4,7 +4,8 @@ Crossings, operating points and fine steps
 Before the corners count as closed, each block's shortest bench runs once, outside CI, at the
 crossings that the specification's ranges allow, and two committed sweeps read the circuit where
 the rows don't: its operating points and its fine steps. Every figure below comes from one run of
-each make target on the circuit of commit 0ecb7c1.
+each make target on the circuit of commit 0ecb7c1; the fine steps ran on 52ec5bf, the same circuit
+with the table of trimmed codes written again.
 
 Crossings
 ---------
@@ -88,19 +89,22 @@ Fine steps
 at every fine code from 0 to each level's top at the qcode of the corner's line in the table of
 trimmed codes, and each level's largest step.
 
-=======  =======================  ================================================================
-corner   largest step (%)         levels
-=======  =======================  ================================================================
-tt       0.5585                   every level monotonic, 0.528 to 0.559
-ss_cold  0.5585                   levels 1 to 3 monotonic; level 0 has no resonance at qcode 3
-ss_hot   0.592, not monotonic     levels 2 and 3 monotonic (0.53, 0.50); level 1 stops rising at
-                                  fine 54 to 57, at 1.17 to 1.42 MHz
-ff_cold  0.5417 and more          every level read monotonic up to 0.576
-ff_hot   1.145                    level 0 steps 1.14% at fine 62, monotonic; level 1 0.51
-=======  =======================  ================================================================
+Run on 52ec5bf (83.9 CPU min, 26 min on 8 cores):
 
-On every level that brackets 2 MHz at a corner, the steps stay at or below 0.59% and f0 rises with
-every fine code. The two misses lie on levels that stand far below 2 MHz at that corner, where the
-pair can't carry the tail's current: level 0 at ff_hot above fine 50 (the tail goes into triode
-and carries up to 23% above its ratio), and level 1 at ss_hot near its top at qcode 31. They stay
-open against the 0.6% and monotonic rows of the sweep.
+=======  ==================  =====================================================================
+corner   largest step (%)    levels
+=======  ==================  =====================================================================
+tt       0.5953              every level monotonic: 0.595, 0.530, 0.531, 0.536
+ss_cold  0.5582              levels 1 to 3 monotonic: 0.543, 0.546, 0.558; level 0 left out: at
+                             fine 50, qcode 2, its -3 dB band runs off the sweep (0.5 to 6 MHz)
+ss_hot   0.5812              levels 1 to 3 monotonic: 0.581, 0.516, 0.497; level 0 left out: at
+                             fine 0, qcode 11, its band around 0.83 MHz runs off the sweep
+ff_cold  not measured        levels 0 to 2 monotonic: 0.541, 0.556, 0.559; on level 3 the
+                             operating point at fcode 194 needed ngspice's transient fallback
+ff_hot   1.649               level 0 monotonic, 1.649 from fine 61; levels 1 to 3 monotonic:
+                             0.514, 0.505, 0.503
+=======  ==================  =====================================================================
+
+Every level measured steps at most 0.60% and rises at every fine code but level 0 at ff_hot, which
+stands at 1.17 to 1.76 MHz there and steps 1.649% near its top. Level 3 at ff_cold, at 3.0 to 3.9 MHz,
+was swept only to fcode 193. Both stay open against the 0.6% and monotonic rows of the sweep.

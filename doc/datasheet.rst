@@ -88,8 +88,8 @@ fcode7, fcode6     Coarse level, the pair width, through a level decode: segment
 fcode5 to fcode0   Fine code, the tail current. The tail runs at 1 + fine/88 of its base
                    current, from 1 to 1 + 63/88 (55 to 94 uA), in the gyrator OTAs and the
                    input OTA, up to each level's top: fine 63, 50, 45 and 63 on levels 0 to
-                   3. A code above its level's top is not legal. A step moves f0 by 0.4 to
-                   0.6% (make fine-steps).
+                   3. A code above its level's top is not legal. A step moves f0 by at most
+                   0.6% but near the top of level 0 at ff_hot (make fine-steps).
 qcode4 to qcode0   Negative conductance. The tail of each cross-coupled pair is qcode/7
                    times a copy of one finger of its OTA's tail, so it follows the fine code
                    and the corner; full scale is 4.4 times the copy. qcode 0 turns the pairs
@@ -562,9 +562,10 @@ What is not met
   bound the range (IM3 attempt 5).
 - **Yield at 1.55 V** (stretch): the nominal part can't be trimmed there (native Q 3.93 on the
   9.5-unit level), so 0 of 50 against 0.92.
-- **Fine steps** on two levels that stand far below 2 MHz at their corner: level 0 at ff_hot steps
-  up to 1.14% near its top, and level 1 at ss_hot stops rising near its top (Crossings, operating
-  points and fine steps). On every level that brackets 2 MHz the steps stay at or below 0.6%.
+- **Fine steps**: level 0 at ff_hot, which stands at 1.17 to 1.76 MHz there, steps 1.649% near its
+  top, and level 3 at ff_cold was swept only to fcode 193, its operating point at fcode 194 needing
+  ngspice's transient fallback (Crossings, operating points and fine steps). Every other level steps
+  at most 0.60% and rises at every fine code.
 - **The first qcode step** near Q = 10 moves Q by more than 0.8 at tt and the fast corners (up to
   about 1.5 on the schematics, 3.1 with high R and C at -40 C): 5 binary bits can't span the native
   Q range at that resolution (Design review, case 43).

@@ -307,6 +307,9 @@ ramp, and a yield sample at ss_cold takes 11.5 s against 19 to 26 s before, the 
 longer following the ringing (``signoff sim signoff/golf.toml startup --corner ss_hot``, ``yield
 --corner ss_cold --samples 2``). The core's OTAs have the same loop with a narrower XDC, and with the
 input OTA quiet their diode drains stayed still at ss_hot.
+The cap also moved f0 at ff_cold's widest level, fine 0, from 3.008 to 2.993 MHz. CI of 3dd7fbf
+missed trim_table_ends there, 0.507% against 0.5%, since the table of trimmed codes had been written
+before the cap; ``make trim-table`` wrote it again, with only that end changed.
 
 Dynamic-range budget
 --------------------
