@@ -15,15 +15,15 @@ codes), then the start-up and stability benches' measurements at the codes it fo
 minutes, 7.2 minutes on 8 cores, on commit 0ecb7c1). Slow and cold at 1.62 V is the corner ss_cold
 itself.
 
-============================  =======  ======  ========  ==========================================  ==========  ===========  ========  ========
-crossing                      vdd (V)  T (C)   R and C   trim: codes, f0, Q, native Q                sat margin  load margin  CM error  CMFB PM
-============================  =======  ======  ========  ==========================================  ==========  ===========  ========  ========
-ff, fast and hot, low supply  1.62     85      low       fcode 163, qcode 10, 1.999 MHz, 10.02, 5.49 37.5 mV     129.8 mV     6.0 mV    49.9 deg
-ss with low R and C           1.62     -40     low       fcode 68, qcode 8, 1.996 MHz, 10.09, 5.82   99.5 mV     183.8 mV     9.4 mV    50.3 deg
-ss with low R and C           1.62     85      low       fcode 193, qcode 5, 1.997 MHz, 9.87, 6.90   91.0 mV     223.2 mV     12.8 mV   51.2 deg
-ff with high R and C          1.62     85      high      fcode 217, qcode 0, 2.000 MHz, 10.89, 10.89 115.1 mV    187.5 mV     2.1 mV    61.1 deg
-ff with high R and C          1.98     -40     high      fcode 87, qcode 0, 1.997 MHz, 11.54, 11.54  133.3 mV    520.8 mV     1.3 mV    58.9 deg
-============================  =======  ======  ========  ==========================================  ==========  ===========  ========  ========
+============================  =======  =====  =======  ===========================================  ==========  ===========  ========  ========
+crossing                      vdd (V)  T (C)  R and C  trim: codes, f0, Q, native Q                 sat margin  load margin  CM error  CMFB PM
+============================  =======  =====  =======  ===========================================  ==========  ===========  ========  ========
+ff, fast and hot, low supply  1.62     85     low      fcode 163, qcode 10, 1.999 MHz, 10.02, 5.49  37.5 mV     129.8 mV     6.0 mV    49.9 deg
+ss with low R and C           1.62     -40    low      fcode 68, qcode 8, 1.996 MHz, 10.09, 5.82    99.5 mV     183.8 mV     9.4 mV    50.3 deg
+ss with low R and C           1.62     85     low      fcode 193, qcode 5, 1.997 MHz, 9.87, 6.90    91.0 mV     223.2 mV     12.8 mV   51.2 deg
+ff with high R and C          1.62     85     high     fcode 217, qcode 0, 2.000 MHz, 10.89, 10.89  115.1 mV    187.5 mV     2.1 mV    61.1 deg
+ff with high R and C          1.98     -40    high     fcode 87, qcode 0, 1.997 MHz, 11.54, 11.54   133.3 mV    520.8 mV     1.3 mV    58.9 deg
+============================  =======  =====  =======  ===========================================  ==========  ===========  ========  ========
 
 Every crossing trims, starts (the zero-input output stays under 0.00001 mV 20 us after the ramp) and
 keeps at least 49.9 deg in its CMFB loops; the configuration's five rows are met. The slow crossing

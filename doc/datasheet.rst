@@ -38,9 +38,9 @@ vdd                         supply          1.62 to 1.98 V
 vss                         supply          ground
 inp, inn                    input           differential input, common mode at vcm
 outp, outn                  output          band-pass output from node 1 through source
-                                            followers, common mode 0.46 to 0.53 V
+                                            followers, common mode 0.48 to 0.57 V
 vcm                         output          common-mode reference for the driving stage,
-                                            1.15 to 1.24 V, drives gates only
+                                            1.19 to 1.32 V, drives gates only
 iref                        input           reference current, 10 uA sourced into the pin
 fcode0 to fcode7            static input    frequency code, CMOS levels (Codes and trim)
 qcode0 to qcode4            static input    Q code, CMOS levels
@@ -223,10 +223,10 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 6a524b5,
-``signoff run signoff/golf.toml``; the commits after it change documents only) with the core
-extracted: golf_core as drawn, extracted with capacitance, and the other blocks as schematics with
-estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 3bc552a,
+``signoff run signoff/golf.toml``; the commits after it change documents and the reasons in
+signoff/pending only) with the core extracted: golf_core as drawn, extracted with capacitance, and
+the other blocks as schematics with estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
 the kind "models" configuration's word for the run; the netlist it gave the benches holds the flat
 extracted golf_core. Each corner's codes come from the table of trimmed codes
 (benches/trimmed_codes.toml), which the trim bench holds to its own search at every corner.
@@ -247,146 +247,146 @@ The margin is the worst figure's distance from the limit.
      - margin
    * - rejection at 1 and 3 MHz, default codes, dB (function)
      - >= 15
-     - 18.1
+     - 18.8
      - 
      - 
      - 
      - 
-     - 18.1
-     - 3.1 dB
+     - 18.8
+     - 3.8 dB
    * - rejection at 1 and 3 MHz, trimmed, dB (function_trimmed)
      - >= 15
-     - 18.3
-     - 18.7
-     - 18.4
-     - 18.4
-     - 18.7
-     - 18.3
-     - 3.3 dB
+     - 19.0
+     - 19.0
+     - 18.8
+     - 18.1
+     - 18.8
+     - 18.1
+     - 3.1 dB
    * - f0 after trim, MHz (trim)
      - 1.96 to 2.04
+     - 2.002
      - 1.999
-     - 2.004
-     - 1.996
-     - 2.000
+     - 1.997
      - 1.999
-     - 2.004
-     - 0.036 MHz
+     - 2.001
+     - 1.997
+     - 0.037 MHz
    * - Q after trim (trim)
      - 8 to 12
-     - 9.63
-     - 10.25
-     - 9.77
-     - 9.84
-     - 10.02
-     - 9.63
-     - 1.63
+     - 10.22
+     - 10.23
+     - 9.74
+     - 9.33
+     - 9.90
+     - 9.33
+     - 1.33
    * - IM3, 50 mV a tone at the output, dBc (im3)
      - <= -40
-     - -35.6
-     - -30.1
-     - -32.0
-     - -32.1
-     - -38.8
-     - -30.1
-     - missed by 9.9 dB
+     - -35.89
+     - -30.46
+     - -31.64
+     - -35.82
+     - -37.69
+     - -30.46
+     - missed by 9.54 dB
    * - output noise, 1 to 3 MHz, uV rms (noise)
      - <= 250
-     - 199.4
-     - 171.1
-     - 192.6
-     - 197.1
-     - 236.8
-     - 236.8
-     - 13.2 uV
+     - 207.5
+     - 174.8
+     - 203.8
+     - 207.4
+     - 235.0
+     - 235.0
+     - 15.0 uV
    * - zero-input output 20 us after the ramp, mV (startup)
      - <= 1
-     - 0.003
-     - 0.003
-     - 0.002
-     - 0.003
-     - 0.003
-     - 0.003
-     - 0.997 mV
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 1.000 mV
    * - common modes against vcm, mV (startup)
      - <= 25
-     - 2.7
-     - 11.0
-     - 10.0
-     - 6.5
-     - 11.4
-     - 11.4
-     - 13.6 mV
+     - 3.9
+     - 0.2
+     - 3.8
+     - 5.2
+     - 4.7
+     - 5.2
+     - 19.8 mV
    * - vcm and output common mode against steady supplies, mV (startup)
      - -10 to 10
-     - 0.012
-     - 0.011
-     - 0.000
      - 0.017
-     - 0.010
+     - -0.015
+     - -0.000
+     - 0.052
      - 0.017
-     - 9.98 mV
+     - 0.052
+     - 9.95 mV
    * - supply current against steady supplies, % (startup)
      - -5 to 5
-     - 0.0006
-     - 0.0004
+     - -0.0003
+     - 0.0015
      - 0.0000
-     - 0.0005
-     - 0.0006
-     - 0.0006
+     - -0.0013
+     - -0.0004
+     - 0.0015
      - 5.0 %
    * - supply current, iref included, uA (startup)
      - <= 240 at tt
-     - 228.7
-     - (204.1)
-     - (211.5)
-     - (179.8)
-     - (234.0)
-     - 228.7
-     - 11.3 uA
+     - 228.8
+     - (212.7)
+     - (259.8)
+     - (239.7)
+     - (223.2)
+     - 228.8
+     - 11.2 uA
    * - CMFB phase margin, trimmed and extreme codes, deg (stability)
      - >= 45
-     - 61.9
-     - 66.7
-     - 67.1
-     - 58.2
-     - 57.7
-     - 57.7
-     - 12.7 deg
+     - 57.3
+     - 59.1
+     - 63.8
+     - 51.8
+     - 49.5
+     - 49.5
+     - 4.5 deg
    * - f0 shift when the ADC opens its switch, % (adc_switch)
      - <= 2
-     - 0.020
+     - 0.018
      - 0.014
      - 0.024
-     - 0.015
+     - 0.016
      - 0.024
      - 0.024
-     - 1.98 %
+     - 1.976 %
    * - model IM3 against transistors, dB (im3)
      - <= 3
-     - 0.43
-     - 0.38
-     - 0.20
-     - 1.01
-     - 0.23
-     - 1.01
-     - 1.99 dB
+     - 1.84
+     - 0.67
+     - 0.04
+     - 0.39
+     - 1.76
+     - 1.84
+     - 1.16 dB
    * - cancelled conductance a side, full qcode, uS (negr)
      - >= 2
-     - 10.4
-     - 11.6
-     - 8.1
-     - 13.7
-     - 9.5
-     - 8.1
-     - 6.1 uS
+     - 9.97
+     - 11.33
+     - 10.36
+     - 12.85
+     - 9.23
+     - 9.23
+     - 7.23 uS
 
 The supply row is judged at tt alone; the other corners' currents are shown in brackets. The
 cancelled-conductance row is the project's own: it guards the cross-coupled pairs, and its limit is
 the plan's least gm a device. The IM3 transient runs with a 5 ns step for 47.5 us after the tones
 start, and the tones and their products are fitted over three windows of 25 us, 5 us apart from
-12.5 us on; the last gives the figures, and the three agree within 0.033 dB at every corner (0.025,
-0.021, 0.001, 0.023 and 0.033 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot). The table's codes are
+12.5 us on; the last gives the figures, and the three agree within 0.014 dB at every corner (0.014,
+0.003, 0.005, 0.014 and 0.006 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot). The table's codes are
 those of the trim bench's own search at every corner: no level, fine step or qcode step apart, and
 level ends within 0.00003%.
 
@@ -395,58 +395,58 @@ Beside the rows, the same run gives:
 ==============================================  ==========  ==========  ==========  ==========  ==========
 figure (bench)                                  tt          ss_cold     ss_hot      ff_cold     ff_hot
 ==============================================  ==========  ==========  ==========  ==========  ==========
-fcode, qcode from the table (trim)              58, 2       50, 4       115, 2      8, 4        59, 4
-native Q at qcode 0 (trim)                      7.02        6.71        7.69        5.96        6.22
-f0 at the working levels' ends, qcode 0, MHz    1.34, 2.78  1.41, 2.91  1.28, 2.13  1.86, 3.82  1.34, 2.80
-gain at f0, dB (trim)                           -0.48       -0.30       -0.50       -0.22       +0.14
-least saturation margin, mV (startup)           62.9        108.8       86.5        117.4       35.2
-least margin of the PMOS loads, mV (startup)    254.9       117.3       119.7       509.6       433.5
-vcm, V (startup, steady supplies)               1.212       1.236       1.153       1.216       1.177
-output common mode, V (startup, same)           0.507       0.458       0.462       0.490       0.534
+fcode, qcode from the table (trim)              168, 1      160, 2      250, 11     45, 2       161, 2
+native Q at qcode 0 (trim)                      8.38        7.72        5.87        6.43        7.35
+f0 at the working levels' ends, qcode 0, MHz    1.15, 2.74  1.59, 2.80  1.17, 2.03  1.65, 3.91  1.18, 2.83
+gain at f0, dB (trim)                           -0.03       -0.07       -0.45       -0.71       -0.33
+least saturation margin, mV (startup)           60.1        98.5        38.5        39.9        48.0
+least margin of the PMOS loads, mV (startup)    287.8       130.5       76.5        414.1       482.6
+vcm, V (startup, steady supplies)               1.228       1.253       1.203       1.315       1.192
+output common mode, V (startup, same)           0.522       0.482       0.516       0.573       0.541
 ==============================================  ==========  ==========  ==========  ==========  ==========
 
-At ss_hot the 6-unit level shows no resonance at qcode 0 and is left out, so the f0 range starts at
-the 9-unit level. The least saturation margin is a gyrator tail finger's at every corner. The loads
-keep 117.3 mV or more above their vdsat, against the 59 mV peak of the two tones on each side of
-node 1.
+At ss_cold and ss_hot the trim leaves the 4.5-unit level out, its ends unreadable at qcode 0 (its
+-3 dB band runs off the sweep), so the f0 range starts at the 8-unit level. The loads keep 76.5 mV or more above their vdsat, against the
+59 mV peak of the two tones on each side of node 1. The operating-point run (``make oppoints``,
+commit dbbda1e, on the schematics with the drawn core's wiring) finds the tails, copies, loads, DAC
+and pairs saturated at every corner and crossing, each tail finger at its ratio within 2% at every
+corner, and the exceptions listed under What is not met (Crossings, operating points and fine
+steps).
 
 The gyrator core alone (signoff/golf_core.toml) passes DRC with no error and LVS against its
-schematic (276 devices and 20 ports), and its extracted netlist trims to a Q from 9.67 to 10.06 at
-tt, ss_cold and ff_hot: that configuration signs off (SIGNOFF PASS).
+schematic, and its extracted netlist trims to a Q of 10.23, 10.40 and 9.87 at tt, ss_cold and
+ff_hot (core bench, same CI run): that configuration signs off (SIGNOFF PASS).
 
 Yield
 -----
 
 The yield row takes 50 mismatch samples with fixed seeds at 1.62 V, ss, -40 C (yield bench, same
 run, extracted core). Each sample runs at the table's codes for that point, trimmed on the nominal
-part (FCODE_SSC), as a part trimmed once at test would. A sample takes its
-operating point from a supply ramp (read 6 us after it), reads Q and its sign from the AC phase through the peak, and
-runs a kicked transient only where that reading is unclear (an operating point more than 25 mV from
-the ramp's end, no readable peak, or |Q| above 40); it passes with Q from 7 to 14 and, where kicked,
-a ringing that decays under 1 mV.
+part (fcode 160, qcode 2), as a part trimmed once at test would. A sample takes its operating point
+from a supply ramp (read 6 us after it), reads Q and its sign from the AC phase through the peak,
+and runs a kicked transient only where that reading is unclear (an operating point more than 25 mV
+from the ramp's end, no readable peak, or Q above 40 in magnitude); it passes with Q from 7 to 14
+and, where kicked, a ringing that decays under 1 mV.
 
 ===========================================  =====================================
 figure                                        value
 ===========================================  =====================================
 samples with Q from 7 to 14 and no ringing    50 of 50 (row limit 0.92, so 46)
-Q over the samples                            7.57 to 13.08
-f0 over the samples                           1.939 to 2.080 MHz
-static output offset at the operating point   -5.8 to +6.6 mV
-samples kicked                                2 of 50, growth 0.013 and 0.016,
-                                              ringing 0.0004 and 0.057 mV
-at 1.55 V (stretch row)                       36 of 50 (0.72); nominal trimmed to
-                                              fcode 50, qcode 19, Q 9.76, native Q 4.73;
-                                              Q over the samples 4.62 to 23.72;
-                                              3 of 50 kicked
+Q over the samples                            7.15 to 12.42
+f0 over the samples                           1.942 to 2.063 MHz
+static output offset at the operating point   -5.1 to +6.5 mV
+samples kicked                                0 of 50
+at 1.55 V (stretch row)                       29 of 50 (0.58); nominal trimmed to
+                                              fcode 161, qcode 17, Q 9.93, native Q 4.97;
+                                              Q over the samples 3.88 to 23.8;
+                                              0 of 50 kicked
 ===========================================  =====================================
 
 At the nominal circuit's codes, f0 spreads beyond the f0 row's 2% over mismatch; each part is
 trimmed on its own response. The start-up row judges the nominal circuit, as the specification
-sets it (0.003 mV); a real part adds its static offset, up to 6.6 mV over these samples, which the
-ADC's offset calibration must take. A sample costs 8.7 CPU seconds on average at 1.62 V and 8.9 at
-1.55 V in the same CI run, kicks included, with 8 runs sharing 8 cores; alone, about 6 CPU seconds
-without a kick (12 samples of ``signoff sim signoff/golf.toml yield --corner ss_cold --samples 6``,
-less the run's set-up).
+sets it; a real part adds its static offset, up to 6.5 mV over these samples, which the ADC's
+offset calibration must take. A sample costs 12.8 CPU seconds on average at 1.62 V and 12.5 at
+1.55 V in the same CI run, with 8 runs sharing 8 cores.
 
 Curves
 ------
@@ -551,17 +551,19 @@ room for it.
 What is not met
 ---------------
 
-- **IM3**, -40 dBc at 50 mV a tone: IM3LIST over the corners (im3 bench, same run), missed by
-  IM3MISS; the stretch row (-46 dBc) too. The sign-off prints the row as unmet and recorded out of
+- **IM3**, -40 dBc at 50 mV a tone: -35.89, -30.46, -31.64, -35.82 and -37.69 dBc at tt, ss_cold,
+  ss_hot, ff_cold and ff_hot (im3 bench, same run), missed by 2.31 to 9.54 dB; the stretch row
+  (-46 dBc) too. The sign-off prints the row as unmet and recorded out of
   reach on five attempts, each with its own record (IM3 attempts 1 to 5), with the dynamic-range
   budget in Design failures. The best figures per corner were -41.6 dBc at tt (attempt 2, at
   319 uA, over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot (attempt 1), -36.2 at
-  ff_cold and -44.5 at ff_hot (attempt 2). Attempt 5, the present circuit, gains 3.4 dB at ff_cold
-  and 2.4 dB at ff_hot on attempt 4, holds tt and ss_cold within 0.3 dB, and loses 1.5 dB at ss_hot.
+  ff_cold and -44.5 at ff_hot (attempt 2). Attempt 5, the present circuit, gains 3.7 dB at ff_cold
+  on attempt 4, 0.3 dB at tt and 0.4 dB at ss_cold, and loses 0.4 dB at ss_hot and 1.1 dB at ff_hot,
+  where the noise row keeps it off the denser level.
   The supply row at tt, the loads' headroom at 1.62 V, the level set and the noise row at ff_hot
   bound the range (IM3 attempt 5).
-- **Yield at 1.55 V** (stretch): the nominal part can't be trimmed there (native Q 3.93 on the
-  9.5-unit level), so 0 of 50 against 0.92.
+- **Yield at 1.55 V** (stretch): 29 of 50 (0.58) against 0.92. The nominal part trims to fcode 161,
+  qcode 17 from a native Q of 4.97, and the samples spread in Q from 3.88 to 23.8.
 - **Fine steps**: level 0 at ff_hot, which stands at 1.17 to 1.76 MHz there, steps 1.649% near its
   top, and level 3 at ff_cold was swept only to fcode 193, its operating point at fcode 194 needing
   ngspice's transient fallback (Crossings, operating points and fine steps). Every other level steps
@@ -569,9 +571,9 @@ What is not met
 - **The first qcode step** near Q = 10 moves Q by more than 0.8 at tt and the fast corners (up to
   about 1.5 on the schematics, 3.1 with high R and C at -40 C): 5 binary bits can't span the native
   Q range at that resolution (Design review, case 43).
-- **Operating points**: the diode leg's replica works into triode at tt and at 85 C, and the fold
-  cascode of the CMFB at the fast corners, both by design; the two low-R crossings at 1.62 V can't be
-  trimmed on the schematics that the operating-point run needs (Crossings, operating points and
+- **Operating points**: the diode leg's replica works into triode at the hot fast points (up to
+  39.1 mV at ff_hot), and the fold cascode XNK of the CMFB at ff_hot by design; at ff, 1.62 V, 85 C a
+  tail finger carries its ratio 2.05% low, 0.05% beyond the 2% (Crossings, operating points and
   fine steps).
 - **The tuning loop** (golf_cal, golf_comp, golf_tune, its loop bench, its logic bench and flow) is
   not built yet; its rows stand in signoff/pending.

@@ -190,7 +190,8 @@ clean clone's CI run. Its findings carry the review's numbers, 17 to 31, which a
        native Q below 4; the overhead outside the tails is cut and the tail runs 55 to 94 uA over
        five fine bits. tt trims to the 9-unit level at fine 26 (87.3 uA a tail, 0.583 V): -35.6 dBc
        at 228.7 uA. ff_hot -38.8, ss_cold -30.1, ss_hot -32.0, ff_cold -32.1 dBc; ss_hot and
-       ff_cold are 0.9 and 0.65 dB worse than landed (Design failures, the four recorded attempts).
+       ff_cold are 0.9 and 0.65 dB worse than landed (Design failures, IM3 and noise, the five
+       recorded attempts).
        The loads keep 117.3 to 509.6 mV above their vdsat at the trimmed codes (startup bench, CI run
        of commit 6a524b5), more than the 59 mV two-tone peak.
      - im3, supply and noise rows at every corner; trim bench
@@ -381,9 +382,9 @@ stays open.
      - serious
      - The loads are 8 fingers of 3/2 (the input OTA's 3/2.63, the gate-line diode 3/2), and the
        CMFB's error pair is 1/7 for the heavier gate line, with the fold's diode held at the gate
-       line's voltage. The crossing trims (doc/crossings.rst). At 1.55 V the nominal still can't be
-       trimmed: on the 9.5-unit level its native Q is 3.93 with the core extracted, so the stretch
-       yield stays unmet.
+       line's voltage. The crossing trims (doc/crossings.rst). At 1.55 V the nominal trims to
+       fcode 161, qcode 17 from a native Q of 4.97 with the core extracted, and 29 of 50 samples
+       pass (0.58, CI run of commit 3bc552a): the stretch yield stays unmet.
      - crossings run, yield_1v55 and cmfb_stability
    * - 41
      - The tail runs below its diode, and the copies' cascodes sit in triode, so case 20 is still
@@ -442,7 +443,7 @@ stays open.
        corners need more supply current, which is wrong.
      - moderate
      - IM3 attempt 5 (doc/attempts/im3_5.rst): levels of 4.5, 8, 9.5 and 15 units with tops of
-       fine 63, 50, 45 and 63. ff_cold trims at 83.1 uA a tail (58.5 before) and gains 3.6 dB;
+       fine 63, 50, 45 and 63. ff_cold trims at 83.1 uA a tail (58.5 before) and gains 3.7 dB;
        ff_hot, where the noise row binds on the 8-unit level, trims on the 9.5-unit level and
        loses 1.1 dB. The budget in Design failures names what binds at each corner.
      - im3 at every corner

@@ -166,14 +166,15 @@ Loads of W/L = 24 held the slow corners' headroom and gave 264 uV at ff_hot. At 
 it was 254 uV, and at W/L = 9 (L = 1.33) 240 uV, with vdsat 0.27 V at ss_cold where the loads have
 0.39 V. The crossing of slow devices with low capacitance loses those loads (doc/crossings.rst).
 
-IM3 and noise, the four recorded attempts
+IM3 and noise, the five recorded attempts
 -----------------------------------------
 Attempt 1 is the first landing (signoff run on the schematics). Attempts 2 and 3 were run from a
 scratch driver around the same bench functions on the schematics, one corner a process. Attempt 3
 landed, and its row with the core extracted comes from the CI run of that landing (commit 441a9a3),
 where the core's wiring capacitance moved the trim at tt to the 13-unit level with less tail
-current. Attempt 4 is the present circuit, from ``signoff run signoff/golf.toml`` in the CI run of
-commit 6a524b5 with the core extracted (im3 and noise benches). Each attempt has its own record
+current. Attempt 4, the landing before, comes from ``signoff run signoff/golf.toml`` in the CI run of
+commit 6a524b5 with the core extracted (im3 and noise benches), and attempt 5, the present circuit,
+from the CI run of commit 3bc552a in the same way. Each attempt has its own record
 under doc/attempts/, which the sign-off reads for the row's out-of-reach standing.
 
 .. list-table::
@@ -206,6 +207,11 @@ under doc/attempts/, which the sign-off reads for the row's out-of-reach standin
        fine bits, tail 55 to 94 uA; tank 10.7 pF; 228.7 uA at tt
      - -35.6 / -30.1 / -32.0 / -32.1 / -38.8
      - 199.4 / 171.1 / 192.6 / 197.1 / 236.8
+   * - 5, extracted
+     - levels of 4.5, 8, 9.5 and 15 units with tops of fine 63, 50, 45 and 63, six fine bits of 1/88,
+       loads 8 fingers of 3/2, the tail's diode at the tail's drain voltage; 228.8 uA at tt
+     - -35.9 / -30.5 / -31.6 / -35.8 / -37.7
+     - 207.5 / 174.8 / 203.8 / 207.4 / 235.0
 
 Attempt 2 showed that width switching on a fixed tail does what it should: at the same codes'
 current per gm, tt moved from -37.0 to -41.6 dBc and ff_cold from -29.6 to -36.2 dBc. It drew 319 uA.
@@ -216,7 +222,9 @@ narrowest level now brackets 2 MHz, and keeps 5.3% of the noise row at ff_hot. A
 the landed figure; at ss_hot (the 16-unit level) and ff_cold (the 6-unit level) the trim has no
 narrower or wider level to choose, and the tank cut for the drawn core (11 to 10.7 pF) lowers the gm
 and with it the tail current that those levels need: ss_hot is 0.9 dB and ff_cold 0.65 dB worse
-than landed.
+than landed. Attempt 5 spends the fast corners' current where the level set and the noise row allow
+it: ff_cold gains 3.7 dB on attempt 4 and ff_hot, held on the 9.5-unit level by the noise row, loses
+1.1 dB (the budget below).
 
 The tail below its diode
 ------------------------
@@ -317,30 +325,32 @@ IM3 follows 40 log of the pairs' effective overdrive, the tail current over one 
 about 2 dB over the corners below, and the cross-coupled pairs add their own share where qcode is
 high. The tail current is the design ratio at the trimmed fine code (0.98 uA a finger times
 1 + fine/88, 56 fingers), which the tail now carries within 2%; IM3 is the im3 bench's, all from
-RUN (attempt 5). What binds is the row or the limit that stops each corner from a narrower level or
-a higher fine code.
+the CI run of commit 3bc552a (attempt 5). What binds is the row or the limit that stops each corner
+from a narrower level or a higher fine code.
 
 =======  =============  ==========  ===========  ===============================================
 corner   fcode (level)  tail (uA)   IM3 (dBc)    what binds
 =======  =============  ==========  ===========  ===============================================
-tt       167 (2)        79.4        -35.4        supply: 227.4 uA of 235, the level's top at 45
-ss_cold  160 (2)        75.0        -29.9       headroom: level 1 stops short of 2 MHz, native Q
-                                                 near 4 there at 1.62 V
-ss_hot   251 (3)        91.9        -30.5       the level set and headroom: the widest level at
-                                                 fine 59, native Q 4.76, qcode 31
-ff_cold  45 (0)         83.1        -35.5       the level set: a narrower level 0 drops the slow
+tt       168 (2)        80.0        -35.89       supply: 228.8 uA of 235
+ss_cold  160 (2)        75.0        -30.46       the level set and headroom: level 1 ends at
+                                                 1.955 MHz, the loads half the product
+ss_hot   250 (3)        91.25       -31.64       the level set and headroom: the widest level at
+                                                 fine 58, native Q 5.87, qcode 11
+ff_cold  45 (0)         83.1        -35.82       the level set: a narrower level 0 drops the slow
                                                  crossing with low R and C
-ff_hot   120 (1)        90.0        -41.2       noise: 242.9 uV of 250
+ff_hot   161 (2)        75.6        -37.69       noise: 235.0 uV of 250 on level 2; level 1 read
+                                                 254.3 uV
 =======  =============  ==========  ===========  ===============================================
 
-The fast corners are not supply-bound: no row binds the supply there, and attempt 5 spent it
-(ff_cold from 58.5 to 83.1 uA a tail, ff_hot from about 80 to 90.0 uA). At ff_hot the noise row
-then binds, at ff_cold the level set. At tt the supply row leaves the tail where attempt 4 had it.
-At the slow corners the loads' headroom at 1.62 V bounds the pairs' density, and at ss_hot the
-widest level already needs fine 59. Closing IM3 would need more supply current at tt, a higher
-supply, a linearised OTA, which the specification rules out (plain pairs), or more coarse levels.
-The best figure at each corner over the five attempts: tt -41.6 dBc (attempt 2, 319 uA), ss_cold
--32.0 (attempt 1), ss_hot -37.4 (attempt 1), ff_cold -36.2 (attempt 2), ff_hot -44.5 (attempt 2).
+The fast corners are not supply-bound: no row binds the supply there. Attempt 5 spent it at ff_cold
+(58.5 uA a tail in attempt 4, 83.1 uA now, 3.7 dB better); at ff_hot the denser level 1 broke the
+noise row, so ff_hot stays on level 2 and lands 1.1 dB short of attempt 4. At tt the supply row
+holds the tail where attempt 4 had it. At the slow corners the loads' headroom at 1.62 V bounds the
+pairs' density, and at ss_hot the widest level already needs fine 58. Closing IM3 would need more
+supply current at tt, a higher supply, a linearised OTA, which the specification rules out (plain
+pairs), or more coarse levels. The best figure at each corner over the five attempts: tt -41.6 dBc
+(attempt 2, 319 uA), ss_cold -32.0 (attempt 1), ss_hot -37.4 (attempt 1), ff_cold -36.2
+(attempt 2), ff_hot -44.5 (attempt 2).
 
 Benches on the extracted core ran 25 times slower
 -------------------------------------------------

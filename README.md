@@ -57,54 +57,54 @@ off level 1 and ff_hot on level 2, where the noise row holds (golf/testbench.py,
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
-come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 7af67dc;
-the commits after it change documents only), with the core drawn and extracted (capacitance only)
-and the other blocks as schematics with estimated wire loads, at the corner named and the codes of
-the table of trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and
+come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 3bc552a;
+the commits after it change documents and the reasons in signoff/pending only), with the core drawn
+and extracted (capacitance only) and the other blocks as schematics with estimated wire loads, at
+the corner named and the codes of the table of trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R
 and C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
 | rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.8 |  |  |  |  | function |
-| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 19.0 | 18.9 | 18.8 | 18.1 | 18.8 | function_trimmed |
+| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 19.0 | 19.0 | 18.8 | 18.1 | 18.8 | function_trimmed |
 | f0 after trim (MHz) | 1.96 to 2.04 | 2.002 | 1.999 | 1.997 | 1.999 | 2.001 | trim |
 | Q after trim | 8 to 12 | 10.22 | 10.23 | 9.74 | 9.33 | 9.90 | trim |
 | native Q (qcode 0) | 4 to 8 (plan) | 8.38 | 7.72 | 5.87 | 6.43 | 7.35 | trim |
 | fcode, qcode from the table of trimmed codes | | 168, 1 | 160, 2 | 250, 11 | 45, 2 | 161, 2 | trim |
 | trim search against the table: levels, fine and qcode steps apart | 0 (ours) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | trim |
-| trim search against the table: level ends (%) | <= 0.5 (ours) | 2.27e-05 | 1.85e-05 | 2.79e-05 | 2.14e-05 | 1.98e-05 | trim |
-| f0 at the ends of the working levels, qcode 0 (MHz) | | 1.15, 2.74 | 1.59, 2.81 | 1.17, 2.03 | 1.65, 3.91 | 1.18, 2.83 | trim |
+| trim search against the table: level ends (%) | <= 0.5 (ours) | 2.26e-05 | 1.85e-05 | 2.79e-05 | 2.15e-05 | 2e-05 | trim |
+| f0 at the ends of the working levels, qcode 0 (MHz) | | 1.15, 2.74 | 1.59, 2.80 | 1.17, 2.03 | 1.65, 3.91 | 1.18, 2.83 | trim |
 | gain at f0 (dB) |  | -0.03 | -0.07 | -0.45 | -0.71 | -0.33 | trim |
-| IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.9 | -30.4 | -31.8 | -35.8 | -37.7 | im3 |
+| IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.9 | -30.5 | -31.6 | -35.8 | -37.7 | im3 |
 | output noise, 1 to 3 MHz (uV rms) | <= 250 | 207.5 | 174.8 | 203.8 | 207.4 | 235.0 | noise |
-| zero-input output 20 us after the ramp (mV) | <= 1 | 0.000 | 0.004 | 0.004 | 0.000 | 0.000 | startup |
-| common modes against vcm (mV) | <= 25 | 3.9 | 7.3 | 32.2 | 5.2 | 4.7 | startup |
-| vcm and output common mode against steady supplies (mV) | <= 10 | 0.017 | 0.162 | -0.065 | 0.051 | 0.017 | startup |
-| supply current against steady supplies (%) | <= 5 | -0.0003 | 0.0537 | 0.0655 | -0.0013 | -0.0004 | startup |
-| supply current, iref included (uA) | <= 240 at tt | 228.8 | 212.8 | 260.0 | 239.7 | 223.2 | startup |
-| least saturation margin, conducting signal path (mV) |  | 60.1 | 98.2 | -0.9 | 39.9 | 48.0 | startup |
-| least saturation margin of the PMOS loads (mV) |  | 287.8 | 125.6 | 69.8 | 414.1 | 482.6 | startup |
-| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 57.4 | 59.1 | 63.8 | 51.8 | 49.6 | stability |
+| zero-input output 20 us after the ramp (mV) | <= 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | startup |
+| common modes against vcm (mV) | <= 25 | 3.9 | 0.2 | 3.8 | 5.2 | 4.7 | startup |
+| vcm and output common mode against steady supplies (mV) | <= 10 | 0.017 | -0.015 | -0.000 | 0.052 | 0.017 | startup |
+| supply current against steady supplies (%) | <= 5 | -0.0003 | 0.0015 | 0.0000 | -0.0013 | -0.0004 | startup |
+| supply current, iref included (uA) | <= 240 at tt | 228.8 | 212.7 | 259.8 | 239.7 | 223.2 | startup |
+| least saturation margin, conducting signal path (mV) |  | 60.1 | 98.5 | 38.5 | 39.9 | 48.0 | startup |
+| least saturation margin of the PMOS loads (mV) |  | 287.8 | 130.5 | 76.5 | 414.1 | 482.6 | startup |
+| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 57.3 | 59.1 | 63.8 | 51.8 | 49.5 | stability |
 | f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.018 | 0.014 | 0.024 | 0.016 | 0.024 | adc_switch |
-| IM3 of the record's three 25 us windows, largest difference (dB) |  | 0.014 | 0.003 | 0.012 | 0.014 | 0.006 | im3 |
-| model IM3 against transistors, same levels (dB) | <= 3 | 1.84 | 0.80 | 0.29 | 0.39 | 1.76 | im3 |
-| model IM3 at the transistor run's levels (dBc) |  | -34.0 | -29.6 | -31.5 | -35.4 | -35.9 | im3 |
+| IM3 of the record's three 25 us windows, largest difference (dB) |  | 0.014 | 0.003 | 0.005 | 0.014 | 0.006 | im3 |
+| model IM3 against transistors, same levels (dB) | <= 3 | 1.84 | 0.67 | 0.04 | 0.39 | 1.76 | im3 |
+| model IM3 at the transistor run's levels (dBc) |  | -34.0 | -29.8 | -31.6 | -35.4 | -35.9 | im3 |
 | model noise against .noise, 1 to 3 MHz (uV rms) | | 207.6, 207.5 | 174.8, 174.8 | 203.8, 203.8 | 207.2, 207.4 | 235.0, 235.0 | noise |
-| yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 0.92 | | | | yield |
-| yield at 1.55 V (stretch) | >= 0.92 | | 0.62 | | | | yield |
+| yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
+| yield at 1.55 V (stretch) | >= 0.92 | | 0.58 | | | | yield |
 | cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 9.97 | 11.33 | 10.36 | 12.85 | 9.24 | negr |
 
 The supply row is judged at tt alone, and the supply current at tt leaves 4.7% of its limit. At
-ss_cold the 50 samples hold Q from 7.57 to 13.08 and f0 from 1.939 to 2.080 MHz at the nominal
-part's codes; at 1.55 V (the stretch row) the nominal part trims to fcode 50, qcode 19 (native
-Q 4.73) and 36 of the 50 samples pass. The gyrator core alone (signoff/golf_core.toml, bench core,
+ss_cold the 50 samples hold Q from 7.15 to 12.42 and f0 from 1.942 to 2.063 MHz at the nominal
+part's codes; at 1.55 V (the stretch row) the nominal part trims to fcode 161, qcode 17 (native
+Q 4.97) and 29 of the 50 samples pass, with Q from 3.88 to 23.8. The gyrator core alone (signoff/golf_core.toml, bench core,
 extracted) trims to a Q inside 8 to 12 at tt, ss_cold and ff_hot, and its layout passes DRC and LVS:
 that configuration signs off.
 
 The model's orders and its IM3 against tone level are in the datasheet. The IM3 transient runs with
 a 5 ns step for 47.5 us after the tones start: a fit of the tones and their products over three
-windows of 25 us, 5 us apart from 12.5 us on, whose IM3 agrees within 0.033 dB at every corner; the
+windows of 25 us, 5 us apart from 12.5 us on, whose IM3 agrees within 0.014 dB at every corner; the
 last window gives the figures.
 
 IM3 is the design's principal risk and stands out of reach on five recorded attempts (doc/attempts/,
@@ -112,7 +112,7 @@ the dynamic-range budget in doc/failures.rst), which the sign-off prints as such
 of the product is in doc/im3_shares.rst. The trim takes the narrowest pair level that brackets
 2 MHz with a native Q of at least 4, so the pairs run the most current per gm that the codes allow:
 the supply row at tt, the loads' headroom at 1.62 V, the level set and the noise row at ff_hot bound
-the range, and IM3 misses -40 dBc by 2.3 to 9.6 dB. The five crossings trim, start and hold their CMFB
+the range, and IM3 misses -40 dBc by 2.3 to 9.5 dB. The five crossings trim, start and hold their CMFB
 loops (doc/crossings.rst, with the operating points and the fine steps and what stays open there).
 Everything open stands in `signoff/pending`.
 
@@ -215,8 +215,8 @@ Two commands set everything up on a fresh machine and run the work:
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ (golf.toml for the whole filter, golf_core.toml for the drawn core) |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
-what the project uses and calls `make check`; its last run, in a fresh clone of commit 6a524b5 with an
-empty HOME, took 9 min 24 s on 8 cores and 64.5 CPU minutes. `make trim-table` writes the table of
+what the project uses and calls `make check`; its last run, in a fresh clone of commit 3bc552a with an
+empty HOME, took 17 min 51 s on 8 cores and 118.7 CPU minutes. `make trim-table` writes the table of
 trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
 operating points (each device class's least saturation margin and each tail's ratio, at the corners,
 1.55 V and the crossings) and `make fine-steps` every fine step at every corner. The datasheet's curves come from
