@@ -122,6 +122,15 @@ proc layout::tap {kind x0 x1 y {height 0.60}} {
     paint_rect m1 [expr {$x0 + 0.24}] [expr {$y - 0.25}] [expr {$x1 - 0.24}] [expr {$y + 0.25}]
 }
 
+# A guard ring's side contacted along y from x0 to x1 and strapped at both ends to a rail at rail_y
+proc layout::ring_to_rail {y x0 x1 rail_y} {
+    for {set x $x0} {$x <= $x1} {set x [expr {$x + 2.0}]} {mcon $x $y}
+    paint_rect m1 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+    foreach x [list $x0 $x1] {
+        paint_rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $rail_y
+    }
+}
+
 # Port label on metal, over a rectangle that the net already covers
 proc layout::pin {net layer x0 y0 x1 y1} {
     box_to $x0 $y0 $x1 $y1

@@ -134,15 +134,8 @@ proc draw_golf_cmfb {} {
     layout::wire m4 $via_x $centre_y $riser_x $centre_y 0.4
 
     # Guard ring to the vss rail
-    set ring_y [expr {$centre_y - $rx1 + 0.085}]
-    set ring_x0 [expr {$array_x + $ry0 + 1.0}]
-    set ring_x1 [expr {$array_x + $ry1 - 1.0}]
-    for {set x $ring_x0} {$x <= $ring_x1} {set x [expr {$x + 2.0}]} {layout::mcon $x $ring_y}
-    layout::paint_rect m1 [expr {$ring_x0 - 0.15}] [expr {$ring_y - 0.15}] \
-        [expr {$ring_x1 + 0.15}] [expr {$ring_y + 0.15}]
-    foreach x [list $ring_x0 $ring_x1] {
-        layout::paint_rect m1 [expr {$x - 0.15}] $rail_y [expr {$x + 0.15}] $ring_y
-    }
+    layout::ring_to_rail [expr {$centre_y - $rx1 + 0.085}] \
+        [expr {$array_x + $ry0 + 1.0}] [expr {$array_x + $ry1 - 1.0}] $rail_y
 
     dict set block exits $exits
     return [layout::finish_block golf_cmfb $block $golf_cmfb_ports]
