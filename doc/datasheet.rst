@@ -224,8 +224,8 @@ Results at every corner
 -----------------------
 
 Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 3bc552a,
-``signoff run signoff/golf.toml``; the commits after it change documents and the reasons in
-signoff/pending only) with the core extracted: golf_core as drawn, extracted with capacitance, and
+``signoff run signoff/golf.toml``; the CI run of commit 62d65b4, after documents and a layout script
+that draws the same layout, printed the same figures) with the core extracted: golf_core as drawn, extracted with capacitance, and
 the other blocks as schematics with estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
 the kind "models" configuration's word for the run; the netlist it gave the benches holds the flat
 extracted golf_core. Each corner's codes come from the table of trimmed codes

@@ -58,11 +58,11 @@ off level 1 and ff_hot on level 2, where the noise row holds (golf/testbench.py,
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
 come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 3bc552a;
-the commits after it change documents and the reasons in signoff/pending only), with the core drawn
-and extracted (capacitance only) and the other blocks as schematics with estimated wire loads, at
-the corner named and the codes of the table of trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and
-ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R
-and C).
+the CI run of commit 62d65b4, after documents and a layout script that draws the same layout,
+printed the same figures), with the core drawn and extracted (capacitance only) and the other
+blocks as schematics with estimated wire loads, at the corner named and the codes of the table of
+trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R
+and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -215,8 +215,9 @@ Two commands set everything up on a fresh machine and run the work:
 | `make check` | the tests: the pytest suite of the measurement package, then `signoff run` on every configuration in signoff/ (golf.toml for the whole filter, golf_core.toml for the drawn core) |
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
-what the project uses and calls `make check`; its last run, in a fresh clone of commit 3bc552a with an
-empty HOME, took 17 min 51 s on 8 cores and 118.7 CPU minutes. `make trim-table` writes the table of
+what the project uses and calls `make check`. In a fresh clone with an empty HOME on 8 cores, the CI
+run of commit 3bc552a took 17 min 51 s and 118.7 CPU minutes, and that of commit 62d65b4, with the
+same benches and figures, 21 min 58 s and 140.0 CPU minutes, each bench's CPU time 10 to 50% longer. `make trim-table` writes the table of
 trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
 operating points (each device class's least saturation margin and each tail's ratio, at the corners,
 1.55 V and the crossings) and `make fine-steps` every fine step at every corner. The datasheet's curves come from
