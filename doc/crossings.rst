@@ -108,3 +108,12 @@ ff_hot   1.649               level 0 monotonic, 1.649 from fine 61; levels 1 to 
 Every level measured steps at most 0.60% and rises at every fine code but level 0 at ff_hot, which
 stands at 1.17 to 1.76 MHz there and steps 1.649% near its top. Level 3 at ff_cold, at 3.0 to 3.9 MHz,
 was swept only to fcode 193. Both stay open against the 0.6% and monotonic rows of the sweep.
+
+A scratch run on the schematics at ff_hot, level 0, qcode 2 (outside the project) shows the cause:
+from fine 52 to 63 the OTA's tail works at 0.078 to 0.062 V of vds and its diode's leg lower still,
+the diode replica 148 to 192 mV into triode, so the tail carries 21 to 41% above its ratio and f0
+steps 0.7 to 1.6%. The vcm replica runs at a fixed 3.0 uA, which sets the tails' drop to 0.17 V at
+the trimmed codes; on the narrowest level at the top fine codes the pair's gate-source voltage
+outgrows the replica's and takes that drop. A vcm replica fed in proportion to the fine code would
+hold the drop on every code, at the cost of the loads' headroom at 1.62 V where the fine code is
+high; it is not built.
