@@ -21,15 +21,15 @@ Rsn in inn 500
 Clp outp 0 2p
 Cln outn 0 2p
 
-* default codes: fcode 167 (level 2, fine 39), qcode 1, the trim at tt on the extracted core
+* default codes: fcode 168 (level 2, fine 40), qcode 1, the trim at tt on the extracted core
 Bf7 fcode7 0 v = v(vdd)
 Vf6 fcode6 0 0
 Bf5 fcode5 0 v = v(vdd)
 Vf4 fcode4 0 0
-Vf3 fcode3 0 0
-Bf2 fcode2 0 v = v(vdd)
-Bf1 fcode1 0 v = v(vdd)
-Bf0 fcode0 0 v = v(vdd)
+Bf3 fcode3 0 v = v(vdd)
+Vf2 fcode2 0 0
+Vf1 fcode1 0 0
+Vf0 fcode0 0 0
 Vq4 qcode4 0 0
 Vq3 qcode3 0 0
 Vq2 qcode2 0 0

@@ -105,8 +105,8 @@ raise Q, so the native Q of a part must lie below the target for the trim to wor
 native Q is already above 11 can't be trimmed down, and one whose native Q is very low needs more
 qcode than there is.
 
-The default codes are fcode 167 (level 2 at fine 39: fcode7, fcode5, fcode2, fcode1 and fcode0
-set) and qcode 1, the trim at tt with the core extracted. They serve only at the typical corner, because f0 at a
+The default codes are fcode 168 (level 2 at fine 40: fcode7, fcode5 and fcode3 set) and qcode 1,
+the trim at tt with the core extracted (the table of trimmed codes). They serve only at the typical corner, because f0 at a
 fixed code spreads by about 2.4 times from ss_hot to ff_cold (Design failures, "fcode range at the
 hot slow corner"). Every part must be trimmed.
 

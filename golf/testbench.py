@@ -18,12 +18,12 @@ FINE_BITS = 6
 # a fine step, a share of the tail current
 FINE_STEPS = 88
 # Each coarse level's top, its highest legal fine code, level 0 first: fixed in the design and shared
-# by the trim and the tuning loop. At tt the trim lands on level 2 near fine 37; its top of 45 holds the
+# by the trim and the tuning loop. At tt the trim lands on level 2 at fine 40; its top of 45 holds the
 # supply within 235 uA at any code of that level, and level 1's top of 50 keeps tt off level 1, where
 # the top fine codes would take 250 uA, and ff_hot too, where the noise row leaves no room for them.
 LEVEL_TOPS = (63, 50, 45, 63)
 # default codes, the trim at tt with the core extracted
-DEFAULT_FCODE = 167
+DEFAULT_FCODE = 168
 DEFAULT_QCODE = 1
 QBITS = 5
 RAMP = 5e-6
