@@ -105,10 +105,10 @@ raise Q, so the native Q of a part must lie below the target for the trim to wor
 native Q is already above 11 can't be trimmed down, and one whose native Q is very low needs more
 qcode than there is.
 
-The default codes are fcode 168 (level 2 at fine 40: fcode7, fcode5 and fcode3 set) and qcode 1,
-the trim at tt with the core extracted (the table of trimmed codes). They serve only at the typical corner, because f0 at a
-fixed code spreads by about 2.4 times from ss_hot to ff_cold (Design failures, "fcode range at the
-hot slow corner"). Every part must be trimmed.
+The default codes are fcode 168 (level 2 at fine 40: fcode7, fcode5 and fcode3 set) and qcode 1, the
+trim at tt with the core extracted (the table of trimmed codes). They serve only at the typical
+corner, because f0 at a fixed code spreads by about 2.4 times from ss_hot to ff_cold (Design
+failures, "fcode range at the hot slow corner"). Every part must be trimmed.
 
 The benches read f0 and Q from the response from (inp, inn) to (outp, outn). f0 is the centre of
 the peak and Q is f0 over the -3 dB bandwidth. A resonator that oscillates can show the same
@@ -223,14 +223,14 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 3bc552a,
-``signoff run signoff/golf.toml``; the CI run of commit 62d65b4, after documents and a layout script
-that draws the same layout, printed the same figures) with the core extracted: golf_core as drawn, extracted with capacitance, and
-the other blocks as schematics with estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
-the kind "models" configuration's word for the run; the netlist it gave the benches holds the flat
-extracted golf_core. Each corner's codes come from the table of trimmed codes
-(benches/trimmed_codes.toml), which the trim bench holds to its own search at every corner.
-The margin is the worst figure's distance from the limit.
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 3bc552a, ``signoff
+run signoff/golf.toml``; the CI run of commit 62d65b4, after documents and a layout script that
+draws the same layout, printed the same figures) with the core extracted: golf_core as drawn,
+extracted with capacitance, and the other blocks as schematics with estimated wire loads. signoff's
+own table (build/signoff/golf/spec) labels these rows "schematic", the kind "models" configuration's
+word for the run; the netlist it gave the benches holds the flat extracted golf_core. Each corner's
+codes come from the table of trimmed codes (benches/trimmed_codes.toml), which the trim bench holds
+to its own search at every corner. The margin is the worst figure's distance from the limit.
 
 .. list-table::
    :header-rows: 1
@@ -405,13 +405,13 @@ vcm, V (startup, steady supplies)               1.228       1.253       1.203   
 output common mode, V (startup, same)           0.522       0.482       0.516       0.573       0.541
 ==============================================  ==========  ==========  ==========  ==========  ==========
 
-At ss_cold and ss_hot the trim leaves the 4.5-unit level out, its ends unreadable at qcode 0 (its
--3 dB band runs off the sweep), so the f0 range starts at the 8-unit level. The loads keep 76.5 mV or more above their vdsat, against the
-59 mV peak of the two tones on each side of node 1. The operating-point run (``make oppoints``,
-commit dbbda1e, on the schematics with the drawn core's wiring) finds the tails, copies, loads, DAC
-and pairs saturated at every corner and crossing, each tail finger at its ratio within 2% at every
-corner, and the exceptions listed under What is not met (Crossings, operating points and fine
-steps).
+At ss_cold and ss_hot the trim leaves the 4.5-unit level out, its ends unreadable at qcode 0 (its -3
+dB band runs off the sweep), so the f0 range starts at the 8-unit level. The loads keep 76.5 mV or
+more above their vdsat, against the 59 mV peak of the two tones on each side of node 1. The
+operating-point run (``make oppoints``, commit dbbda1e, on the schematics with the drawn core's
+wiring) finds the tails, copies, loads, DAC and pairs saturated at every corner and crossing, each
+tail finger at its ratio within 2% at every corner, and the exceptions listed under What is not met
+(Crossings, operating points and fine steps).
 
 The gyrator core alone (signoff/golf_core.toml) passes DRC with no error and LVS against its
 schematic, and its extracted netlist trims to a Q of 10.23, 10.40 and 9.87 at tt, ss_cold and
@@ -569,8 +569,9 @@ What is not met
   ngspice's transient fallback (Crossings, operating points and fine steps). Every other level steps
   at most 0.60% and rises at every fine code.
 - **The first qcode step** near Q = 10 moves Q by more than 0.8 at tt and the fast corners (up to
-  about 1.5 on the schematics, 3.1 with high R and C at -40 C): 5 binary bits can't span the native
-  Q range at that resolution (Design review, case 43).
+  about 1.5 on the schematics, 3.1 with high R and C at -40 C): the DAC's step is 1/31 of a full
+  scale set for the lowest native Q, at 85 C, which is too coarse where native Q is high (Design
+  review, case 43).
 - **Operating points**: the diode leg's replica works into triode at the hot fast points (up to
   39.1 mV at ff_hot), and the fold cascode XNK of the CMFB at ff_hot by design; at ff, 1.62 V, 85 C a
   tail finger carries its ratio 2.05% low, 0.05% beyond the 2% (Crossings, operating points and

@@ -332,9 +332,9 @@ after it landed, from its cells with operating points at the corners and at four
 benches and their code, the two-tone waveform at tt, the start-up waveform at ss_cold, and its
 documents against a clean clone's CI run. The figures in the failing cases come from that review's
 runs, on the schematics unless an entry says otherwise. Cases 37 to 39, 46 and 48 are mended in
-the landing of benches that share nothing; cases 40, 41, 44 and 45 in the landing that repaired the
-circuit at its edges, and cases 42 and 43 in part there (their entries say what is left); case 47
-stays open.
+the landing of benches that share nothing; cases 40, 42 and 45 in the landing that repaired the
+circuit at its edges, and cases 41, 43 and 44 in part there (their entries say what is left); case
+47 stays open.
 
 .. list-table::
    :header-rows: 1
@@ -420,8 +420,10 @@ stays open.
      - serious
      - The trim takes the stable code nearest 10 inside 8 to 12 and names an overshoot as such.
        The step target is not met at tt and the fast corners: a step of 0.8 near Q = 12 is a change
-       of 0.006 in 1/Q, and reaching Q 10 from a native Q of 4 needs about 0.15, more than 5 binary
-       bits give; a sixth qcode bit or segments switched at constant density would be needed.
+       of 0.006 in 1/Q, and reaching Q 10 from a native Q of 4 needs about 0.15, 25 such steps. The
+       DAC's step is a fixed 1/31 of its full scale, which is set for the lowest native Q, at 85 C,
+       and where native Q is high the same step moves Q by up to 1.5 (3.1 with high R and C at
+       -40 C). A sixth qcode bit or segments switched at constant density would be needed.
      - crossings run and trim tests
    * - 44
      - Fine steps exceed 1% of f0 at ff_cold. There the step from fine 0 to fine 1 moves f0 by 1.09

@@ -244,7 +244,11 @@ point's own trimmed codes, a tail finger carries its ratio within 1.7% at the fi
 crossings. The copy needs the pair's vdsat across it, more than the tail's gate leaves at tt and at
 85 C, so it works up to 150 mV into triode there; what it must deliver is the tail's ratio, which
 holds. The tail, diode and copies moved to L = 2 and the vcm replica's drop from 0.15 to 0.19 V,
-which keeps the tails saturated up to the top fine code.
+and later back to 0.17 V (57 kohm at 3.0 uA) for the loads' headroom at 1.62 V and -40 C. At every
+point's trimmed codes the tails stay saturated (``make oppoints``); at the top fine codes of the
+narrowest level at ff_hot, which can't reach 2 MHz there, the pair's gate-source voltage outgrows the
+fixed-current replica's and the tail falls to about 0.06 V (Crossings, operating points and fine
+steps).
 
 The copies' cascodes in triode at 1.55 V
 ----------------------------------------

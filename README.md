@@ -131,7 +131,8 @@ narrowest level runs the most current per gm and so the best IM3; the tuning loo
 levels in the same fixed order. A level whose ends cannot be measured at qcode 0 is left out and
 printed, and a level whose native Q lies below 4, or whose Q can't be trimmed into 8 to 12, is
 refused for the next one that brackets, and printed. The tank is 10.7 pF of MIM a side, and the
-drawn core adds about 0.7 pF of wiring to each node.
+drawn core adds 0.79 to 0.81 pF of wiring to each node (Magic's extraction of the core of commit
+0ecb7c1).
 
 The tail's diode sits at the tail's own drain voltage: a copy of the pair in its leg, segments at
 the pair's W/L per uA with their gates on vcm and switched with the pair's, puts the diode's drain
@@ -143,7 +144,8 @@ saturated down to 1.55 V. Every ratioed device is drawn in fingers of one width,
 (0.42 um for the code logic).
 
 vcm comes from a scaled copy of one pair side in golf_bias, switched in width by the same decode, on a
-0.19 V resistor drop, so the tails keep their drop at every corner. Each negative-conductance cell
+0.17 V resistor drop at a fixed 3.0 uA, so the tails keep their drop at every corner's trimmed codes
+(not at the top fine codes of level 0 at ff_hot: doc/crossings.rst). Each negative-conductance cell
 copies one tail finger of the OTA that drives its node, and qcode sets a binary fraction of that
 copy, up to 4.4 times it. The CMFB senses each node through 110 kohm a side, most of the node's loss.
 Each CMFB is biased from one tail finger of the same OTA; its fold and tail currents equal that
