@@ -107,7 +107,10 @@ ff_hot   1.649               level 0 monotonic, 1.649 from fine 61; levels 1 to 
 
 Every level measured steps at most 0.60% and rises at every fine code but level 0 at ff_hot, which
 stands at 1.17 to 1.76 MHz there and steps 1.649% near its top. Level 3 at ff_cold, at 3.0 to 3.9 MHz,
-was swept only to fcode 193. Both stay open against the 0.6% and monotonic rows of the sweep.
+was swept only to fcode 193. Both stay open against the 0.6% and monotonic rows of the sweep. On
+the schematics (a scratch run outside the project) Newton's method finds the operating point at
+fcodes 192 to 200 at ff_cold directly, with the resonator nodes 5 to 7 mV above vcm, which points to
+the extracted deck's convergence at fcode 194 rather than a second state of the circuit.
 
 A scratch run on the schematics at ff_hot, level 0, qcode 2 (outside the project) shows the cause:
 from fine 52 to 63 the OTA's tail works at 0.078 to 0.062 V of vds and its diode's leg lower still,
