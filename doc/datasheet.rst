@@ -173,9 +173,9 @@ and a single 2 MHz channel, and changed the parts below.
        (M3 to M6, a = 2) for linearity. M1 and M2 are 16 um wide at L = 0.35 um, for Gm = 100 uS at
        a tail current of 56 uA (4.3.1).
      - Plain NMOS pair (L = 6 um) with PMOS current-source loads, no degeneration.
-     - The specification asks for plain pairs. The price is linearity. The gyrator pairs make 84.1
-       to 91.4% of the IM3 product on the schematics (IM3 product by block), and the IM3 row is out
-       of reach. The long channel keeps the pairs' flicker noise down (Design failures, "Flicker
+     - The specification asks for plain pairs. The price is linearity. The gyrator pairs make 33.8
+       to 66.8% of the IM3 product on the schematics, the cross-coupled pairs and, at the slow
+       corners, the loads most of the rest (IM3 product by block), and the IM3 row is out of reach. The long channel keeps the pairs' flicker noise down (Design failures, "Flicker
        noise of the gyrator pairs").
    * - frequency control
      - Three gm cells of 50, 100 and 200 uS in parallel, each switched by turning its tail current
@@ -223,14 +223,14 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 3bc552a, ``signoff
-run signoff/golf.toml``; the CI run of commit 62d65b4, after documents and a layout script that
-draws the same layout, printed the same figures) with the core extracted: golf_core as drawn,
-extracted with capacitance, and the other blocks as schematics with estimated wire loads. signoff's
-own table (build/signoff/golf/spec) labels these rows "schematic", the kind "models" configuration's
-word for the run; the netlist it gave the benches holds the flat extracted golf_core. Each corner's
-codes come from the table of trimmed codes (benches/trimmed_codes.toml), which the trim bench holds
-to its own search at every corner. The margin is the worst figure's distance from the limit.
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 7c186c3, ``signoff
+run signoff/golf.toml``; the commits after it change documents and plots only) with the core
+extracted: golf_core as drawn, extracted with capacitance, and the other blocks as schematics with
+estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
+the kind "models" configuration's word for the run; the netlist it gave the benches holds the flat
+extracted golf_core. Each corner's codes come from the table of trimmed codes
+(benches/trimmed_codes.toml), which the trim bench holds to its own search at every corner. The
+margin is the worst figure's distance from the limit.
 
 .. list-table::
    :header-rows: 1
@@ -373,13 +373,13 @@ to its own search at every corner. The margin is the worst figure's distance fro
      - 1.16 dB
    * - cancelled conductance a side, full qcode, uS (negr)
      - >= 2
-     - 9.97
-     - 11.33
-     - 10.36
-     - 12.85
-     - 9.23
-     - 9.23
-     - 7.23 uS
+     - 10.00
+     - 11.38
+     - 10.41
+     - 12.89
+     - 9.27
+     - 9.27
+     - 7.27 uS
 
 The supply row is judged at tt alone; the other corners' currents are shown in brackets. The
 cancelled-conductance row is the project's own: it guards the cross-coupled pairs, and its limit is
@@ -512,11 +512,11 @@ then rose together by two until the model's IM3 moved by less than 0.5 dB.
 =======  ======  ==========  ==========  ======  ========
 corner   OTAs    input OTA   losses      cells   buffer
 =======  ======  ==========  ==========  ======  ========
-tt       7       7           9           13      7
-ss_cold  7       7           9           11      7
-ss_hot   7       7           9           11      7
-ff_cold  7       7           7           13      7
-ff_hot   7       7           7           9       7
+tt       7       7           9           15      7
+ss_cold  7       7           9           15      7
+ss_hot   7       7           9           9       7
+ff_cold  5       5           5           13      5
+ff_hot   7       7           7           13      7
 =======  ======  ==========  ==========  ======  ========
 
 Model against transistors (im3 bench, same run), at the input levels of the bench's own transistor
@@ -526,16 +526,16 @@ two-tone run; the model's noise is the noise bench's, beside its .noise.
 corner   f0, Q      transistor IM3    model IM3  distance  model       filter
          (model)    (output tones)                         noise       .noise
 =======  =========  ================  =========  ========  ==========  ===========
-tt       2.000,     -35.56 dBc        -35.13     0.43 dB   199.4 uV    199.4 uV
-         9.62       (49.8, 50.1 mV)
-ss_cold  2.004,     -30.12 dBc        -29.74     0.38 dB   171.0 uV    171.1 uV
-         10.24      (49.6, 49.9 mV)
-ss_hot   1.997,     -32.00 dBc        -32.20     0.20 dB   192.6 uV    192.6 uV
-         9.76       (49.7, 50.0 mV)
-ff_cold  2.001,     -32.15 dBc        -31.14     1.01 dB   197.1 uV    197.1 uV
-         9.84       (49.7, 50.0 mV)
-ff_hot   1.999,     -38.78 dBc        -38.56     0.23 dB   236.8 uV    236.8 uV
-         10.02      (49.8, 50.2 mV)
+tt       2.005,     -35.89 dBc        -34.04     1.84 dB   207.6 uV    207.5 uV
+         10.19      (49.7, 50.1 mV)
+ss_cold  2.001,     -30.46 dBc        -29.80     0.67 dB   174.8 uV    174.8 uV
+         10.22      (49.5, 49.8 mV)
+ss_hot   2.001,     -31.64 dBc        -31.59     0.04 dB   203.8 uV    203.8 uV
+         9.71       (49.5, 49.8 mV)
+ff_cold  2.000,     -35.82 dBc        -35.43     0.39 dB   207.2 uV    207.4 uV
+         9.30       (49.6, 50.0 mV)
+ff_hot   2.004,     -37.69 dBc        -35.92     1.76 dB   235.0 uV    235.0 uV
+         9.89       (49.8, 50.1 mV)
 =======  =========  ================  =========  ========  ==========  ===========
 
 The model's noise runs the nodes' short-circuit noise currents (.noise with both nodes held)

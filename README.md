@@ -57,9 +57,8 @@ off level 1 and ff_hot on level 2, where the noise row holds (golf/testbench.py,
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
-come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 3bc552a;
-the CI run of commit 62d65b4, after documents and a layout script that draws the same layout,
-printed the same figures), with the core drawn and extracted (capacitance only) and the other
+come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 7c186c3;
+the commits after it change documents and plots only), with the core drawn and extracted (capacitance only) and the other
 blocks as schematics with estimated wire loads, at the corner named and the codes of the table of
 trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R
 and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
@@ -93,7 +92,7 @@ and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
 | model noise against .noise, 1 to 3 MHz (uV rms) | | 207.6, 207.5 | 174.8, 174.8 | 203.8, 203.8 | 207.2, 207.4 | 235.0, 235.0 | noise |
 | yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
 | yield at 1.55 V (stretch) | >= 0.92 | | 0.58 | | | | yield |
-| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 9.97 | 11.33 | 10.36 | 12.85 | 9.24 | negr |
+| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 10.00 | 11.38 | 10.41 | 12.89 | 9.27 | negr |
 
 The supply row is judged at tt alone, and the supply current at tt leaves 4.7% of its limit. At
 ss_cold the 50 samples hold Q from 7.15 to 12.42 and f0 from 1.942 to 2.063 MHz at the nominal
@@ -218,9 +217,10 @@ Two commands set everything up on a fresh machine and run the work:
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
 what the project uses and calls `make check`. In a fresh clone with an empty HOME on 8 cores, the CI
-run of commit 3bc552a took 17 min 51 s and 118.7 CPU minutes, and that of commit 62d65b4, with the
-same benches and figures, 21 min 58 s and 140.0 CPU minutes, each bench's CPU time 10 to 50% longer. `make trim-table` writes the table of
-trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
+run of commit 7c186c3 took 19 min 53 s and 123.4 CPU minutes, with doc/plots.py running one worker
+beside it. The same benches took 17 min 51 s and 118.7 CPU minutes on commit 3bc552a, and 21 min
+58 s and 140.0 CPU minutes on commit 62d65b4, each bench's CPU time 10 to 50% longer there.
+`make trim-table` writes the table of trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
 operating points (each device class's least saturation margin and each tail's ratio, at the corners,
 1.55 V and the crossings) and `make fine-steps` every fine step at every corner. The datasheet's curves come from
 `make plots` (trim runs at every corner, then doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
