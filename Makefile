@@ -110,7 +110,7 @@ layout-plot: layout
 # the datasheet's curves in doc/: the trim bench at each corner, then doc/plots.py on its own search's
 # codes in the run folders; the bench's rows at 1.55 V have no table line at the other corners, so its
 # verdict is left to plots.py, which fails on a run without a search;
-# about 23 minutes, most of it ff_cold, where most operating points above fcode 20 need ngspice's transient fallback.
+# about 90 minutes on two workers, 53 of them ff_cold, where most operating points above fcode 20 need ngspice's transient fallback.
 # For a quick look: make plots PLOT_CORNERS=tt PLOT_FLAGS="--output /tmp/look"
 PLOT_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 PLOT_FLAGS ?=
@@ -120,7 +120,7 @@ plots: venv schematic layout
 	$(VENV)/bin/python doc/plots.py build/signoff/golf.sim.trim/spec/trim --corners $(PLOT_CORNERS) $(PLOT_FLAGS)
 
 # IM3 against tone level (doc/im3_level.png): the model of each corner from the im3 bench's runs of
-# the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, about 6 minutes
+# the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, about 7 minutes
 .PHONY: im3-plot
 im3-plot: venv
 	$(VENV)/bin/python doc/im3_level.py build/signoff/golf/spec/im3 --transistor tt

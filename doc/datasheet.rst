@@ -451,10 +451,9 @@ offset calibration must take. A sample costs 12.8 CPU seconds on average at 1.62
 Curves
 ------
 
-The four curves below are not yet drawn again for the circuit of this landing: they show the circuit
-of the CI run of commit 6a524b5 (seven fcode bits, levels of 6, 9, 13 and 16 units), from doc/plots.py
-(``make plots``) and doc/im3_level.py (``make im3-plot``) on that run. The layout below is this
-landing's.
+The first three curves come from doc/plots.py (``make plots`` on commit 59b4d83: the trim bench at
+each corner, core extracted, then every legal fcode at the trimmed qcode), the fourth from
+doc/im3_level.py (``make im3-plot`` on the CI run of commit 7c186c3).
 
 .. image:: response.png
 
@@ -462,9 +461,11 @@ The response from the source to outp-outn at the trimmed codes, five corners.
 
 .. image:: f0_range.png
 
-f0 against fcode at each corner's trimmed qcode, the trimmed code ringed, 1.96 to 2.04 MHz shaded.
-f0 falls at each coarse step because the levels overlap. At ss_hot fcode 0 to 31 give no readable
-peak.
+f0 against every legal fcode (each level up to its top) at each corner's trimmed qcode, the trimmed
+code ringed, 1.96 to 2.04 MHz shaded. f0 falls at some coarse steps because the levels overlap. At
+ss_hot level 0 (fcode 0 to 63) and at ss_cold fcode 50 to 63 give no readable peak. Level 0 at
+ff_hot bends up near its top, where its tail leaves saturation (Crossings, operating points and
+fine steps).
 
 .. image:: noise.png
 
@@ -474,23 +475,24 @@ Output noise density of outp-outn at the trimmed codes, 1 and 3 MHz marked.
 
 IM3 against the output tone from the model of each corner (lines; a long record, model only), with
 the transistor two-tone runs as dots (im3 bench) and squares (20 and 100 mV input scale at tt, run
-by the plot script). By the model, IM3 meets -40 dBc up to a tone of 37.6 mV at tt, 27.0 at
-ss_cold, 32.1 at ss_hot, 29.7 at ff_cold and 46.2 mV at ff_hot (read between the plotted levels).
+by the plot script). By the model, IM3 meets -40 dBc up to a tone of 35.1 mV at tt, 27.8 at
+ss_cold, 29.9 at ss_hot, 37.8 at ff_cold and 39.3 mV at ff_hot (read between the plotted levels).
 
 =========================  =========================  ==============
-tt, codes 58/2, a tone     model                      transistors
+tt, codes 168/1, a tone    model                      transistors
 =========================  =========================  ==============
-20.6 mV                    -50.2 dBc                  -50.8 dBc
-49.9 mV                    -35.1 dBc (at 50.3 mV)     -35.6 dBc
-91.8 mV                    -24.9 dBc (at 93.1 mV)     -25.6 dBc
+20.6 mV                    -48.9 dBc (at 20.7 mV)     -49.6 dBc
+49.9 mV                    -34.0 dBc (at 50.5 mV)     -35.9 dBc
+92.4 mV                    -23.7 dBc (at 93.9 mV)     -25.3 dBc
 =========================  =========================  ==============
 
-The model takes the transistor runs' input levels; its tones come out within 1.5% of theirs. The
+The model takes the transistor runs' input levels; its tones come out within 1.6% of theirs. The
 plot script's own transistor runs use the im3 bench's record.
 
 .. image:: layout.png
 
-The drawn core, 483 by 306 um (``make layout-plot`` on commit 740a22f).
+The drawn core, 483 by 306 um (``make layout-plot`` on commit 59b4d83; the drawing has not changed
+since commit 740a22f).
 
 The model
 ---------

@@ -223,7 +223,7 @@ beside it. The same benches took 17 min 51 s and 118.7 CPU minutes on commit 3bc
 `make trim-table` writes the table of trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
 operating points (each device class's least saturation margin and each tail's ratio, at the corners,
 1.55 V and the crossings) and `make fine-steps` every fine step at every corner. The datasheet's curves come from
-`make plots` (trim runs at every corner, then doc/plots.py, about 23 minutes) and `make im3-plot` (after `make check`, about 6 minutes); neither
+`make plots` (trim runs at every corner, then doc/plots.py, about 90 minutes) and `make im3-plot` (after `make check`, about 7 minutes); neither
 is part of CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides Magic (the layout) and ngspice 45 with
