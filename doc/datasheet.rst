@@ -451,7 +451,7 @@ offset calibration must take. A sample costs 12.8 CPU seconds on average at 1.62
 Curves
 ------
 
-The first three curves come from doc/plots.py (``make plots`` on commit 59b4d83: the trim bench at
+The first three curves come from doc/plots.py (``make plots`` on commit 8c77d19, the same circuit: the trim bench at
 each corner, core extracted, then every legal fcode at the trimmed qcode), the fourth from
 doc/im3_level.py (``make im3-plot`` on the CI run of commit 7c186c3).
 
