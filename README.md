@@ -217,9 +217,10 @@ Two commands set everything up on a fresh machine and run the work:
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
 what the project uses and calls `make check`. In a fresh clone with an empty HOME on 8 cores, the CI
-run of commit 7c186c3 took 19 min 53 s and 123.4 CPU minutes, with doc/plots.py running one worker
-beside it. The same benches took 17 min 51 s and 118.7 CPU minutes on commit 3bc552a, and 21 min
-58 s and 140.0 CPU minutes on commit 62d65b4, each bench's CPU time 10 to 50% longer there.
+run of commit 72a6209 took 16 min 40 s and 112.6 CPU minutes, with the figures of the run of commit
+7c186c3. The same benches took 17 min 51 s and 118.7 CPU minutes on commit 3bc552a, 19 min 53 s
+and 123.4 on 7c186c3 with doc/plots.py running one worker beside it, and 21 min 58 s and 140.0 on
+commit 62d65b4, each bench's CPU time 10 to 50% longer there.
 `make trim-table` writes the table of trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
 operating points (each device class's least saturation margin and each tail's ratio, at the corners,
 1.55 V and the crossings) and `make fine-steps` every fine step at every corner. The datasheet's curves come from
