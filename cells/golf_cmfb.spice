@@ -3,8 +3,8 @@
 .subckt golf_cmfb vdd vss senp senn vcm gl ib
 
 * common-mode sense
-XRP senp mid vss sky130_fd_pr__res_high_po_0p35 l=109.5 $ 110 kohm, most of the node's loss; native Q near 8 at tt, and 11 or less at ff with high R and C
-XRN senn mid vss sky130_fd_pr__res_high_po_0p35 l=109.5 $ 110 kohm, as XRP
+XRP senp mid vss sky130_fd_pr__res_high_po_0p35 l=89.6 $ 90 kohm, most of the node's loss; native Q 11 or less at ff with high R and C, 4.7 or more at 85 C
+XRN senn mid vss sky130_fd_pr__res_high_po_0p35 l=89.6 $ 90 kohm, as XRP
 XCP senp mid sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, above the 40 fF at mid
 XCN senn mid sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, above the 40 fF at mid
 

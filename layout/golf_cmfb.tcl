@@ -38,7 +38,7 @@ set golf_cmfb_stack {
 
 # Sense resistors XRP and XRN: each is this many equal segments in series, the p chain in the
 # lower rows of one array and the n chain mirrored above it, mid between
-set golf_cmfb_sense_length 109.5
+set golf_cmfb_sense_length 89.6
 set golf_cmfb_segments 4
 
 # Bypass capacitors, top plate on the sensed node
