@@ -21,7 +21,7 @@ Rsn in inn 500
 Clp outp 0 2p
 Cln outn 0 2p
 
-* default codes: fcode 168 (level 2, fine 40), qcode 1, the trim at tt on the extracted core
+* default codes: fcode 168 (level 2, fine 40), qcode 3, the trim at tt on the extracted core
 Bf7 fcode7 0 v = v(vdd)
 Vf6 fcode6 0 0
 Bf5 fcode5 0 v = v(vdd)
@@ -33,7 +33,7 @@ Vf0 fcode0 0 0
 Vq4 qcode4 0 0
 Vq3 qcode3 0 0
 Vq2 qcode2 0 0
-Vq1 qcode1 0 0
+Bq1 qcode1 0 v = v(vdd)
 Bq0 qcode0 0 v = v(vdd)
 
 Xdut vdd 0 inp inn outp outn vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 fcode6 fcode7

@@ -24,7 +24,7 @@ FINE_STEPS = 88
 LEVEL_TOPS = (63, 50, 45, 63)
 # default codes, the trim at tt with the core extracted
 DEFAULT_FCODE = 168
-DEFAULT_QCODE = 1
+DEFAULT_QCODE = 3
 QBITS = 5
 RAMP = 5e-6
 KICK = 1e-6
