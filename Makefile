@@ -89,7 +89,7 @@ bench: venv schematic layout
 	signoff sim signoff/golf.toml $(BENCH) --corner $(CORNER)
 
 # each block's share of the IM3 product at node 1, schematics, one corner after another (doc/im3_shares.rst);
-# 3 to 4 minutes a corner, not part of check; a corner that fails is listed at the end
+# 3 to 11 minutes a corner, not part of check; a corner that fails is listed at the end
 .PHONY: im3-shares
 im3-shares: venv
 	@failed=""; for corner in tt ss_cold ff_cold ss_hot ff_hot; do \
@@ -120,7 +120,7 @@ plots: venv schematic layout
 	$(VENV)/bin/python doc/plots.py build/signoff/golf.sim.trim/spec/trim --corners $(PLOT_CORNERS) $(PLOT_FLAGS)
 
 # IM3 against tone level (doc/im3_level.png): the model of each corner from the im3 bench's runs of
-# the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, about 7 minutes
+# the last `make signoff`, and transistor two-tone runs at 20 and 100 mV at tt, 7 to 14 minutes
 .PHONY: im3-plot
 im3-plot: venv
 	$(VENV)/bin/python doc/im3_level.py build/signoff/golf/spec/im3 --transistor tt

@@ -4,84 +4,90 @@ Crossings, operating points and fine steps
 Before the corners count as closed, each block's shortest bench runs once, outside CI, at the
 crossings that the specification's ranges allow, and two committed sweeps read the circuit where
 the rows don't: its operating points and its fine steps. Every figure below comes from one run of
-each make target on the circuit of commit 0ecb7c1; the fine steps ran on 52ec5bf, the same circuit
-with the table of trimmed codes written again.
+each make target on the circuit of commit a68db04, whose sense resistors are 90 kohm a side.
 
 Crossings
 ---------
 ``make crossings`` runs the bench crossing of benches/crossings.toml at each crossing on the whole
 filter with the core extracted: our own trim search (the crossings are not in the table of trimmed
-codes), then the start-up and stability benches' measurements at the codes it found (17.9 CPU
-minutes, 7.2 minutes on 8 cores, on commit 0ecb7c1). Slow and cold at 1.62 V is the corner ss_cold
-itself.
+codes), then the start-up and stability benches' measurements at the codes it found (44.9 CPU
+minutes, 16.4 minutes with six workers). Slow and cold at 1.62 V is the corner ss_cold itself.
 
 ============================  =======  =====  =======  ===========================================  ==========  ===========  ========  ========
 crossing                      vdd (V)  T (C)  R and C  trim: codes, f0, Q, native Q                 sat margin  load margin  CM error  CMFB PM
 ============================  =======  =====  =======  ===========================================  ==========  ===========  ========  ========
-ff, fast and hot, low supply  1.62     85     low      fcode 163, qcode 10, 1.999 MHz, 10.02, 5.49  37.5 mV     129.8 mV     6.0 mV    49.9 deg
-ss with low R and C           1.62     -40    low      fcode 68, qcode 8, 1.996 MHz, 10.09, 5.82    99.5 mV     183.8 mV     9.4 mV    50.3 deg
-ss with low R and C           1.62     85     low      fcode 193, qcode 5, 1.997 MHz, 9.87, 6.90    91.0 mV     223.2 mV     12.8 mV   51.2 deg
-ff with high R and C          1.62     85     high     fcode 217, qcode 0, 2.000 MHz, 10.89, 10.89  115.1 mV    187.5 mV     2.1 mV    61.1 deg
-ff with high R and C          1.98     -40    high     fcode 87, qcode 0, 1.997 MHz, 11.54, 11.54   133.3 mV    520.8 mV     1.3 mV    58.9 deg
+ff, fast and hot, low supply  1.62     85     low      fcode 163, qcode 21, 1.996 MHz, 10.02, 4.71  33.7 mV     131.9 mV     11.6 mV   50.2 deg
+ss with low R and C           1.62     -40    low      fcode 68, qcode 18, 1.995 MHz, 10.19, 4.86   96.5 mV     185.5 mV     13.3 mV   50.6 deg
+ss with low R and C           1.62     85     low      fcode 193, qcode 17, 1.996 MHz, 9.97, 5.65   86.4 mV     225.8 mV     18.7 mV   51.5 deg
+ff with high R and C          1.62     85     high     fcode 217, qcode 1, 1.999 MHz, 10.64, 9.08   114.6 mV    187.8 mV     2.7 mV    61.5 deg
+ff with high R and C          1.98     -40    high     fcode 87, qcode 0, 1.998 MHz, 9.41, 9.41     133.3 mV    520.8 mV     1.3 mV    59.3 deg
+ff with high R and C          1.98     85     high     fcode 216, qcode 0, 2.004 MHz, 10.96, 10.96  121.5 mV    540.7 mV     4.7 mV    60.6 deg
 ============================  =======  =====  =======  ===========================================  ==========  ===========  ========  ========
 
 Every crossing trims, starts (the zero-input output stays under 0.00001 mV 20 us after the ramp) and
-keeps at least 49.9 deg in its CMFB loops; the configuration's five rows are met. The slow crossing
-with low R and C at -40 C, which failed before for a native Q of 3.55, now trims on the 8-unit level
-at fine 4 with a native Q of 5.82. With high R and C at -40 C the native Q comes out at 11.54 and the
-trim needs no qcode, which leaves 0.46 below Q = 12 for a part whose native Q lands higher. The
-saturation margin is the least of every conducting signal-path device, the load margin the least of
-the PMOS loads. The common-mode errors fell by 2 to 7 mV against the run on commit 740a22f, whose
-input OTA rang (Design failures, "The input OTA's tail diode rang at 10 MHz").
+keeps at least 50.2 deg in its CMFB loops; the configuration's five rows are met. Native Q is highest
+with fast devices, high R and C, at 1.98 V and 85 C, where the sense resistors and the node
+capacitance sit at their high corners and the loads have their most Vsd: 10.96, which the trim
+takes with no qcode, 1.04 below the window's top. It is lowest with fast devices at 1.62 V and 85 C
+with low R and C (4.71, qcode 21 of 31). The saturation margin is the least of every conducting
+signal-path device, the load margin the least of the PMOS loads. The common-mode errors grow with
+the qcode, whose current the loads supply through the CMFB: 18.7 mV at the slow hot crossing with
+low R and C, against 25 mV.
 
 Operating points
 ----------------
 ``make oppoints`` runs benches/oppoints.toml: at the five corners, at ss_cold with 1.55 V and at the
-five crossings, our own trim search on the whole filter with the core as schematics (so each device
+six crossings, our own trim search on the whole filter with the core as schematics (so each device
 keeps the name its class is read by) and the drawn core's wiring, 0.8 pF at each resonator node by
 extraction, added so that the search lands where the drawn core's does; then an operating point at
 those codes. It prints each class's least vds - vdsat over the three OTAs, both negative-conductance
-cells and both CMFBs, and each OTA's tail current per finger against its diode's (commit dbbda1e,
-5.6 CPU minutes).
+cells and both CMFBs, and each OTA's tail current per finger against its diode's (11.3 CPU minutes
+with five workers; the crossing at 1.98 V and 85 C, added to the list in commit 585aa00, in a run
+of its own).
 
 =====================  ============  =====  =====  =======  =====  =====  ======  =====  =====
 point                  fcode, qcode  tail   copy   replica  load   qDAC   CMFB    pair   ratio
                                      (mV)   (mV)   (mV)     (mV)   (mV)   (mV)    (mV)   (%)
 =====================  ============  =====  =====  =======  =====  =====  ======  =====  =====
-tt                     168, 1        59.3   85.8   49.7     286.3  450.3  141.0   636.0  -0.72
-ss_cold                158, 2        98.0   100.0  153.8    134.8  392.6  106.4   695.3  +0.90
-ss_hot                 249, 11       36.7   113.5  24.0     80.4   168.2  116.6   589.3  +0.59
-ff_cold                47, 3         35.8   86.9   58.6     406.1  461.8  45.4    709.4  -1.52
-ff_hot                 163, 3        45.6   52.9   -39.1    474.7  392.8  -178.6  577.8  -1.41
-ss_cold, 1.55 V        159, 16       90.8   58.8   154.8    67.0   206.0  35.0    689.0  +0.85
-ff, 1.62 V, 85 C       165, 12       34.5   51.9   -36.6    122.3  230.1  174.9   567.1  -2.05
-ss, low R and C, -40   66, 10        99.6   35.4   159.0    188.2  279.8  149.7   682.7  +0.98
-ss, low R and C, 85    192, 6        90.3   13.1   42.4     226.5  264.4  202.7   564.9  +0.81
-ff, high R and C,      219, 0        113.1  91.2   -5.9     180.1  407.4  149.3   563.8  -1.53
+tt                     168, 4        58.2   85.8   49.7     286.9  359.4  142.6   634.6  -0.78
+ss_cold                158, 5        97.0   100.0  153.8    135.3  332.3  105.1   694.1  +0.87
+ss_hot                 249, 21       33.3   113.5  24.0     82.3   39.1   110.9   584.8  +0.59
+ff_cold                47, 7         35.8   86.9   58.6     406.7  395.3  47.2    707.9  -1.64
+ff_hot                 163, 8        44.3   52.9   -39.1    475.8  295.3  -176.3  575.4  -1.54
+ss_cold, 1.55 V        159, 24       88.4   58.8   154.8    68.2   144.1  32.5    686.2  +0.85
+ff, 1.62 V, 85 C       165, 26       29.9   51.9   -36.6    124.8  82.2   181.9   561.0  -2.47
+ss, low R and C, -40   66, 21        96.6   35.4   159.0    189.8  194.9  145.4   679.2  +0.89
+ss, low R and C, 85    192, 21       85.0   13.1   42.4     229.4  98.2   209.5   558.6  +0.81
+ff, high R and C,      219, 1        112.7  91.2   -5.9     180.4  407.4  149.9   563.3  -1.54
 1.62 V, 85 C
-ff, high R and C,      89, 0         131.1  111.4  112.1    513.4  535.6  13.0    687.9  -1.70
+ff, high R and C,      89, 1         131.1  111.4  112.1    513.6  459.3  13.5    687.5  -1.71
 1.98 V, -40 C
+ff, high R and C,      218, 0        116.9  93.0   -7.4     532.9  407.5  -193.9  570.7  -1.40
+1.98 V, 85 C
 =====================  ============  =====  =====  =======  =====  =====  ======  =====  =====
 
 Classes: tail (each OTA's tail and its diode), copy (the tail-finger copies and their cascodes),
 replica (the diode leg's copy of the pair's common source), load, qDAC (the conducting DAC bits,
 its diode and turnaround), CMFB (every fet of golf_cmfb) and pair (the conducting pair segments).
 With the wiring the schematic trims within two fine steps of the drawn core at the corners (the
-table of trimmed codes: 168/1, 160/2, 250/11, 45/2, 161/2) and at the crossings (above), and both
-low-R crossings now trim here. The tails, copies, loads, DAC and pairs keep their saturation at every
-point. Each tail carries its ratio within 2% at every corner and at every crossing but one.
+table of trimmed codes: 168/3, 160/4, 251/21, 45/6, 161/6) and at the crossings (above), and its
+qcodes lie up to five steps above the drawn core's. The tails, copies, loads, DAC and pairs keep
+their saturation at every point; the DAC keeps the least, 39.1 mV at ss_hot, where qcode 21 runs
+it at two thirds of full scale. Each tail carries its ratio within 2% at every corner and at every
+crossing but one.
 
 Open:
 
-- The tail ratio at ff, 1.62 V, 85 C is -2.05%, 0.05% beyond the 2%: there the diode leg's replica
+- The tail ratio at ff, 1.62 V, 85 C is -2.47%, 0.47% beyond the 2%: there the diode leg's replica
   is 36.6 mV into triode, so the diode's drain sits below the tail's.
 - The diode leg's replica works into triode at the hot fast points, up to 39.1 mV at ff_hot. It
   reproduces the pair's gate-source voltage at the pair's current density, and so needs the pair's
   vdsat across it, more than the tail's gate leaves there. What it must deliver is the tail's ratio,
   which holds within 2% at every corner.
-- The CMFB class reads -178.6 mV at ff_hot, on XNK, the cascode of the fold's diode: where the gate
-  line sits above the diode's own voltage, at 1.98 V, XNK closes into triode by design and the fold's
-  diode works at its own gate voltage. With high R and C at -40 C the least CMFB margin is 13.0 mV.
+- The CMFB class reads -176.3 mV at ff_hot and -193.9 mV at 1.98 V, 85 C with high R and C, on XNK,
+  the cascode of the fold's diode: where the gate line sits above the diode's own voltage, at 1.98 V,
+  XNK closes into triode by design and the fold's diode works at its own gate voltage. With high R
+  and C at -40 C the least CMFB margin is 13.5 mV.
 
 Fine steps
 ----------

@@ -101,12 +101,13 @@ monotonic, and a search must pick the level first. Q rises with qcode until the 
 unstable, and a qcode step also moves f0 by a few fine steps.
 
 The native Q is Q at qcode 0, the resonator with its cross-coupled pairs off. The pairs can only
-raise Q, so the native Q of a part must lie below the target for the trim to work. A part whose
-native Q is already above 11 can't be trimmed down, and one whose native Q is very low needs more
-qcode than there is.
+raise Q, so a part whose native Q lies above 12 can't be trimmed, and one whose native Q is very low
+needs more qcode than there is. With the core extracted, native Q runs from 4.71 (fast devices,
+1.62 V, 85 C, low R and C) to 10.96 (fast devices, 1.98 V, 85 C, high R and C) over the corners and
+crossings (Crossings, operating points and fine steps).
 
-The default codes are fcode 168 (level 2 at fine 40: fcode7, fcode5 and fcode3 set) and qcode 1, the
-trim at tt with the core extracted (the table of trimmed codes). They serve only at the typical
+The default codes are fcode 168 (level 2 at fine 40: fcode7, fcode5 and fcode3 set) and qcode 3
+(qcode1 and qcode0 set), the trim at tt with the core extracted (the table of trimmed codes). They serve only at the typical
 corner, because f0 at a fixed code spreads by about 2.4 times from ss_hot to ff_cold (Design
 failures, "fcode range at the hot slow corner"). Every part must be trimmed.
 
@@ -173,8 +174,8 @@ and a single 2 MHz channel, and changed the parts below.
        (M3 to M6, a = 2) for linearity. M1 and M2 are 16 um wide at L = 0.35 um, for Gm = 100 uS at
        a tail current of 56 uA (4.3.1).
      - Plain NMOS pair (L = 6 um) with PMOS current-source loads, no degeneration.
-     - The specification asks for plain pairs. The price is linearity. The gyrator pairs make 33.8
-       to 66.8% of the IM3 product on the schematics, the cross-coupled pairs and, at the slow
+     - The specification asks for plain pairs. The price is linearity. The gyrator pairs make 35.8
+       to 96.4% of the IM3 product on the schematics, the cross-coupled pairs and, at the slow
        corners, the loads most of the rest (IM3 product by block), and the IM3 row is out of reach. The long channel keeps the pairs' flicker noise down (Design failures, "Flicker
        noise of the gyrator pairs").
    * - frequency control
@@ -223,12 +224,13 @@ and a single 2 MHz channel, and changed the parts below.
 Results at every corner
 -----------------------
 
-Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 7c186c3, ``signoff
-run signoff/golf.toml``; the commits after it change documents and plots only) with the core
-extracted: golf_core as drawn, extracted with capacitance, and the other blocks as schematics with
-estimated wire loads. signoff's own table (build/signoff/golf/spec) labels these rows "schematic",
-the kind "models" configuration's word for the run; the netlist it gave the benches holds the flat
-extracted golf_core. Each corner's codes come from the table of trimmed codes
+Every figure below comes from one CI run (``.ci/run`` in a fresh clone of commit 585aa00, ``signoff
+run signoff/golf.toml``) with the core extracted: golf_core as drawn, extracted with capacitance,
+and the other blocks as schematics with estimated wire loads, but the row at the default codes,
+which comes from the function bench on commit b6bc259 (default codes 168/3; the CI run read
+16.88 dB at the former 168/1). signoff's own table (build/signoff/golf/spec) labels these rows
+"schematic", the kind "models" configuration's word for the run; the netlist it gave the benches
+holds the flat extracted golf_core. Each corner's codes come from the table of trimmed codes
 (benches/trimmed_codes.toml), which the trim bench holds to its own search at every corner. The
 margin is the worst figure's distance from the limit.
 
@@ -247,58 +249,58 @@ margin is the worst figure's distance from the limit.
      - margin
    * - rejection at 1 and 3 MHz, default codes, dB (function)
      - >= 15
-     - 18.8
+     - 18.6
      - 
      - 
      - 
      - 
-     - 18.8
-     - 3.8 dB
+     - 18.6
+     - 3.6 dB
    * - rejection at 1 and 3 MHz, trimmed, dB (function_trimmed)
      - >= 15
-     - 19.0
+     - 18.8
+     - 18.6
+     - 18.7
      - 19.0
      - 18.8
-     - 18.1
-     - 18.8
-     - 18.1
-     - 3.1 dB
+     - 18.6
+     - 3.6 dB
    * - f0 after trim, MHz (trim)
      - 1.96 to 2.04
      - 2.002
      - 1.999
+     - 2.001
      - 1.997
-     - 1.999
      - 2.001
      - 1.997
      - 0.037 MHz
    * - Q after trim (trim)
      - 8 to 12
-     - 10.22
-     - 10.23
-     - 9.74
-     - 9.33
-     - 9.90
-     - 9.33
-     - 1.33
+     - 9.96
+     - 9.78
+     - 9.67
+     - 10.29
+     - 9.89
+     - 9.67
+     - 1.67
    * - IM3, 50 mV a tone at the output, dBc (im3)
      - <= -40
-     - -35.89
-     - -30.46
-     - -31.64
-     - -35.82
-     - -37.69
-     - -30.46
-     - missed by 9.54 dB
+     - -35.87
+     - -30.78
+     - -31.93
+     - -37.28
+     - -38.30
+     - -30.78
+     - missed by 9.22 dB
    * - output noise, 1 to 3 MHz, uV rms (noise)
      - <= 250
-     - 207.5
-     - 174.8
-     - 203.8
-     - 207.4
-     - 235.0
-     - 235.0
-     - 15.0 uV
+     - 205.9
+     - 171.5
+     - 204.5
+     - 219.8
+     - 236.4
+     - 236.4
+     - 13.6 uV
    * - zero-input output 20 us after the ramp, mV (startup)
      - <= 1
      - 0.000
@@ -310,71 +312,71 @@ margin is the worst figure's distance from the limit.
      - 1.000 mV
    * - common modes against vcm, mV (startup)
      - <= 25
-     - 3.9
-     - 0.2
-     - 3.8
-     - 5.2
-     - 4.7
-     - 5.2
-     - 19.8 mV
+     - 2.9
+     - 1.1
+     - 2.3
+     - 3.7
+     - 2.7
+     - 3.7
+     - 21.3 mV
    * - vcm and output common mode against steady supplies, mV (startup)
      - -10 to 10
      - 0.017
      - -0.015
-     - -0.000
+     - 0.001
      - 0.052
-     - 0.017
+     - 0.018
      - 0.052
      - 9.95 mV
    * - supply current against steady supplies, % (startup)
      - -5 to 5
      - -0.0003
      - 0.0015
-     - 0.0000
+     - -0.0003
      - -0.0013
      - -0.0004
      - 0.0015
      - 5.0 %
    * - supply current, iref included, uA (startup)
      - <= 240 at tt
-     - 228.8
-     - (212.7)
-     - (259.8)
-     - (239.7)
-     - (223.2)
-     - 228.8
-     - 11.2 uA
+     - 229.5
+     - (213.4)
+     - (265.2)
+     - (241.3)
+     - (224.6)
+     - 229.5
+     - 10.5 uA
    * - CMFB phase margin, trimmed and extreme codes, deg (stability)
      - >= 45
-     - 57.3
-     - 59.1
-     - 63.8
-     - 51.8
-     - 49.5
-     - 49.5
-     - 4.5 deg
+     - 57.6
+     - 59.5
+     - 64.1
+     - 52.2
+     - 49.8
+     - 49.8
+     - 4.8 deg
    * - f0 shift when the ADC opens its switch, % (adc_switch)
      - <= 2
-     - 0.018
+     - 0.019
+     - 0.015
+     - 0.025
      - 0.014
      - 0.024
-     - 0.016
-     - 0.024
-     - 0.024
-     - 1.976 %
+     - 0.025
+     - 1.975 %
    * - model IM3 against transistors, dB (im3)
      - <= 3
-     - 1.84
-     - 0.67
-     - 0.04
-     - 0.39
-     - 1.76
-     - 1.84
-     - 1.16 dB
+     - 1.63
+     - 0.61
+     - 0.08
+     - 0.77
+     - 1.85
+     - 1.85
+     - 1.15 dB
    * - cancelled conductance a side, full qcode, uS (negr)
      - >= 2
      - 10.00
-     - 11.38
+     - 11.39
      - 10.41
      - 12.89
      - 9.27
@@ -385,36 +387,36 @@ The supply row is judged at tt alone; the other corners' currents are shown in b
 cancelled-conductance row is the project's own: it guards the cross-coupled pairs, and its limit is
 the plan's least gm a device. The IM3 transient runs with a 5 ns step for 47.5 us after the tones
 start, and the tones and their products are fitted over three windows of 25 us, 5 us apart from
-12.5 us on; the last gives the figures, and the three agree within 0.014 dB at every corner (0.014,
-0.003, 0.005, 0.014 and 0.006 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot). The table's codes are
+12.5 us on; the last gives the figures, and the three agree within 0.015 dB at every corner (0.007,
+0.002, 0.006, 0.015 and 0.011 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot). The table's codes are
 those of the trim bench's own search at every corner: no level, fine step or qcode step apart, and
-level ends within 0.00003%.
+level ends within 0.00004%.
 
 Beside the rows, the same run gives:
 
 ==============================================  ==========  ==========  ==========  ==========  ==========
 figure (bench)                                  tt          ss_cold     ss_hot      ff_cold     ff_hot
 ==============================================  ==========  ==========  ==========  ==========  ==========
-fcode, qcode from the table (trim)              168, 1      160, 2      250, 11     45, 2       161, 2
-native Q at qcode 0 (trim)                      8.38        7.72        5.87        6.43        7.35
-f0 at the working levels' ends, qcode 0, MHz    1.15, 2.74  1.59, 2.80  1.17, 2.03  1.65, 3.91  1.18, 2.83
-gain at f0, dB (trim)                           -0.03       -0.07       -0.45       -0.71       -0.33
-least saturation margin, mV (startup)           60.1        98.5        38.5        39.9        48.0
-least margin of the PMOS loads, mV (startup)    287.8       130.5       76.5        414.1       482.6
+fcode, qcode from the table (trim)              168, 3      160, 4      251, 21     45, 6       161, 6
+native Q at qcode 0 (trim)                      6.94        6.66        5.22        5.33        6.02
+f0 at the working levels' ends, qcode 0, MHz    1.15, 2.74  1.59, 2.81  1.18, 2.04  1.66, 3.91  1.18, 2.83
+gain at f0, dB (trim)                           -0.25       -0.47       -0.51       0.15        -0.34
+least saturation margin, mV (startup)           59.3        97.8        33.3        38.8        46.5
+least margin of the PMOS loads, mV (startup)    288.2       130.9       77.1        414.7       483.4
 vcm, V (startup, steady supplies)               1.228       1.253       1.203       1.315       1.192
-output common mode, V (startup, same)           0.522       0.482       0.516       0.573       0.541
+output common mode, V (startup, same)           0.521       0.481       0.512       0.571       0.539
 ==============================================  ==========  ==========  ==========  ==========  ==========
 
 At ss_cold and ss_hot the trim leaves the 4.5-unit level out, its ends unreadable at qcode 0 (its -3
-dB band runs off the sweep), so the f0 range starts at the 8-unit level. The loads keep 76.5 mV or
+dB band runs off the sweep), so the f0 range starts at the 8-unit level. The loads keep 77.1 mV or
 more above their vdsat, against the 59 mV peak of the two tones on each side of node 1. The
-operating-point run (``make oppoints``, commit dbbda1e, on the schematics with the drawn core's
-wiring) finds the tails, copies, loads, DAC and pairs saturated at every corner and crossing, each
-tail finger at its ratio within 2% at every corner, and the exceptions listed under What is not met
-(Crossings, operating points and fine steps).
+operating-point run (``make oppoints`` on the circuit of commit a68db04, on the schematics with the
+drawn core's wiring) finds the tails, copies, loads, DAC and pairs saturated at every corner and
+crossing, each tail finger at its ratio within 2% at every corner, and the exceptions listed under
+What is not met (Crossings, operating points and fine steps).
 
 The gyrator core alone (signoff/golf_core.toml) passes DRC with no error and LVS against its
-schematic, and its extracted netlist trims to a Q of 10.23, 10.40 and 9.87 at tt, ss_cold and
+schematic, and its extracted netlist trims to a Q of 9.97, 9.93 and 9.85 at tt, ss_cold and
 ff_hot (core bench, same CI run): that configuration signs off (SIGNOFF PASS).
 
 Yield
@@ -422,7 +424,7 @@ Yield
 
 The yield row takes 50 mismatch samples with fixed seeds at 1.62 V, ss, -40 C (yield bench, same
 run, extracted core). Each sample runs at the table's codes for that point, trimmed on the nominal
-part (fcode 160, qcode 2), as a part trimmed once at test would. A sample takes its operating point
+part (fcode 160, qcode 4), as a part trimmed once at test would. A sample takes its operating point
 from a supply ramp (read 6 us after it), reads Q and its sign from the AC phase through the peak,
 and runs a kicked transient only where that reading is unclear (an operating point more than 25 mV
 from the ramp's end, no readable peak, or Q above 40 in magnitude); it passes with Q from 7 to 14
@@ -432,20 +434,20 @@ and, where kicked, a ringing that decays under 1 mV.
 figure                                        value
 ===========================================  =====================================
 samples with Q from 7 to 14 and no ringing    50 of 50 (row limit 0.92, so 46)
-Q over the samples                            7.15 to 12.42
-f0 over the samples                           1.942 to 2.063 MHz
-static output offset at the operating point   -5.1 to +6.5 mV
+Q over the samples                            7.18 to 11.60
+f0 over the samples                           1.949 to 2.054 MHz
+static output offset at the operating point   -4.2 to +7.6 mV
 samples kicked                                0 of 50
-at 1.55 V (stretch row)                       29 of 50 (0.58); nominal trimmed to
-                                              fcode 161, qcode 17, Q 9.93, native Q 4.97;
-                                              Q over the samples 3.88 to 23.8;
+at 1.55 V (stretch row)                       31 of 50 (0.62); nominal trimmed to
+                                              fcode 161, qcode 24, Q 9.63, native Q 4.51;
+                                              Q over the samples 4.05 to 21.4;
                                               0 of 50 kicked
 ===========================================  =====================================
 
 At the nominal circuit's codes, f0 spreads beyond the f0 row's 2% over mismatch; each part is
 trimmed on its own response. The start-up row judges the nominal circuit, as the specification
-sets it; a real part adds its static offset, up to 6.5 mV over these samples, which the ADC's
-offset calibration must take. A sample costs 12.8 CPU seconds on average at 1.62 V and 12.5 at
+sets it; a real part adds its static offset, up to 7.6 mV over these samples, which the ADC's
+offset calibration must take. A sample costs 18.2 CPU seconds on average at 1.62 V and 18.6 at
 1.55 V in the same CI run, with 8 runs sharing 8 cores.
 
 Curves
@@ -453,7 +455,7 @@ Curves
 
 The first three curves come from doc/plots.py (``make plots`` on commit 8c77d19, the same circuit: the trim bench at
 each corner, core extracted, then every legal fcode at the trimmed qcode), the fourth from
-doc/im3_level.py (``make im3-plot`` on the CI run of commit 7c186c3).
+doc/im3_level.py (``make im3-plot`` on the CI run of commit 585aa00).
 
 .. image:: response.png
 
@@ -475,24 +477,24 @@ Output noise density of outp-outn at the trimmed codes, 1 and 3 MHz marked.
 
 IM3 against the output tone from the model of each corner (lines; a long record, model only), with
 the transistor two-tone runs as dots (im3 bench) and squares (20 and 100 mV input scale at tt, run
-by the plot script). By the model, IM3 meets -40 dBc up to a tone of 35.1 mV at tt, 27.8 at
-ss_cold, 29.9 at ss_hot, 37.8 at ff_cold and 39.3 mV at ff_hot (read between the plotted levels).
+by the plot script). By the model, IM3 meets -40 dBc up to a tone of 35.8 mV at tt, 28.4 at
+ss_cold, 30.5 at ss_hot, 41.6 at ff_cold and 40.9 mV at ff_hot (read between the plotted levels).
 
 =========================  =========================  ==============
-tt, codes 168/1, a tone    model                      transistors
+tt, codes 168/3, a tone    model                      transistors
 =========================  =========================  ==============
-20.6 mV                    -48.9 dBc (at 20.7 mV)     -49.6 dBc
-49.9 mV                    -34.0 dBc (at 50.5 mV)     -35.9 dBc
-92.4 mV                    -23.7 dBc (at 93.9 mV)     -25.3 dBc
+20.6 mV                    -49.3 dBc (at 20.7 mV)     -50.1 dBc
+49.9 mV                    -34.2 dBc (at 50.5 mV)     -35.9 dBc
+92.0 mV                    -23.9 dBc (at 93.6 mV)     -25.2 dBc
 =========================  =========================  ==============
 
-The model takes the transistor runs' input levels; its tones come out within 1.6% of theirs. The
+The model takes the transistor runs' input levels; its tones come out within 1.7% of theirs. The
 plot script's own transistor runs use the im3 bench's record.
 
 .. image:: layout.png
 
-The drawn core, 483 by 306 um (``make layout-plot`` on commit 59b4d83; the drawing has not changed
-since commit 740a22f).
+The drawn core, 483 by 306 um (``make layout-plot`` on commit b6bc259, the drawing of commit
+a68db04).
 
 The model
 ---------
@@ -514,11 +516,11 @@ then rose together by two until the model's IM3 moved by less than 0.5 dB.
 =======  ======  ==========  ==========  ======  ========
 corner   OTAs    input OTA   losses      cells   buffer
 =======  ======  ==========  ==========  ======  ========
-tt       7       7           9           15      7
-ss_cold  7       7           9           15      7
-ss_hot   7       7           9           9       7
-ff_cold  5       5           5           13      5
-ff_hot   7       7           7           13      7
+tt       7       7           9           11      7
+ss_cold  7       7           9           11      7
+ss_hot   7       7           9           7       7
+ff_cold  7       7           7           11      7
+ff_hot   7       7           7           9       7
 =======  ======  ==========  ==========  ======  ========
 
 Model against transistors (im3 bench, same run), at the input levels of the bench's own transistor
@@ -528,16 +530,16 @@ two-tone run; the model's noise is the noise bench's, beside its .noise.
 corner   f0, Q      transistor IM3    model IM3  distance  model       filter
          (model)    (output tones)                         noise       .noise
 =======  =========  ================  =========  ========  ==========  ===========
-tt       2.005,     -35.89 dBc        -34.04     1.84 dB   207.6 uV    207.5 uV
-         10.19      (49.7, 50.1 mV)
-ss_cold  2.001,     -30.46 dBc        -29.80     0.67 dB   174.8 uV    174.8 uV
-         10.22      (49.5, 49.8 mV)
-ss_hot   2.001,     -31.64 dBc        -31.59     0.04 dB   203.8 uV    203.8 uV
-         9.71       (49.5, 49.8 mV)
-ff_cold  2.000,     -35.82 dBc        -35.43     0.39 dB   207.2 uV    207.4 uV
-         9.30       (49.6, 50.0 mV)
-ff_hot   2.004,     -37.69 dBc        -35.92     1.76 dB   235.0 uV    235.0 uV
-         9.89       (49.8, 50.1 mV)
+tt       2.004,     -35.87 dBc        -34.24     1.63 dB   205.9 uV    205.9 uV
+         9.94       (49.8, 50.1 mV)
+ss_cold  2.001,     -30.78 dBc        -30.18     0.61 dB   171.5 uV    171.5 uV
+         9.76       (49.6, 49.9 mV)
+ss_hot   2.005,     -31.93 dBc        -31.85     0.08 dB   204.5 uV    204.5 uV
+         9.63       (49.5, 49.8 mV)
+ff_cold  1.998,     -37.28 dBc        -36.51     0.77 dB   219.8 uV    219.8 uV
+         10.29      (49.7, 50.1 mV)
+ff_hot   2.003,     -38.30 dBc        -36.44     1.85 dB   236.4 uV    236.4 uV
+         9.87       (49.8, 50.2 mV)
 =======  =========  ================  =========  ========  ==========  ===========
 
 The model's noise runs the nodes' short-circuit noise currents (.noise with both nodes held)
@@ -553,30 +555,31 @@ room for it.
 What is not met
 ---------------
 
-- **IM3**, -40 dBc at 50 mV a tone: -35.89, -30.46, -31.64, -35.82 and -37.69 dBc at tt, ss_cold,
-  ss_hot, ff_cold and ff_hot (im3 bench, same run), missed by 2.31 to 9.54 dB; the stretch row
+- **IM3**, -40 dBc at 50 mV a tone: -35.87, -30.78, -31.93, -37.28 and -38.30 dBc at tt, ss_cold,
+  ss_hot, ff_cold and ff_hot (im3 bench, same run), missed by 1.70 to 9.22 dB; the stretch row
   (-46 dBc) too. The sign-off prints the row as unmet and recorded out of
   reach on five attempts, each with its own record (IM3 attempts 1 to 5), with the dynamic-range
   budget in Design failures. The best figures per corner were -41.6 dBc at tt (attempt 2, at
-  319 uA, over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot (attempt 1), -36.2 at
-  ff_cold and -44.5 at ff_hot (attempt 2). Attempt 5, the present circuit, gains 3.7 dB at ff_cold
-  on attempt 4, 0.3 dB at tt and 0.4 dB at ss_cold, and loses 0.4 dB at ss_hot and 1.1 dB at ff_hot,
-  where the noise row keeps it off the denser level.
+  319 uA, over the supply row), -32.0 at ss_cold (attempt 1), -37.4 at ss_hot (attempt 1), -37.28 at
+  ff_cold (the present circuit) and -44.5 at ff_hot (attempt 2). On attempt 5's circuit with 110 kohm sense resistors the
+  same bench read -35.89, -30.46, -31.64, -35.82 and -37.69 dBc (CI run of commit 3bc552a); the
+  present 90 kohm gains 1.5 dB at ff_cold, 0.6 dB at ff_hot and 0.3 dB at ss_cold and ss_hot, and
+  reads the same at tt within 0.02 dB.
   The supply row at tt, the loads' headroom at 1.62 V, the level set and the noise row at ff_hot
   bound the range (IM3 attempt 5).
-- **Yield at 1.55 V** (stretch): 29 of 50 (0.58) against 0.92. The nominal part trims to fcode 161,
-  qcode 17 from a native Q of 4.97, and the samples spread in Q from 3.88 to 23.8.
+- **Yield at 1.55 V** (stretch): 31 of 50 (0.62) against 0.92. The nominal part trims to fcode 161,
+  qcode 24 from a native Q of 4.51, and the samples spread in Q from 4.05 to 21.4.
 - **Fine steps**: level 0 at ff_hot, which stands at 1.17 to 1.76 MHz there, steps 1.649% near its
   top, and level 3 at ff_cold was swept only to fcode 193, its operating point at fcode 194 needing
   ngspice's transient fallback (Crossings, operating points and fine steps). Every other level steps
   at most 0.60% and rises at every fine code.
-- **The first qcode step** near Q = 10 moves Q by more than 0.8 at tt and the fast corners (up to
-  about 1.5 on the schematics, 3.1 with high R and C at -40 C): the DAC's step is 1/31 of a full
-  scale set for the lowest native Q, at 85 C, which is too coarse where native Q is high (Design
+- **The first qcode step** near Q = 10 moves Q by more than 0.8 where native Q is high (from 9.08
+  to 10.64 with fast devices, high R and C, at 1.62 V and 85 C, make crossings): the DAC's step is
+  1/31 of a full scale set for the lowest native Q, at 85 C, which is too coarse there (Design
   review, case 43).
 - **Operating points**: the diode leg's replica works into triode at the hot fast points (up to
-  39.1 mV at ff_hot), and the fold cascode XNK of the CMFB at ff_hot by design; at ff, 1.62 V, 85 C a
-  tail finger carries its ratio 2.05% low, 0.05% beyond the 2% (Crossings, operating points and
-  fine steps).
+  39.1 mV at ff_hot), and the fold cascode XNK of the CMFB at 1.98 V and 85 C by design; at ff,
+  1.62 V, 85 C a tail finger carries its ratio 2.47% low, 0.47% beyond the 2% (Crossings, operating
+  points and fine steps).
 - **The tuning loop** (golf_cal, golf_comp, golf_tune, its loop bench, its logic bench and flow) is
   not built yet; its rows stand in signoff/pending.

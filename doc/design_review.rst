@@ -383,8 +383,8 @@ circuit at its edges, and cases 41, 43 and 44 in part there (their entries say w
      - The loads are 8 fingers of 3/2 (the input OTA's 3/2.63, the gate-line diode 3/2), and the
        CMFB's error pair is 1/7 for the heavier gate line, with the fold's diode held at the gate
        line's voltage. The crossing trims (doc/crossings.rst). At 1.55 V the nominal trims to
-       fcode 161, qcode 17 from a native Q of 4.97 with the core extracted, and 29 of 50 samples
-       pass (0.58, CI run of commit 3bc552a): the stretch yield stays unmet.
+       fcode 161, qcode 24 from a native Q of 4.51 with the core extracted, and 31 of 50 samples
+       pass (0.62, CI run of commit 585aa00): the stretch yield stays unmet.
      - crossings run, yield_1v55 and cmfb_stability
    * - 41
      - The tail runs below its diode, and the copies' cascodes sit in triode, so case 20 is still
@@ -396,7 +396,7 @@ circuit at its edges, and cases 41, 43 and 44 in part there (their entries say w
      - The diode's leg holds a copy of the pair's common source, segments at the pair's W/L per uA
        with gates on vcm and switched with the pair, so the diode's drain sits at the tail's; a tail
        finger carries its ratio within 2% on the schematics at every corner's trimmed codes, and
-       at every crossing but fast, 1.62 V, 85 C (-2.05%). That copy works into triode at the hot fast
+       at every crossing but fast, 1.62 V, 85 C (-2.47%). That copy works into triode at the hot fast
        points, where the tail's gate leaves less than the pair's vdsat.
        The copies' cascodes are weak-inversion tail fingers biased one 75 kohm drop of the diode's
        current above the tail's gate, saturated down to 1.55 V.
@@ -407,10 +407,10 @@ circuit at its edges, and cases 41, 43 and 44 in part there (their entries say w
        short, so full scale is 15% low at tt and 32% low at ss_hot. The cross-coupled devices
        (0.5/4.76) take 1.1 V of vgs off the DAC's node.
      - serious
-     - The DAC's fingers are 3.36/2 and its full scale 4.4 times the copy, for the native Q at 85 C
-       with the sense resistors at 110 kohm. The cross-coupled pair stays 0.5/4.76: 0.75 would gain
+     - The DAC's fingers are 3.36/2 and its full scale 4.4 times the copy, for the native Q at 85 C.
+       The cross-coupled pair stays 0.5/4.76: 0.75 would gain
        DAC headroom at 2 dB of IM3 at tt. At every corner's and crossing's trimmed codes the DAC
-       keeps 168 mV or more above its vdsat (``make oppoints``).
+       keeps 39.1 mV or more above its vdsat (``make oppoints``).
      - negr_conductance, ``make oppoints`` and the crossings run
    * - 43
      - The first qcode step is too coarse where native Q is high. With fast devices, high R and C,
@@ -478,3 +478,9 @@ circuit at its edges, and cases 41, 43 and 44 in part there (their entries say w
        the locked limits name. The row stands out of reach in the sign-off's own output, and the
        pending row's 'tool:' reason is gone.
      - the im3 row in CI
+   * - 49
+     - Fast devices, high R and C, 1.98 V, 85 C: native Q 13.72 on the only level reaching 2 MHz,
+       so the trim fails.
+     - serious
+     - Sense resistors at 90 kohm: native Q 10.96 there, 4.71 at the lowest crossing.
+     - crossings run

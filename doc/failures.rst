@@ -329,32 +329,33 @@ IM3 follows 40 log of the pairs' effective overdrive, the tail current over one 
 about 2 dB over the corners below, and the cross-coupled pairs add their own share where qcode is
 high. The tail current is the design ratio at the trimmed fine code (0.98 uA a finger times
 1 + fine/88, 56 fingers), which the tail now carries within 2%; IM3 is the im3 bench's, all from
-the CI run of commit 3bc552a (attempt 5). What binds is the row or the limit that stops each corner
-from a narrower level or a higher fine code.
+the CI run of commit 585aa00 (attempt 5 with the sense resistors at 90 kohm). What binds is the row
+or the limit that stops each corner from a narrower level or a higher fine code.
 
 =======  =============  ==========  ===========  ===============================================
 corner   fcode (level)  tail (uA)   IM3 (dBc)    what binds
 =======  =============  ==========  ===========  ===============================================
-tt       168 (2)        80.0        -35.89       supply: 228.8 uA of 235
-ss_cold  160 (2)        75.0        -30.46       the level set and headroom: level 1 ends at
+tt       168 (2)        80.0        -35.87       supply: 229.5 uA of 235
+ss_cold  160 (2)        75.0        -30.78       the level set and headroom: level 1 ends at
                                                  1.955 MHz, the loads half the product
-ss_hot   250 (3)        91.25       -31.64       the level set and headroom: the widest level at
-                                                 fine 58, native Q 5.87, qcode 11
-ff_cold  45 (0)         83.1        -35.82       the level set: a narrower level 0 drops the slow
+ss_hot   251 (3)        91.9        -31.93       the level set and headroom: the widest level at
+                                                 fine 59, native Q 5.22, qcode 21
+ff_cold  45 (0)         83.1        -37.28       the level set: a narrower level 0 drops the slow
                                                  crossing with low R and C
-ff_hot   161 (2)        75.6        -37.69       noise: 235.0 uV of 250 on level 2; level 1 read
-                                                 254.3 uV
+ff_hot   161 (2)        75.6        -38.30       noise: 236.4 uV of 250 on level 2; level 1 read
+                                                 254.3 uV in the CI run of commit 9107ceb
 =======  =============  ==========  ===========  ===============================================
 
 The fast corners are not supply-bound: no row binds the supply there. Attempt 5 spent it at ff_cold
-(58.5 uA a tail in attempt 4, 83.1 uA now, 3.7 dB better); at ff_hot the denser level 1 broke the
-noise row, so ff_hot stays on level 2 and lands 1.1 dB short of attempt 4. At tt the supply row
-holds the tail where attempt 4 had it. At the slow corners the loads' headroom at 1.62 V bounds the
-pairs' density, and at ss_hot the widest level already needs fine 58. Closing IM3 would need more
+(58.5 uA a tail in attempt 4, 83.1 uA now, 3.7 dB better in attempt 5's own CI run); at ff_hot the
+denser level 1 broke the noise row, so ff_hot stays on level 2 and landed 1.1 dB short of attempt 4
+in that run, 0.5 dB short with the sense resistors at 90 kohm. At tt the supply row holds the tail
+where attempt 4 had it. At the slow corners the loads' headroom at 1.62 V bounds the
+pairs' density, and at ss_hot the widest level already needs fine 59. Closing IM3 would need more
 supply current at tt, a higher supply, a linearised OTA, which the specification rules out (plain
 pairs), or more coarse levels. The best figure at each corner over the five attempts: tt -41.6 dBc
-(attempt 2, 319 uA), ss_cold -32.0 (attempt 1), ss_hot -37.4 (attempt 1), ff_cold -36.2
-(attempt 2), ff_hot -44.5 (attempt 2).
+(attempt 2, 319 uA), ss_cold -32.0 (attempt 1), ss_hot -37.4 (attempt 1), ff_cold -37.3
+(the present circuit), ff_hot -44.5 (attempt 2).
 
 Benches on the extracted core ran 25 times slower
 -------------------------------------------------
@@ -437,3 +438,32 @@ The trim search took any runtime error of a measurement for the design's own out
 failure at a high qcode read as an unstable code, and the yield bench printed a pass of 0 when the
 nominal circuit's simulation failed. The search now catches only an unstable or unmeasurable
 resonator; an ngspice error ends the bench with its message and a non-zero exit.
+
+Native Q above the window with fast devices, high R and C, at 1.98 V and 85 C
+------------------------------------------------------------------------------
+Our crossings put high R and C against fast devices at 1.62 V, 85 C (native Q 10.89) and at
+1.98 V, -40 C (11.54), but not at 1.98 V and 85 C, where supply, temperature and the passives all
+raise native Q together. There only level 3 brackets 2 MHz, and at fcode 216, qcode 0, Q was
+already 13.72. The cross-coupled pairs can only raise Q, so the search refused the level and the
+trim failed (``signoff sim benches/crossings.toml crossing --corner ff_hot_high_rc``, core
+extracted, commit 573e6b4).
+
+At 2 MHz the gyrator's gm is set by the node capacitance, so native Q goes as that capacitance
+over the node's loss. Most of the loss is the CMFB's sense resistors. At this crossing the
+capacitance and the resistors both sit at their high corners, and the loads at 1.98 V have their
+most Vsd and least output conductance.
+
+The sense resistors are now 90 kohm a side instead of 110 kohm, which lowers native Q everywhere. On
+the same bench 95 kohm gave 11.62 at this crossing, 0.38 below the window's top, and 4.90 at ff,
+1.62 V, 85 C with low R and C, the lowest point. 90 kohm gives 10.96 and 4.71, 1.04 below 12 and
+0.71 above the trim's floor of 4, and every crossing trims (Crossings, operating points and fine
+steps). The pairs now cancel more loss, so the trimmed qcodes rose (3 to 21 at the corners, against
+1 to 11) and the DAC keeps 39.1 mV of saturation at ss_hot, where it kept 168.2. In the CI run of
+commit 585aa00 every row met before is met again: noise 236.4 uV at ff_hot (235.0 before), supply
+229.5 uA at tt (228.8), yield 50 of 50 at ss_cold, CMFB phase margin 49.8 deg or more, start-up at
+every corner. IM3 at tt, ss_cold, ss_hot, ff_cold and ff_hot reads -35.87, -30.78, -31.93, -37.28
+and -38.30 dBc, against -35.89, -30.46, -31.64, -35.82 and -37.69 dBc in the CI run of commit
+3bc552a with 110 kohm. The cross-coupled pairs now run at higher qcodes, so at a higher overdrive,
+and their share of the product fell at every corner (IM3 product by block). With qcode 1 the default
+codes gave 16.88 dB of rejection at tt, so they follow the table's trim there, fcode 168, qcode 3
+(18.59 dB, function bench).

@@ -57,53 +57,55 @@ off level 1 and ff_hot on level 2, where the noise row holds (golf/testbench.py,
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its limit and margin, the
 yield, the main curves, the model against the transistors, and what is not met. The figures below
-come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 7c186c3;
-the commits after it change documents and plots only), with the core drawn and extracted (capacitance only) and the other
-blocks as schematics with estimated wire loads, at the corner named and the codes of the table of
-trimmed codes. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R
-and C) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
+come from `signoff run signoff/golf.toml` in a CI run (`.ci/run` in a fresh clone of commit 585aa00),
+with the core drawn and extracted (capacitance only) and the other blocks as schematics with
+estimated wire loads, at the corner named and the codes of the table of trimmed codes. The row at
+the default codes comes from the function bench on commit b6bc259, which set the default codes to
+the table's trim at tt (the CI run read 16.88 dB at the former qcode 1). The corners are tt (1.8 V,
+27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C) and ff_cold and ff_hot (1.98 V, -40
+and 85 C, low R and C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.8 |  |  |  |  | function |
-| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 19.0 | 19.0 | 18.8 | 18.1 | 18.8 | function_trimmed |
-| f0 after trim (MHz) | 1.96 to 2.04 | 2.002 | 1.999 | 1.997 | 1.999 | 2.001 | trim |
-| Q after trim | 8 to 12 | 10.22 | 10.23 | 9.74 | 9.33 | 9.90 | trim |
-| native Q (qcode 0) | 4 to 8 (plan) | 8.38 | 7.72 | 5.87 | 6.43 | 7.35 | trim |
-| fcode, qcode from the table of trimmed codes | | 168, 1 | 160, 2 | 250, 11 | 45, 2 | 161, 2 | trim |
+| rejection at 1 and 3 MHz, default codes (dB) | >= 15 | 18.6 |  |  |  |  | function |
+| rejection at 1 and 3 MHz, trimmed (dB) | >= 15 | 18.8 | 18.6 | 18.7 | 19.0 | 18.8 | function_trimmed |
+| f0 after trim (MHz) | 1.96 to 2.04 | 2.002 | 1.999 | 2.001 | 1.997 | 2.001 | trim |
+| Q after trim | 8 to 12 | 9.96 | 9.78 | 9.67 | 10.29 | 9.89 | trim |
+| native Q (qcode 0) | 4 to 8 (plan) | 6.94 | 6.66 | 5.22 | 5.33 | 6.02 | trim |
+| fcode, qcode from the table of trimmed codes | | 168, 3 | 160, 4 | 251, 21 | 45, 6 | 161, 6 | trim |
 | trim search against the table: levels, fine and qcode steps apart | 0 (ours) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | trim |
-| trim search against the table: level ends (%) | <= 0.5 (ours) | 2.26e-05 | 1.85e-05 | 2.79e-05 | 2.15e-05 | 2e-05 | trim |
-| f0 at the ends of the working levels, qcode 0 (MHz) | | 1.15, 2.74 | 1.59, 2.80 | 1.17, 2.03 | 1.65, 3.91 | 1.18, 2.83 | trim |
-| gain at f0 (dB) |  | -0.03 | -0.07 | -0.45 | -0.71 | -0.33 | trim |
-| IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.9 | -30.5 | -31.6 | -35.8 | -37.7 | im3 |
-| output noise, 1 to 3 MHz (uV rms) | <= 250 | 207.5 | 174.8 | 203.8 | 207.4 | 235.0 | noise |
+| trim search against the table: level ends (%) | <= 0.5 (ours) | 2.26e-05 | 1.65e-05 | 1.56e-05 | 2.29e-05 | 3.32e-05 | trim |
+| f0 at the ends of the working levels, qcode 0 (MHz) | | 1.15, 2.74 | 1.59, 2.81 | 1.18, 2.04 | 1.66, 3.91 | 1.18, 2.83 | trim |
+| gain at f0 (dB) |  | -0.25 | -0.47 | -0.51 | 0.15 | -0.34 | trim |
+| IM3, 50 mV a tone at the output (dBc) | <= -40 | -35.9 | -30.8 | -31.9 | -37.3 | -38.3 | im3 |
+| output noise, 1 to 3 MHz (uV rms) | <= 250 | 205.9 | 171.5 | 204.5 | 219.8 | 236.4 | noise |
 | zero-input output 20 us after the ramp (mV) | <= 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | startup |
-| common modes against vcm (mV) | <= 25 | 3.9 | 0.2 | 3.8 | 5.2 | 4.7 | startup |
-| vcm and output common mode against steady supplies (mV) | <= 10 | 0.017 | -0.015 | -0.000 | 0.052 | 0.017 | startup |
-| supply current against steady supplies (%) | <= 5 | -0.0003 | 0.0015 | 0.0000 | -0.0013 | -0.0004 | startup |
-| supply current, iref included (uA) | <= 240 at tt | 228.8 | 212.7 | 259.8 | 239.7 | 223.2 | startup |
-| least saturation margin, conducting signal path (mV) |  | 60.1 | 98.5 | 38.5 | 39.9 | 48.0 | startup |
-| least saturation margin of the PMOS loads (mV) |  | 287.8 | 130.5 | 76.5 | 414.1 | 482.6 | startup |
-| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 57.3 | 59.1 | 63.8 | 51.8 | 49.5 | stability |
-| f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.018 | 0.014 | 0.024 | 0.016 | 0.024 | adc_switch |
-| IM3 of the record's three 25 us windows, largest difference (dB) |  | 0.014 | 0.003 | 0.005 | 0.014 | 0.006 | im3 |
-| model IM3 against transistors, same levels (dB) | <= 3 | 1.84 | 0.67 | 0.04 | 0.39 | 1.76 | im3 |
-| model IM3 at the transistor run's levels (dBc) |  | -34.0 | -29.8 | -31.6 | -35.4 | -35.9 | im3 |
-| model noise against .noise, 1 to 3 MHz (uV rms) | | 207.6, 207.5 | 174.8, 174.8 | 203.8, 203.8 | 207.2, 207.4 | 235.0, 235.0 | noise |
+| common modes against vcm (mV) | <= 25 | 2.9 | 1.1 | 2.3 | 3.7 | 2.7 | startup |
+| vcm and output common mode against steady supplies (mV) | <= 10 | 0.017 | -0.015 | 0.001 | 0.052 | 0.018 | startup |
+| supply current against steady supplies (%) | <= 5 | -0.0003 | 0.0015 | -0.0003 | -0.0013 | -0.0004 | startup |
+| supply current, iref included (uA) | <= 240 at tt | 229.5 | 213.4 | 265.2 | 241.3 | 224.6 | startup |
+| least saturation margin, conducting signal path (mV) |  | 59.3 | 97.8 | 33.3 | 38.8 | 46.5 | startup |
+| least saturation margin of the PMOS loads (mV) |  | 288.2 | 130.9 | 77.1 | 414.7 | 483.4 | startup |
+| CMFB phase margin, trimmed and extreme codes (deg) | >= 45 | 57.6 | 59.5 | 64.1 | 52.2 | 49.8 | stability |
+| f0 shift when the ADC opens its sampling switch (%) | <= 2 | 0.019 | 0.015 | 0.025 | 0.014 | 0.024 | adc_switch |
+| IM3 of the record's three 25 us windows, largest difference (dB) |  | 0.007 | 0.002 | 0.006 | 0.015 | 0.011 | im3 |
+| model IM3 against transistors, same levels (dB) | <= 3 | 1.63 | 0.61 | 0.08 | 0.77 | 1.85 | im3 |
+| model IM3 at the transistor run's levels (dBc) |  | -34.2 | -30.2 | -31.9 | -36.5 | -36.4 | im3 |
+| model noise against .noise, 1 to 3 MHz (uV rms) | | 205.9, 205.9 | 171.5, 171.5 | 204.5, 204.5 | 219.8, 219.8 | 236.4, 236.4 | noise |
 | yield, 50 mismatch samples, Q 7 to 14 and no ringing | >= 0.92 | | 1.00 | | | | yield |
-| yield at 1.55 V (stretch) | >= 0.92 | | 0.58 | | | | yield |
-| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 10.00 | 11.38 | 10.41 | 12.89 | 9.27 | negr |
+| yield at 1.55 V (stretch) | >= 0.92 | | 0.62 | | | | yield |
+| cancelled conductance a side, full qcode (uS) | >= 2 (ours) | 10.00 | 11.39 | 10.41 | 12.89 | 9.27 | negr |
 
-The supply row is judged at tt alone, and the supply current at tt leaves 4.7% of its limit. At
-ss_cold the 50 samples hold Q from 7.15 to 12.42 and f0 from 1.942 to 2.063 MHz at the nominal
-part's codes; at 1.55 V (the stretch row) the nominal part trims to fcode 161, qcode 17 (native
-Q 4.97) and 29 of the 50 samples pass, with Q from 3.88 to 23.8. The gyrator core alone (signoff/golf_core.toml, bench core,
-extracted) trims to a Q inside 8 to 12 at tt, ss_cold and ff_hot, and its layout passes DRC and LVS:
-that configuration signs off.
+The supply row is judged at tt alone, and the supply current at tt leaves 4.4% of its limit. At
+ss_cold the 50 samples hold Q from 7.18 to 11.60 and f0 from 1.949 to 2.054 MHz at the nominal
+part's codes; at 1.55 V (the stretch row) the nominal part trims to fcode 161, qcode 24 (native
+Q 4.51) and 31 of the 50 samples pass, with Q from 4.05 to 21.4. The gyrator core alone
+(signoff/golf_core.toml, bench core, extracted) trims to a Q inside 8 to 12 at tt, ss_cold and
+ff_hot, and its layout passes DRC and LVS: that configuration signs off.
 
 The model's orders and its IM3 against tone level are in the datasheet. The IM3 transient runs with
 a 5 ns step for 47.5 us after the tones start: a fit of the tones and their products over three
-windows of 25 us, 5 us apart from 12.5 us on, whose IM3 agrees within 0.014 dB at every corner; the
+windows of 25 us, 5 us apart from 12.5 us on, whose IM3 agrees within 0.015 dB at every corner; the
 last window gives the figures.
 
 IM3 is the design's principal risk and stands out of reach on five recorded attempts (doc/attempts/,
@@ -111,7 +113,7 @@ the dynamic-range budget in doc/failures.rst), which the sign-off prints as such
 of the product is in doc/im3_shares.rst. The trim takes the narrowest pair level that brackets
 2 MHz with a native Q of at least 4, so the pairs run the most current per gm that the codes allow:
 the supply row at tt, the loads' headroom at 1.62 V, the level set and the noise row at ff_hot bound
-the range, and IM3 misses -40 dBc by 2.3 to 9.5 dB. The five crossings trim, start and hold their CMFB
+the range, and IM3 misses -40 dBc by 1.7 to 9.2 dB. The six crossings trim, start and hold their CMFB
 loops (doc/crossings.rst, with the operating points and the fine steps and what stays open there).
 Everything open stands in `signoff/pending`.
 
@@ -130,8 +132,8 @@ narrowest level runs the most current per gm and so the best IM3; the tuning loo
 levels in the same fixed order. A level whose ends cannot be measured at qcode 0 is left out and
 printed, and a level whose native Q lies below 4, or whose Q can't be trimmed into 8 to 12, is
 refused for the next one that brackets, and printed. The tank is 10.7 pF of MIM a side, and the
-drawn core adds 0.79 to 0.81 pF of wiring to each node (Magic's extraction of the core of commit
-0ecb7c1).
+drawn core adds 0.79 to 0.81 pF of wiring to each node (Magic's extraction of the core in the CI
+run of commit 585aa00).
 
 The tail's diode sits at the tail's own drain voltage: a copy of the pair in its leg, segments at
 the pair's W/L per uA with their gates on vcm and switched with the pair's, puts the diode's drain
@@ -146,7 +148,7 @@ vcm comes from a scaled copy of one pair side in golf_bias, switched in width by
 0.17 V resistor drop at a fixed 3.0 uA, so the tails keep their drop at every corner's trimmed codes
 (not at the top fine codes of level 0 at ff_hot: doc/crossings.rst). Each negative-conductance cell
 copies one tail finger of the OTA that drives its node, and qcode sets a binary fraction of that
-copy, up to 4.4 times it. The CMFB senses each node through 110 kohm a side, most of the node's loss.
+copy, up to 4.4 times it. The CMFB senses each node through 90 kohm a side, most of the node's loss.
 Each CMFB is biased from one tail finger of the same OTA; its fold and tail currents equal that
 finger, seven gate-line units give the 3.5 fingers one load finger needs, the fold's diode works
 under a cascode that holds it at the gate line's voltage, and a cascode gives the gate-line diode
@@ -168,7 +170,7 @@ review's table is `doc/design_review.rst`, each design failure met on the way is
 A product's test sets the static pins once, and so do our benches: the codes trimmed at each point
 that a CI row judges (the five corners, and ss_cold at 1.55 V for the stretch yield) stand in
 `benches/trimmed_codes.toml`. `make trim-table` writes that file from the trim bench's own search at
-each point (about 3 minutes on 8 cores). A line holds fcode and qcode, or says untrimmable, and
+each point (9 min 20 s and 39.5 CPU minutes on 8 cores for commit a68db04). A line holds fcode and qcode, or says untrimmable, and
 the f0 of each coarse level's bottom and top fine code at that qcode, within which f0 follows
 (1 + fine/88)^p. Every CI bench at trimmed codes reads its line and fails without one. The trim
 bench reads f0 and Q at the table's codes (rows f0 and q), then searches again and prints how far
@@ -217,14 +219,16 @@ Two commands set everything up on a fresh machine and run the work:
 
 `make bench BENCH=im3 CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs
 what the project uses and calls `make check`. In a fresh clone with an empty HOME on 8 cores, the CI
-run of commit 72a6209 took 16 min 40 s and 112.6 CPU minutes, with the figures of the run of commit
-7c186c3. The same benches took 17 min 51 s and 118.7 CPU minutes on commit 3bc552a, 19 min 53 s
-and 123.4 on 7c186c3 with doc/plots.py running one worker beside it, and 21 min 58 s and 140.0 on
-commit 62d65b4, each bench's CPU time 10 to 50% longer there.
+run of commit 585aa00 took 29 min 30 s and 186.8 CPU minutes, over the project's aim of 150 CPU
+minutes. CI runs of the previous circuit in earlier sessions took 16 min 40 s to 21 min 58 s and
+112.6 to 140.0 CPU minutes. On the machine of this CI run the previous circuit's benches cost
+nearly what the present circuit's do (trim at tt 492.5 against 511.7 CPU seconds, function_trimmed
+at tt 211.8 against 215.9, a yield sample 16.5 to 22.3 against 20.8 to 25.0), so most of the rise
+is the machine's speed, and the higher qcodes add 2 to 20% a bench.
 `make trim-table` writes the table of trimmed codes again after a circuit change, `make crossings` runs the crossings, `make oppoints` the
 operating points (each device class's least saturation margin and each tail's ratio, at the corners,
 1.55 V and the crossings) and `make fine-steps` every fine step at every corner. The datasheet's curves come from
-`make plots` (trim runs at every corner, then doc/plots.py, about 90 minutes) and `make im3-plot` (after `make check`, about 7 minutes); neither
+`make plots` (trim runs at every corner, then doc/plots.py, about 90 minutes) and `make im3-plot` (after `make check`, 7 to 14 minutes); neither
 is part of CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides Magic (the layout) and ngspice 45 with
