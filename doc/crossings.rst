@@ -30,9 +30,10 @@ with fast devices, high R and C, at 1.98 V and 85 C, where the sense resistors a
 capacitance sit at their high corners and the loads have their most Vsd: 10.96, which the trim
 takes with no qcode, 1.04 below the window's top. It is lowest with fast devices at 1.62 V and 85 C
 with low R and C (4.71, qcode 21 of 31). The saturation margin is the least of every conducting
-signal-path device, the load margin the least of the PMOS loads. The common-mode errors grow with
-the qcode, whose current the loads supply through the CMFB: 18.7 mV at the slow hot crossing with
-low R and C, against 25 mV.
+signal-path device, the load margin the least of the PMOS loads. The common-mode errors rose with
+the qcodes, whose current the loads supply through the CMFB: at the slow hot crossing with low R
+and C from 12.8 mV at qcode 5 with the 110 kohm sense resistors to 18.7 mV at qcode 17, against
+25 mV.
 
 Operating points
 ----------------
@@ -95,34 +96,41 @@ Fine steps
 at every fine code from 0 to each level's top at the qcode of the corner's line in the table of
 trimmed codes, and each level's largest step.
 
-Run on 52ec5bf (83.9 CPU min, 26 min on 8 cores):
+Three runs on the circuit of commit a68db04 (b6bc259 for the second and third): all five corners,
+then tt, ss_cold, ff_cold and ff_hot again with a longer time-out. A corner's levels run in turn and
+each level's line is printed when it is done, so a run that stops at its time-out still gives the
+levels before. ss_hot finished in the first run (735.5 CPU s), ss_cold and ff_hot in the third
+(2443.1 and 2551.3 CPU s, four corners side by side beside two plot workers); we stopped tt and
+ff_cold in the third run after 52 minutes.
 
 =======  ==================  =====================================================================
 corner   largest step (%)    levels
 =======  ==================  =====================================================================
-tt       0.5953              every level monotonic: 0.595, 0.530, 0.531, 0.536
-ss_cold  0.5582              levels 1 to 3 monotonic: 0.543, 0.546, 0.558; level 0 left out: at
-                             fine 50, qcode 2, its -3 dB band runs off the sweep (0.5 to 6 MHz)
-ss_hot   0.5812              levels 1 to 3 monotonic: 0.581, 0.516, 0.497; level 0 left out: at
-                             fine 0, qcode 11, its band around 0.83 MHz runs off the sweep
-ff_cold  not measured        levels 0 to 2 monotonic: 0.541, 0.556, 0.559; on level 3 the
-                             operating point at fcode 194 needed ngspice's transient fallback
-ff_hot   1.649               level 0 monotonic, 1.649 from fine 61; levels 1 to 3 monotonic:
-                             0.514, 0.505, 0.503
+tt       0.5856              levels 0 to 2 monotonic: 0.586, 0.530, 0.529; level 3 not reached
+ss_cold  0.5578              levels 1 to 3 monotonic: 0.543, 0.546, 0.558; level 0 left out: at
+                             fine 50, qcode 4, its -3 dB band runs off the sweep (0.5 to 6 MHz)
+ss_hot   0.5716              levels 1 to 3 monotonic: 0.572, 0.514, 0.496; level 0 left out: at
+                             fine 0, qcode 21, its band around 0.84 MHz runs off the sweep
+ff_cold  0.5554              levels 0 and 1 monotonic: 0.540, 0.555; levels 2 and 3 not reached
+ff_hot   1.663               level 0 monotonic, 1.663 from fine 61; levels 1 to 3 monotonic:
+                             0.512, 0.503, 0.504
 =======  ==================  =====================================================================
 
-Every level measured steps at most 0.60% and rises at every fine code but level 0 at ff_hot, which
-stands at 1.17 to 1.76 MHz there and steps 1.649% near its top. Level 3 at ff_cold, at 3.0 to 3.9 MHz,
-was swept only to fcode 193. Both stay open against the 0.6% and monotonic rows of the sweep. On
-the schematics (a scratch run outside the project) Newton's method finds the operating point at
-fcodes 192 to 200 at ff_cold directly, with the resonator nodes 5 to 7 mV above vcm, which points to
-the extracted deck's convergence at fcode 194 rather than a second state of the circuit.
+Every level measured steps at most 0.59% and rises at every fine code but level 0 at ff_hot, which
+stands at 1.17 to 1.76 MHz there and steps 1.663% near its top. Level 3 at tt and levels 2 and 3 at
+ff_cold were not measured on this circuit; on the circuit with 110 kohm sense resistors (commit
+52ec5bf) they stepped at most 0.536% (tt) and 0.559% (ff_cold level 2), and ff_cold's level 3 was
+swept only to fcode 193. The step at ff_hot's level 0 and the levels not measured stay open against
+the 0.6% and monotonic rows of the sweep. On the schematics (a scratch run outside the project)
+Newton's method finds the operating point at fcodes 192 to 200 at ff_cold directly, with the
+resonator nodes 5 to 7 mV above vcm, which points to the extracted deck's convergence at fcode 194
+rather than a second state of the circuit.
 
-A scratch run on the schematics at ff_hot, level 0, qcode 2 (outside the project) shows the cause:
-from fine 52 to 63 the OTA's tail works at 0.078 to 0.062 V of vds and its diode's leg lower still,
-the diode replica 148 to 192 mV into triode, so the tail carries 21 to 41% above its ratio and f0
-steps 0.7 to 1.6%. The vcm replica runs at a fixed 3.0 uA, which sets the tails' drop to 0.17 V at
-the trimmed codes; on the narrowest level at the top fine codes the pair's gate-source voltage
-outgrows the replica's and takes that drop. A vcm replica fed in proportion to the fine code would
-hold the drop on every code, at the cost of the loads' headroom at 1.62 V where the fine code is
-high; it is not built.
+A scratch run on the schematics at ff_hot, level 0, qcode 2 (outside the project) shows the cause of
+the step at ff_hot: from fine 52 to 63 the OTA's tail works at 0.078 to 0.062 V of vds and its
+diode's leg lower still, the diode replica 148 to 192 mV into triode, so the tail carries 21 to 41%
+above its ratio and f0 steps 0.7 to 1.6%. The vcm replica runs at a fixed 3.0 uA, which sets the
+tails' drop to 0.17 V at the trimmed codes; on the narrowest level at the top fine codes the pair's
+gate-source voltage outgrows the replica's and takes that drop. A vcm replica fed in proportion to
+the fine code would hold the drop on every code, at the cost of the loads' headroom at 1.62 V where
+the fine code is high; it is not built.

@@ -453,9 +453,11 @@ offset calibration must take. A sample costs 18.2 CPU seconds on average at 1.62
 Curves
 ------
 
-The first three curves come from doc/plots.py (``make plots`` on commit 8c77d19, the same circuit: the trim bench at
-each corner, core extracted, then every legal fcode at the trimmed qcode), the fourth from
-doc/im3_level.py (``make im3-plot`` on the CI run of commit 585aa00).
+The first three curves come from doc/plots.py (``make plots`` on commit 8c77d19: the trim bench at
+each corner, core extracted, then every legal fcode at the trimmed qcode), on the circuit with 110
+kohm sense resistors, whose trim gave Q of 9.3 to 10.2 at fcodes within one fine step of the present
+trim's; a run on the present circuit had not finished ff_cold after 95 minutes when we stopped it.
+The fourth comes from doc/im3_level.py (``make im3-plot`` on the CI run of commit 585aa00).
 
 .. image:: response.png
 
@@ -569,10 +571,10 @@ What is not met
   bound the range (IM3 attempt 5).
 - **Yield at 1.55 V** (stretch): 31 of 50 (0.62) against 0.92. The nominal part trims to fcode 161,
   qcode 24 from a native Q of 4.51, and the samples spread in Q from 4.05 to 21.4.
-- **Fine steps**: level 0 at ff_hot, which stands at 1.17 to 1.76 MHz there, steps 1.649% near its
-  top, and level 3 at ff_cold was swept only to fcode 193, its operating point at fcode 194 needing
-  ngspice's transient fallback (Crossings, operating points and fine steps). Every other level steps
-  at most 0.60% and rises at every fine code.
+- **Fine steps**: level 0 at ff_hot, which stands at 1.17 to 1.76 MHz there, steps 1.663% near its
+  top, and level 3 at tt and levels 2 and 3 at ff_cold were not measured on this circuit, the sweep
+  stopped before them (Crossings, operating points and fine steps). Every other level steps at most
+  0.59% and rises at every fine code.
 - **The first qcode step** near Q = 10 moves Q by more than 0.8 where native Q is high (from 9.08
   to 10.64 with fast devices, high R and C, at 1.62 V and 85 C, make crossings): the DAC's step is
   1/31 of a full scale set for the lowest native Q, at 85 C, which is too coarse there (Design

@@ -432,9 +432,9 @@ circuit at its edges, and cases 41, 43 and 44 in part there (their entries say w
      - serious
      - Six fine bits in steps of 1/88 (fcode0 to fcode5), coarse fcode6 and fcode7. ``make
        fine-steps`` prints every fine step at every corner on the extracted core: 0.6% or less and
-       rising on every level measured, except level 0 at ff_hot (1.649% from fine 61, where that
-       level stands at 1.17 to 1.76 MHz); level 3 at ff_cold was swept only to fcode 193, its
-       operating point at fcode 194 needing ngspice's transient fallback. Open there.
+       rising on every level measured, except level 0 at ff_hot (1.663% from fine 61, where that
+       level stands at 1.17 to 1.76 MHz); level 3 at tt and levels 2 and 3 at ff_cold were not
+       measured with the 90 kohm sense resistors. Open there.
      - ``make fine-steps``
    * - 45
      - The fast corners do not run at the edge of current per gm. At ff_cold and ff_hot -40 dBc
