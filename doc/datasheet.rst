@@ -456,7 +456,7 @@ Curves
 The first three curves come from doc/plots.py (``make plots`` on commit 8c77d19: the trim bench at
 each corner, core extracted, then every legal fcode at the trimmed qcode), on the circuit with 110
 kohm sense resistors, whose trim gave Q of 9.3 to 10.2 at fcodes within one fine step of the present
-trim's; a run on the present circuit had not finished ff_cold after 95 minutes when we stopped it.
+trim's; a run on the present circuit had not finished ff_cold after 108 minutes when we stopped it.
 The fourth comes from doc/im3_level.py (``make im3-plot`` on the CI run of commit 585aa00).
 
 .. image:: response.png
