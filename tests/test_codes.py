@@ -1,11 +1,12 @@
 import math
+import re
 from types import SimpleNamespace
 
 import pytest
 
 from golf import codes
 from golf.codes import Line, distance, from_log, line_for, read
-from golf.testbench import BenchError
+from golf.testbench import DEFAULT_FCODE, DEFAULT_QCODE, FBITS, QBITS, ROOT, BenchError
 
 
 def corner(name, vdd):
@@ -169,3 +170,34 @@ def test_the_printed_line_reads_back(capsys, cases):
 def test_a_log_without_one_whole_line_fails(text, message):
     with pytest.raises(BenchError, match=message):
         from_log(text, "log")
+
+
+# Default codes: the function deck, the benches' constants and the table's tt line agree
+
+def deck_codes(text):
+    """fcode and qcode that a deck's code sources set: B sources at vdd are ones, V sources at 0 zeros."""
+    bits = {}
+    for found in re.finditer(r"^[BV]\w* (fcode|qcode)(\d) 0 (v = v\(vdd\)|0)$", text, re.MULTILINE):
+        name, bit, level = found.groups()
+        bits[(name, int(bit))] = level != "0"
+    if len(bits) != FBITS + QBITS:
+        raise ValueError(f"{len(bits)} code sources, {FBITS + QBITS} expected")
+    return tuple(sum(bits[(name, bit)] << bit for bit in range(width))
+                 for name, width in (("fcode", FBITS), ("qcode", QBITS)))
+
+
+def test_deck_codes_known_answer():
+    text = "Bf7 fcode7 0 v = v(vdd)\nVf6 fcode6 0 0\n" + "".join(f"Vf{b} fcode{b} 0 0\n" for b in range(6)) + \
+        "Bq0 qcode0 0 v = v(vdd)\nVq1 qcode1 0 0\nBq2 qcode2 0 v = v(vdd)\nVq3 qcode3 0 0\nVq4 qcode4 0 0\n"
+    assert deck_codes(text) == (128, 5)
+
+
+def test_deck_codes_missing_source_fails():
+    with pytest.raises(ValueError):
+        deck_codes("Bf7 fcode7 0 v = v(vdd)\n")
+
+
+def test_default_codes_agree():
+    deck = deck_codes((ROOT / "benches/function.sp").read_text())
+    tt = line(codes.TABLE, "tt", 1.8)
+    assert deck == (DEFAULT_FCODE, DEFAULT_QCODE) == (tt.fcode, tt.qcode)
