@@ -118,9 +118,14 @@ through the peak only for a stable resonator. A code whose DC point shows more t
 differential offset at either node counts as latched. A trim that measures magnitude alone should
 confirm that the output decays at the chosen codes.
 
-A product's test runs the trim once and sets the static pins, and so do our benches: the codes of
-each corner of the rows (and ss_cold at 1.55 V) stand in the table of trimmed codes, which
-``make trim-table`` writes from the trim bench's own search. The trim bench runs the search again at
+The codes hold f0 and Q only near the temperature and supply of the trim. At fixed codes f0 moves
+about -0.22% a degree and leaves its 2% window within a few degrees of the trim temperature (Design
+review, case 47), and the qcode that gives Q = 10 moves with the supply: at ss_cold the trim takes
+qcode 4 at 1.62 V and qcode 24 at 1.55 V (table of trimmed codes). Each part is therefore trimmed at
+the temperature and supply where it is used, and again when either moves, until the tuning loop is
+built. Our benches trim at each point they judge: the codes of each corner of the rows (and
+ss_cold at 1.55 V) stand in the table of trimmed codes, which ``make trim-table`` writes from the
+trim bench's own search. The trim bench runs the search again at
 every corner in CI and fails when its codes or the table's level ends differ. The search goes as
 follows:
 
@@ -424,7 +429,7 @@ Yield
 
 The yield row takes 50 mismatch samples with fixed seeds at 1.62 V, ss, -40 C (yield bench, same
 run, extracted core). Each sample runs at the table's codes for that point, trimmed on the nominal
-part (fcode 160, qcode 4), as a part trimmed once at test would. A sample takes its operating point
+part (fcode 160, qcode 4), as a part trimmed at this corner would. A sample takes its operating point
 from a supply ramp (read 6 us after it), reads Q and its sign from the AC phase through the peak,
 and runs a kicked transient only where that reading is unclear (an operating point more than 25 mV
 from the ramp's end, no readable peak, or Q above 40 in magnitude); it passes with Q from 7 to 14

@@ -334,7 +334,7 @@ documents against a clean clone's CI run. The figures in the failing cases come 
 runs, on the schematics unless an entry says otherwise. Cases 37 to 39, 46 and 48 are mended in
 the landing of benches that share nothing; cases 40, 42 and 45 in the landing that repaired the
 circuit at its edges, and cases 41, 43 and 44 in part there (their entries say what is left); case
-47 stays open.
+47 is mended in part in the documents (its entry says what is left).
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +467,12 @@ circuit at its edges, and cases 41, 43 and 44 in part there (their entries say w
        input range, PSRR, input impedance or area, and no noise by device, and it does not state
        that the supply moved from 3.3 V to 1.62 V against the published design.
      - moderate
-     - Open, and not part of this work.
+     - The datasheet (Codes and trim, Yield) and the README say that the codes hold f0 and Q only
+       near the temperature and supply of the trim, and that each part is trimmed where it is used
+       and again when either moves, until the tuning loop is built. Its From the published design
+       says that the dissertation's summary does not give the chapter 4 supply. Still open: a trim
+       that the microcontroller can run (the tuning loop), the input range, PSRR, input impedance,
+       area and noise by device.
      - reading, once the datasheet carries them
    * - 48
      - The IM3 row's out-of-reach entry named no record files. The locked limits listed three
