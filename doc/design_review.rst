@@ -469,8 +469,8 @@ circuit at its edges, and cases 41, 43 and 44 in part there (their entries say w
      - moderate
      - The datasheet (Codes and trim, Yield) and the README say that the codes hold f0 and Q only
        near the temperature and supply of the trim, and that each part is trimmed where it is used
-       and again when either moves, until the tuning loop is built. Its From the published design
-       says that the dissertation's summary does not give the chapter 4 supply. Still open: a trim
+       and again when either moves, until the tuning loop is built. Its section From the published
+       design says that the dissertation's summary does not give the chapter 4 supply. Still open: a trim
        that the microcontroller can run (the tuning loop), the input range, PSRR, input impedance,
        area and noise by device.
      - reading, once the datasheet carries them

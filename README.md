@@ -169,8 +169,8 @@ review's table is `doc/design_review.rst`, each design failure met on the way is
 
 The codes hold f0 and Q only near the temperature and supply of the trim, so each part is trimmed
 where it is used, and again when its temperature or supply moves, until the tuning loop is built
-(datasheet, Codes and trim). Our benches trim at each point they judge: the codes trimmed at each
-point that a CI row judges (the five corners, and ss_cold at 1.55 V for the stretch yield) stand in
+(datasheet, Codes and trim). Our benches trim at each point they judge: the codes of each point that
+a CI row judges (the five corners, and ss_cold at 1.55 V for the stretch yield) stand in
 `benches/trimmed_codes.toml`. `make trim-table` writes that file from the trim bench's own search at
 each point (9 min 20 s and 39.5 CPU minutes on 8 cores for commit a68db04). A line holds fcode and qcode, or says untrimmable, and
 the f0 of each coarse level's bottom and top fine code at that qcode, within which f0 follows
